@@ -1,0 +1,233 @@
+# ==============================================================================
+# fixture.py
+# Shared ngspice fixture, runner and trim search
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from taigate.errors import MeasurementError
+from taigate.touchstone import network_from_wrdata, write_touchstone
+from taigate.rf import peak_frequency
+from taigate.trim import pick_code
+
+ROOT         = Path(__file__).resolve().parents[2]
+OUTSIDE_CELLS = ["ip/coil_q10.sp", "ip/taigate_lna.sp"]
+CODES        = range(8)
+TRIM_TEMP    = 27.0
+TRIM_VDD     = 1.8
+BAND_SWEEP   = "lin 241 1.9g 3.1g"
+WIDE_SWEEP   = "dec 50 0.1g 10g"
+NFET         = "sky130_fd_pr__nfet_01v8"
+
+# ngspice prints these and still exits 0 in batch mode
+FAILURE_MARKERS = re.compile(
+    r"(?im)^.*(error|fatal|timestep too small|singular matrix|no such vector|"
+    r"simulation\(s\) aborted|cannot compute|undefined|could not find).*$")
+
+
+class SimulationError(Exception):
+    """An ngspice run failed or left its output incomplete."""
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Environment:
+    header: Path
+    netlist: Path
+    folder: Path
+    corner: str
+    vdd: float
+    temp: float
+
+
+def environment():
+    """Read the corner that the sign-off tool set up for this run."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run the bench through 'signoff sim'")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return Environment(header, netlist, Path(os.environ["SIGNOFF_DIR"]),
+                       os.environ.get("SIGNOFF_CORNER", "unnamed"),
+                       float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def header_at(env, temp, vdd, name):
+    """Copy the corner header with another temperature and supply.
+
+    The process, resistor, capacitor and mismatch settings stay as the
+    corner has them, which is what a die sees on the trim tester.
+    """
+    text = env.header.read_text()
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"{env.header}: expected one .temp and one .param vdd line")
+    path = env.folder / name
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Deck parts
+# ------------------------------------------------------------------------------
+
+def includes(header):
+    lines = [f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / name}" for name in OUTSIDE_CELLS]
+    return "\n".join(lines)
+
+
+def trim_levels(code, vdd):
+    return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
+
+
+def supply_and_trim(code, vdd, supply="{vdd}"):
+    trim = trim_levels(code, vdd)
+    return "\n".join([
+        f"vdd   vdd   0 {supply}",
+        "iref  vdd   iref 50u",
+        "rref  vdd   iref 1meg",
+        f"vtrim0 trim0 0 {trim[0]:g}",
+        f"vtrim1 trim1 0 {trim[1]:g}",
+        f"vtrim2 trim2 0 {trim[2]:g}",
+        "xdut  rfin rfout iref trim0 trim1 trim2 vdd 0 taigate_lna"])
+
+
+def alter_trim(code, vdd):
+    return "\n".join(f"alter vtrim{bit} dc={level:g}" for bit, level in enumerate(trim_levels(code, vdd)))
+
+
+def sparameter_ports():
+    return ("vport1 rfin  0 dc 0 ac 1 portnum 1 z0 50\n"
+            "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50")
+
+
+def deck(title, header, body, control):
+    return "\n".join([title, includes(header), ".option num_threads=1", body,
+                      ".control", control, ".endc", ".end", ""])
+
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+def run(env, name, text):
+    """Run one deck in batch mode and return its printed output."""
+    path = env.folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=env.folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (env.folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {path}")
+    bad = [line for line in FAILURE_MARKERS.findall(log)
+           if "warning" not in line.lower() and "no compatibility mode" not in line.lower()]
+    if bad:
+        raise SimulationError(f"{path}: {bad[0].strip()}")
+    return log
+
+
+def printed(log, name):
+    """Value of 'name = number' in an ngspice log, which must be there once."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+?),?\s*$", log)
+    if len(found) != 1:
+        raise SimulationError(f"expected one line '{name} = value', found {len(found)}")
+    return float(found[0])
+
+
+# ------------------------------------------------------------------------------
+# Device list
+# ------------------------------------------------------------------------------
+
+def devices(env):
+    """Hierarchical paths of every nfet below xdut, from the netlists."""
+    cells = {}
+    current = None
+    sources = [env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
+    for source in sources:
+        for line in source.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = cells.setdefault(words[1].lower(), [])
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0].lower().startswith("x"):
+                model = [word.lower() for word in words if "=" not in word][-1]
+                current.append((words[0].lower(), model))
+
+    def walk(cell, path):
+        if cell not in cells:
+            raise SimulationError(f"subcircuit {cell} is not defined in the netlists")
+        for instance, model in cells[cell]:
+            if model == NFET:
+                yield f"{path}.{instance}"
+            elif model.startswith("sky130_fd_pr__"):
+                continue
+            else:
+                yield from walk(model, f"{path}.{instance}")
+
+    found = list(walk("taigate_lna", "xdut"))
+    if not found:
+        raise SimulationError("no nfet found under taigate_lna")
+    return found
+
+
+def device_vector(path, quantity):
+    return f"@m.{path}.m{NFET}[{quantity}]"
+
+
+def short_name(path):
+    return path.replace("xdut.xcore.", "").replace("xdut.", "").replace(".", "_")
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def sweep_codes(env, header, vdd, name, wide=False):
+    """S-parameters of all eight codes; returns {code: (band, wide or None)}."""
+    control = []
+    for code in CODES:
+        control += [alter_trim(code, vdd), f"sp {BAND_SWEEP}",
+                    f"wrdata {name}_band_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+        if wide:
+            control += [f"sp {WIDE_SWEEP}",
+                        f"wrdata {name}_wide_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+    body = supply_and_trim(0, vdd) + "\n" + sparameter_ports()
+    run(env, name, deck(f"Taigate {name} sweep", header, body, "\n".join(control)))
+    networks = {}
+    for code in CODES:
+        band = network_from_wrdata(env.folder / f"{name}_band_{code}.txt")
+        write_touchstone(band, env.folder / f"{name}_band_{code}.s2p")
+        wide_network = None
+        if wide:
+            wide_network = network_from_wrdata(env.folder / f"{name}_wide_{code}.txt")
+            write_touchstone(wide_network, env.folder / f"{name}_wide_{code}.s2p")
+        networks[code] = (band, wide_network)
+    return networks
+
+
+def trim(env):
+    """Pick the code at the trim tester's 27 C and 1.8 V, on this corner's die.
+
+    Returns the code and the peak frequency of each code there.
+    """
+    header = header_at(env, TRIM_TEMP, TRIM_VDD, "trim_header.spice")
+    networks = sweep_codes(env, header, TRIM_VDD, "trim")
+    peaks = {code: peak_frequency(band) for code, (band, _) in networks.items()}
+    return pick_code(peaks), peaks

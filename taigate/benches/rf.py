@@ -1,0 +1,123 @@
+# ==============================================================================
+# rf.py
+# S-parameter, stability and noise testbench
+# ==============================================================================
+
+import re
+
+import numpy as np
+
+from taigate import rf
+from taigate.benches import fixture
+from taigate.noise import noise_figure_db
+from taigate.rf import peak_frequency
+from taigate.trim import pick_code
+
+TARGET_HZ  = 2.44e9
+BAND       = (2.40e9, 2.48e9)
+SOURCE_OHM = 50.0
+NOISE_TOP  = 10
+
+
+# ------------------------------------------------------------------------------
+# Noise and operating point at the held code
+# ------------------------------------------------------------------------------
+
+def noise_and_op(env, code, paths):
+    body = "\n".join([
+        fixture.supply_and_trim(code, env.vdd),
+        f"vsrc  source 0 dc 0 ac 1",
+        f"rsrc  source rfin {SOURCE_OHM:g} dtemp={16.85 - env.temp:g}",
+        "rload rfout 0 50 noisy=0"])
+    control = ["op"]
+    for index, path in enumerate(paths):
+        control += [f"let vds{index} = {fixture.device_vector(path, 'vds')}",
+                    f"let vdsat{index} = {fixture.device_vector(path, 'vdsat')}",
+                    f"let id{index} = {fixture.device_vector(path, 'id')}",
+                    f"print vds{index} vdsat{index} id{index}"]
+    control += ["print i(vdd)",
+                f"noise v(rfout) vsrc lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1",
+                "setplot noise1",
+                "print all"]
+    return fixture.run(env, "noise", fixture.deck("Taigate noise and bias", env.header, body,
+                                                  "\n".join(control)))
+
+
+def contributions(log):
+    """Output noise power of each instance, summed over its internal sources."""
+    shares = {}
+    for name, value in re.findall(r"(?m)^onoise[._](\S+)\s*=\s*(\S+)\s*$", log):
+        if name == "spectrum" or re.search(r"(_thermal|_1overf|_shot|\.id|\.1overf|\.rg|\.rs|\.rd|\.igs|\.igd|\.igb)$", name):
+            continue
+        name = re.sub(r"^[mr]\.", "", name)
+        name = re.sub(r"\.(m" + fixture.NFET + r"|rbody|rhead|r1|c1)$", "", name)
+        name = fixture.short_name(name)
+        shares[name] = shares.get(name, 0.0) + float(value) ** 2
+    return shares
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    env = fixture.environment()
+
+    code, trim_peaks = fixture.trim(env)
+    networks = fixture.sweep_codes(env, env.header, env.vdd, "corner", wide=True)
+    peaks = {each: peak_frequency(band) for each, (band, _) in networks.items()}
+    band, _ = networks[code]
+
+    figures = {
+        "s21_db":          rf.s_db_at(band, 2, 1, TARGET_HZ),
+        "s11_db":          rf.worst_db(band, 1, 1, *BAND),
+        "s12_db":          rf.worst_db(band, 1, 2, *BAND),
+        "s22_db":          rf.worst_db(band, 2, 2, *BAND),
+        "peak_offset_mhz": abs(peaks[code] - TARGET_HZ) / 1e6,
+    }
+    for name, factor in (("k", rf.rollett_k), ("mu", rf.mu_factor)):
+        worst = min((float(np.min(factor(wide))), float(wide.f[np.argmin(factor(wide))]), each)
+                    for each, (_, wide) in networks.items())
+        figures[f"{name}_min"] = worst[0]
+        figures[f"{name}_min_ghz"] = worst[1] / 1e9
+        figures[f"{name}_min_code"] = worst[2]
+
+    paths = fixture.devices(env)
+    log = noise_and_op(env, code, paths)
+    inoise = fixture.printed(log, "inoise_spectrum")
+    onoise = fixture.printed(log, "onoise_spectrum")
+    figures["nf_db"] = noise_figure_db(inoise, SOURCE_OHM)
+    figures["power_op_mw"] = -fixture.printed(log, "i(vdd)") * env.vdd * 1e3
+
+    # trim
+    print(f"code = {code}")
+    print(f"code_at_corner = {pick_code(peaks)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # step table
+    for each in fixture.CODES:
+        print(f"peak_code{each}_ghz = {peaks[each] / 1e9:.4f}")
+        print(f"trim_peak_code{each}_ghz = {trim_peaks[each] / 1e9:.4f}")
+    for each in fixture.CODES[:-1]:
+        print(f"step_code{each}_mhz = {(peaks[each] - peaks[each + 1]) / 1e6:.1f}")
+
+    # saturation margins
+    saturated = []
+    for index, path in enumerate(paths):
+        vds = fixture.printed(log, f"vds{index}")
+        vdsat = fixture.printed(log, f"vdsat{index}")
+        drain = fixture.printed(log, f"id{index}")
+        name = fixture.short_name(path)
+        print(f"op_{name}_id_ua = {drain * 1e6:.1f}")
+        print(f"op_{name}_margin_mv = {(vds - vdsat) * 1e3:.0f}")
+        if "xtrim" not in path:
+            saturated.append(vds - vdsat)
+    print(f"op_margin_min_mv = {min(saturated) * 1e3:.0f}")
+
+    # noise contributions
+    shares = contributions(log)
+    total = onoise ** 2
+    for name, power in sorted(shares.items(), key=lambda item: -item[1])[:NOISE_TOP]:
+        print(f"noise_{name}_pct = {100 * power / total:.1f}")
+    print(f"noise_listed_pct = {100 * sum(shares.values()) / total:.1f}")

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_rf.py
+# Tests of gain, match and stability figures
+# ==============================================================================
+
+import numpy as np
+import pytest
+import skrf
+
+from taigate.errors import MeasurementError
+from taigate.rf import db20, mu_factor, peak_frequency, rollett_k, s_db_at, worst_db
+
+
+def make_network(freq, s11, s21, s12, s22):
+    freq = np.asarray(freq, dtype=float)
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    s[:, 1, 1] = s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50)
+
+
+# ------------------------------------------------------------------------------
+# Gain and match
+# ------------------------------------------------------------------------------
+
+def test_db20():
+    assert db20(10) == pytest.approx(20.0)
+    assert db20(0.5j) == pytest.approx(-6.0206, abs=1e-4)
+    np.testing.assert_allclose(db20([1, 100]), [0.0, 40.0])
+    with pytest.raises(MeasurementError, match="zero magnitude"):
+        db20(0)
+
+
+def test_s_db_at_interpolates_complex():
+    network = make_network([1e9, 2e9], 0.1, [1, 1j], 0.01, 0.2)
+
+    # halfway between 1 and j the magnitude is 1/sqrt(2), not 1
+    assert s_db_at(network, 2, 1, 1.5e9) == pytest.approx(-3.0103, abs=1e-4)
+    assert s_db_at(network, 1, 2, 1.5e9) == pytest.approx(-40.0)
+    assert s_db_at(network, 2, 1, 2e9) == pytest.approx(0.0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        s_db_at(network, 2, 1, 2.1e9)
+
+
+def test_worst_db_over_closed_band():
+    freq = [1e9, 2e9, 3e9, 4e9, 5e9]
+    s11 = [0.9, 0.1, 0.2, 0.15, 0.8]
+    s22 = [0.05, 0.05, 0.05, 0.05, 0.3]
+    network = make_network(freq, s11, 2, 0.01, s22)
+
+    assert worst_db(network, 1, 1, 2e9, 4e9) == pytest.approx(db20(0.2))
+    assert worst_db(network, 1, 1, 1.5e9, 4e9) == pytest.approx(db20(0.5))
+    assert worst_db(network, 2, 2, 2e9, 4e9) == pytest.approx(db20(0.05))
+    assert worst_db(network, 2, 2, 2e9, 5e9) == pytest.approx(db20(0.3))
+    assert worst_db(network, 1, 1, 2e9, 3e9) == pytest.approx(db20(0.2))
+    assert worst_db(network, 1, 1, 5e9, 5e9) == pytest.approx(db20(0.8))
+
+
+@pytest.mark.parametrize("fmin, fmax, reason", [
+    (2.2e9, 2.8e9, "no sweep point lies in the band"),
+    (0.5e9, 3.0e9, "not covered by the sweep"),
+    (4.0e9, 5.5e9, "not covered by the sweep"),
+])
+def test_worst_db_band_errors(fmin, fmax, reason):
+    network = make_network([1e9, 2e9, 3e9, 4e9, 5e9], 0.1, 2, 0.01, 0.1)
+
+    with pytest.raises(MeasurementError, match=reason):
+        worst_db(network, 1, 1, fmin, fmax)
+
+
+def test_peak_frequency_between_points():
+    freq = np.linspace(2.0e9, 3.0e9, 11)
+    gain_db = 20 - 0.5 * ((freq - 2.437e9) / 1e8) ** 2
+    network = make_network(freq, 0.1, 10 ** (gain_db / 20), 0.01, 0.1)
+
+    assert peak_frequency(network) == pytest.approx(2.437e9, abs=1e3)
+
+
+def test_peak_frequency_at_edge_raises():
+    freq = np.linspace(2.0e9, 3.0e9, 11)
+    network = make_network(freq, 0.1, np.linspace(1, 3, 11), 0.01, 0.1)
+
+    with pytest.raises(MeasurementError, match="sweep edge"):
+        peak_frequency(network)
+
+
+# ------------------------------------------------------------------------------
+# Stability
+# ------------------------------------------------------------------------------
+
+def test_k_and_mu_hand_values():
+    network = make_network([2.4e9], 0.5, 2.0, 0.1, 0.3)
+
+    assert rollett_k(network)[0] == pytest.approx(1.65625, abs=1e-9)
+    assert mu_factor(network)[0] == pytest.approx(0.75 / 0.525, abs=1e-9)
+
+
+def test_mu_sees_port_swap():
+    swapped = make_network([2.4e9], 0.3, 0.1, 2.0, 0.5)
+
+    assert rollett_k(swapped)[0] == pytest.approx(1.65625, abs=1e-9)
+    assert mu_factor(swapped)[0] == pytest.approx(0.91 / 0.715, abs=1e-9)
+
+
+def test_unilateral_k_raises():
+    network = make_network([2.4e9], 0.5, 2.0, 0.0, 0.3)
+
+    with pytest.raises(MeasurementError, match="S12 S21 is zero"):
+        rollett_k(network)
