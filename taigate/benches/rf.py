@@ -44,13 +44,18 @@ def noise_and_op(env, code, paths):
 
 
 def contributions(log):
-    """Output noise power of each instance, summed over its internal sources."""
+    """Output noise power of each instance, summed over its own parts.
+
+    ngspice lists a device total and then its separate sources; only the
+    totals are summed (the nfet itself, a poly resistor's body and head).
+    """
     shares = {}
     for name, value in re.findall(r"(?m)^onoise[._](\S+)\s*=\s*(\S+)\s*$", log):
-        if name == "spectrum" or re.search(r"(_thermal|_1overf|_shot|\.id|\.1overf|\.rg|\.rs|\.rd|\.igs|\.igd|\.igb)$", name):
+        if name == "spectrum" or re.search(r"(_thermal|_1overf|_shot)$", name) \
+                or re.search(fixture.NFET + r"\.\w+$", name):
             continue
         name = re.sub(r"^[mr]\.", "", name)
-        name = re.sub(r"\.(m" + fixture.NFET + r"|rbody|rhead|r1|c1)$", "", name)
+        name = re.sub(r"\.(m" + fixture.NFET + r"|rbody|rhead|r1)$", "", name)
         name = fixture.short_name(name)
         shares[name] = shares.get(name, 0.0) + float(value) ** 2
     return shares
@@ -93,7 +98,7 @@ def main():
     print(f"code = {code}")
     print(f"code_at_corner = {pick_code(peaks)}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
     # step table
     for each in fixture.CODES:
