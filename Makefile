@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/taigate.toml
 
-.PHONY: typical rf tran iip3 trim_bank corners test check clean
+.PHONY: typical rf tran iip3 trim_bank interstage corners plots test check clean
 
 # ============================================================================
 # Typical results
@@ -14,13 +14,17 @@ MAIN    := signoff/taigate.toml
 
 typical: rf tran iip3
 
-rf tran iip3 trim_bank:
+rf tran iip3 trim_bank interstage:
 	signoff sim $(MAIN) $@ --corner tt --samples 0
 
 # every corner and the mismatch samples of one bench, e.g. make corners BENCH=rf
 BENCH ?= rf
 corners:
 	signoff sim $(MAIN) $(BENCH)
+
+# S-parameter figure of README.md, from the tt run of the rf testbench
+plots: rf
+	$(PYTHON) -m taigate.plots build/signoff/taigate.sim.rf/spec/rf/tt doc/figures/sparameters_tt.png
 
 # ============================================================================
 # Tests and sign-off

@@ -12,7 +12,8 @@
 * The tap between the two RSHIFT parts is BIAS_CS. M3 uses the M1 replica's
 * finger and current density, so its gate needs VGS1 plus its degeneration
 * drop, and the lower part adds that drop. The M3 current is then IREF times
-* a poly resistor ratio.
+* a poly resistor ratio. The two parts are about 3.6 and 4.4 kohm, so the
+* M1 replica's VDS sits near 0.34 V and the tap 0.22 V above XCG.
 xrsh1  IREF    BIAS_CS VSS sky130_fd_pr__res_high_po w=0.69 l=6.6
 xrsh2  BIAS_CS XCG     VSS sky130_fd_pr__res_high_po w=0.69 l=8.2
 xmr2   XCG   IREF  YREP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.25 nf=1
@@ -25,6 +26,8 @@ xmr1   YREP  XCG   SREP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
 xrls   SREP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1.72
 
 * isolation to the gate bypasses
+* 20 kohm into the stage's bypass MIMs filters the replica noise above
+* about 2 MHz
 xriscg  XCG  BIAS_CG  VSS sky130_fd_pr__res_high_po w=0.69 l=41
 xriscas IREF BIAS_CAS VSS sky130_fd_pr__res_high_po w=0.69 l=41
 .ends bias_tree

@@ -22,6 +22,8 @@ xm2    INTERSTAGE BIAS_CAS CASC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=55 nf=44
 +      ad=7.975 as=8.3375 pd=67.76 ps=70.84
 
 * gate bypass
+* 3.6 pF holds the M1 gate within 18 ohm of ground at 2.44 GHz, so the
+* input resistance stays 1/gm; the cascode gate needs less
 xcbcg1 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbcg2 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbcas BIAS_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -5,7 +5,8 @@
 .subckt cs_stage INTERSTAGE TANK RFOUT BIAS_CS VDD VSS
 
 * coupling and gate bias
-* 1 pF is twenty times the degenerated gate capacitance
+* 1 pF is large against the degenerated gate capacitance, and 20 kohm
+* loads the 650 ohm interstage by about 3%
 xcc    INTERSTAGE GATE sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xriso  BIAS_CS GATE VSS sky130_fd_pr__res_high_po w=0.69 l=41
 
@@ -25,6 +26,7 @@ xrdeg4 DEGEN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1.18
 xrdeg5 DEGEN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1.18
 
 * fixed tank capacitance
+* sized last, so that tt picks code 3
 xctank TANK VSS sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75
 
 * output divider

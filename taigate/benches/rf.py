@@ -17,6 +17,8 @@ TARGET_HZ  = 2.44e9
 BAND       = (2.40e9, 2.48e9)
 SOURCE_OHM = 50.0
 NOISE_TOP  = 10
+BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg", "xdut.xcore.bias_cas",
+              "xdut.xcore.bias_cs", "xdut.interstage", "xdut.tank")
 
 
 # ------------------------------------------------------------------------------
@@ -35,6 +37,9 @@ def noise_and_op(env, code, paths):
                     f"let vdsat{index} = {fixture.device_vector(path, 'vdsat')}",
                     f"let id{index} = {fixture.device_vector(path, 'id')}",
                     f"print vds{index} vdsat{index} id{index}"]
+    for node in BIAS_NODES:
+        control.append(f"let {node.replace('.', '_')} = v({node})")
+    control.append("print " + " ".join(node.replace(".", "_") for node in BIAS_NODES))
     control += ["print i(vdd)",
                 f"noise v(rfout) vsrc lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1",
                 "setplot noise1",
@@ -119,6 +124,9 @@ def main():
         if "xtrim" not in path:
             saturated.append(vds - vdsat)
     print(f"op_margin_min_mv = {min(saturated) * 1e3:.0f}")
+    for node in BIAS_NODES:
+        name = node.replace(".", "_")
+        print(f"op_{fixture.short_name(node)}_v = {fixture.printed(log, name):.4f}")
 
     # noise contributions
     shares = contributions(log)
