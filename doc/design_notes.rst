@@ -52,3 +52,8 @@ The same runs estimate that an off switch drain reaches about VDD + 0.77 V under
 -----------------------------------
 
 The interstage testbench injects a current into INTERSTAGE. With the tank grounded the interstage resonates at 3.04 GHz with Q = 1.69 (130 fF with L1 = 21 nH), as the plan intends. With the tank live, M3's gate-drain capacitance couples the tuned tank back into the interstage, which then peaks at 2.38 GHz with Q = 5.5 and 736 ohm at 2.44 GHz. The combined response meets every row at the four corners, but the interstage is sharper than the plan's loaded Q of 2. A narrower M3 or a cascode in the CS stage would reduce the coupling and is left for the corner work.
+
+9. The idle current was read before the bias had settled
+---------------------------------------------------------
+
+The first tran testbench read the idle current from 600 to 700 ns after a 100 ns supply ramp. At slow_cold the current still moved by 2.5% between the 100 ns windows before and in that span, because BIAS_CG charges its 3.6 pF bypass through 20 kohm and settles with a time constant near 110 ns. The testbench now starts the tone at 1.2 us, reads the idle current from 1.1 to 1.2 us and prints the change from the window before (``idle_drift_pct``), which is 0.024% at slow_cold and 0.004% at tt.

@@ -93,15 +93,21 @@ def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
 
 
-def supply_and_trim(code, vdd, supply="{vdd}"):
+def supply_and_trim(code, vdd, ramp=None):
+    """Supply, reference, trim pins and the amplifier.
+
+    With a ramp time the supply, the reference and the asserted trim pins
+    all rise together from zero, as they do at power-up.
+    """
+    def level(value):
+        return f"pwl(0 0 {ramp:g} {value})" if ramp else value
+
     trim = trim_levels(code, vdd)
     return "\n".join([
-        f"vdd   vdd   0 {supply}",
-        "iref  vdd   iref 50u",
+        f"vdd   vdd   0 {level('{vdd}')}",
+        f"iref  vdd   iref {level('50u')}",
         "rref  vdd   iref 1meg",
-        f"vtrim0 trim0 0 {trim[0]:g}",
-        f"vtrim1 trim1 0 {trim[1]:g}",
-        f"vtrim2 trim2 0 {trim[2]:g}",
+        *(f"vtrim{bit} trim{bit} 0 {level(f'{value:g}')}" for bit, value in enumerate(trim)),
         "xdut  rfin rfout iref trim0 trim1 trim2 vdd 0 taigate_lna"])
 
 

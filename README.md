@@ -55,7 +55,7 @@ The table below gives the figures at the typical corner (tt, 1.8 V, 27 C) after 
 | Least K, 0.1 to 10 GHz, all codes | 20.2 | above 1 | rf |
 | Least mu, 0.1 to 10 GHz, all codes | 1.0095 | above 1 | rf |
 | Gain of a 2.44 GHz tone after supply ramp | 17.18 dB | at least 12 dB | tran |
-| Supply power, idle | 8.91 mW | at most 14 mW | tran |
+| Supply power, idle | 8.96 mW | at most 14 mW | tran |
 | Two-tone IIP3 | -7.65 dBm | at least -12 dBm | iip3 |
 
 The worst schematic figures over the four corners of the same run are 16.86 dB of S21 and 4.81 dB of noise figure (slow_hot), -12.46 dB of S11 (fast_cold) and a mu of 1.0077 (slow_cold). The 16 mismatch samples at tt give S21 from 16.82 to 17.53 dB, S11 from -16.58 to -13.59 dB and a peak offset of at most 8.4 MHz.
