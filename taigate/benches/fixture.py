@@ -9,19 +9,18 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from taigate.errors import MeasurementError
 from taigate.touchstone import network_from_wrdata, write_touchstone
 from taigate.rf import peak_frequency
 from taigate.trim import pick_code
 
-ROOT         = Path(__file__).resolve().parents[2]
+ROOT          = Path(__file__).resolve().parents[2]
 OUTSIDE_CELLS = ["ip/coil_q10.sp", "ip/taigate_lna.sp"]
-CODES        = range(8)
-TRIM_TEMP    = 27.0
-TRIM_VDD     = 1.8
-BAND_SWEEP   = "lin 241 1.9g 3.1g"
-WIDE_SWEEP   = "dec 50 0.1g 10g"
-NFET         = "sky130_fd_pr__nfet_01v8"
+CODES         = range(8)
+TRIM_TEMP     = 27.0
+TRIM_VDD      = 1.8
+BAND_SWEEP    = "lin 241 1.9g 3.1g"
+WIDE_SWEEP    = "dec 50 0.1g 10g"
+NFET          = "sky130_fd_pr__nfet_01v8"
 
 # ngspice prints these and still exits 0 in batch mode
 FAILURE_MARKERS = re.compile(
@@ -83,12 +82,6 @@ def header_at(env, temp, vdd, name):
 # Deck parts
 # ------------------------------------------------------------------------------
 
-def includes(header):
-    lines = [f".include {header}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [f".include {ROOT / name}" for name in OUTSIDE_CELLS]
-    return "\n".join(lines)
-
-
 def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
 
@@ -120,9 +113,11 @@ def sparameter_ports():
             "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50")
 
 
-def deck(title, header, body, control):
-    return "\n".join([title, includes(header), ".option num_threads=1", body,
-                      ".control", control, ".endc", ".end", ""])
+def deck(env, title, header, body, control):
+    """A batch deck: the corner header, the listed cells and the coils."""
+    includes = [header, env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
+    return "\n".join([title, *(f".include {path}" for path in includes),
+                      ".option num_threads=1", body, ".control", control, ".endc", ".end", ""])
 
 
 # ------------------------------------------------------------------------------
@@ -215,7 +210,7 @@ def sweep_codes(env, header, vdd, name, wide=False):
             control += [f"sp {WIDE_SWEEP}",
                         f"wrdata {name}_wide_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
     body = supply_and_trim(0, vdd) + "\n" + sparameter_ports()
-    run(env, name, deck(f"Taigate {name} sweep", header, body, "\n".join(control)))
+    run(env, name, deck(env, f"Taigate {name} sweep", header, body, "\n".join(control)))
     networks = {}
     for code in CODES:
         band = network_from_wrdata(env.folder / f"{name}_band_{code}.txt")

@@ -48,7 +48,7 @@ def main():
                     f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",
                     "linearize v(rfout)",
                     f"wrdata iip3_level{index}.txt v(rfout)"]
-    fixture.run(env, "iip3", fixture.deck("Taigate two-tone intercept", env.header, body,
+    fixture.run(env, "iip3", fixture.deck(env, "Taigate two-tone intercept", env.header, body,
                                           "\n".join(control)))
 
     samples = int(round(WINDOW / STEP)) + 1

@@ -28,7 +28,7 @@ BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg", "xdut.xcore.bias_cas"
 def noise_and_op(env, code, paths):
     body = "\n".join([
         fixture.supply_and_trim(code, env.vdd),
-        f"vsrc  source 0 dc 0 ac 1",
+        "vsrc  source 0 dc 0 ac 1",
         f"rsrc  source rfin {SOURCE_OHM:g} dtemp={16.85 - env.temp:g}",
         "rload rfout 0 50 noisy=0"])
     control = ["op"]
@@ -44,7 +44,7 @@ def noise_and_op(env, code, paths):
                 f"noise v(rfout) vsrc lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1",
                 "setplot noise1",
                 "print all"]
-    return fixture.run(env, "noise", fixture.deck("Taigate noise and bias", env.header, body,
+    return fixture.run(env, "noise", fixture.deck(env, "Taigate noise and bias", env.header, body,
                                                   "\n".join(control)))
 
 
@@ -63,6 +63,8 @@ def contributions(log):
         name = re.sub(r"\.(m" + fixture.NFET + r"|rbody|rhead|r1)$", "", name)
         name = fixture.short_name(name)
         shares[name] = shares.get(name, 0.0) + float(value) ** 2
+    if not shares:
+        raise fixture.SimulationError("the noise run listed no device contributions")
     return shares
 
 

@@ -43,7 +43,7 @@ def main():
         "print idle early",
         "linearize v(rfout)",
         "wrdata tran_out.txt v(rfout)"]
-    log = fixture.run(env, "tran", fixture.deck("Taigate supply ramp and tone", env.header, body,
+    log = fixture.run(env, "tran", fixture.deck(env, "Taigate supply ramp and tone", env.header, body,
                                                 "\n".join(control)))
 
     idle = fixture.printed(log, "idle")
