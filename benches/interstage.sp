@@ -31,43 +31,26 @@ cshort tank  short 1u
 rshort short 0 1e12
 
 .control
-* live tank
-ac lin 2001 1g 6g
-let zmag = mag(v(inter))
-meas ac zpeak max zmag
-let znear = 0.99*zpeak
-meas ac fbelow when zmag=znear rise=1
-meas ac fabove when zmag=znear fall=1
-let fpeak = (fbelow + fabove)/2
-let zhalf = zpeak/sqrt(2)
-meas ac flow when zmag=zhalf rise=1
-meas ac fhigh when zmag=zhalf fall=1
-meas ac zband find zmag at=2.44e9
-let live_f0_ghz = fpeak/1e9
-let live_q = fpeak/(fhigh - flow)
-let live_rpeak_ohm = zpeak
-let live_z_2g44_ohm = zband
-let live_c_ff = 1e15/((2*pi*fpeak)^2*21e-9)
-print live_f0_ghz live_q live_rpeak_ohm live_z_2g44_ohm live_c_ff
-
-* tank grounded
-alter rshort 1e-3
-ac lin 2001 1g 6g
-let zmag = mag(v(inter))
-meas ac zpeak max zmag
-let znear = 0.99*zpeak
-meas ac fbelow when zmag=znear rise=1
-meas ac fabove when zmag=znear fall=1
-let fpeak = (fbelow + fabove)/2
-let zhalf = zpeak/sqrt(2)
-meas ac flow when zmag=zhalf rise=1
-meas ac fhigh when zmag=zhalf fall=1
-meas ac zband find zmag at=2.44e9
-let shorted_f0_ghz = fpeak/1e9
-let shorted_q = fpeak/(fhigh - flow)
-let shorted_rpeak_ohm = zpeak
-let shorted_z_2g44_ohm = zband
-let shorted_c_ff = 1e15/((2*pi*fpeak)^2*21e-9)
-print shorted_f0_ghz shorted_q shorted_rpeak_ohm shorted_z_2g44_ohm shorted_c_ff
+* Each pass ends by grounding the tank, so the second pass sees it shorted.
+foreach pass live shorted
+  ac lin 2001 1g 6g
+  let zmag = mag(v(inter))
+  meas ac zpeak max zmag
+  let znear = 0.99*zpeak
+  meas ac fbelow when zmag=znear rise=1
+  meas ac fabove when zmag=znear fall=1
+  let fpeak = (fbelow + fabove)/2
+  let zhalf = zpeak/sqrt(2)
+  meas ac flow when zmag=zhalf rise=1
+  meas ac fhigh when zmag=zhalf fall=1
+  meas ac zband find zmag at=2.44e9
+  let {$pass}_f0_ghz = fpeak/1e9
+  let {$pass}_q = fpeak/(fhigh - flow)
+  let {$pass}_rpeak_ohm = zpeak
+  let {$pass}_z_2g44_ohm = zband
+  let {$pass}_c_ff = 1e15/((2*pi*fpeak)^2*21e-9)
+  print {$pass}_f0_ghz {$pass}_q {$pass}_rpeak_ohm {$pass}_z_2g44_ohm {$pass}_c_ff
+  alter rshort 1e-3
+end
 .endc
 .end

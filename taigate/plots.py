@@ -7,7 +7,7 @@
     python3 -m taigate.plots RUN_FOLDER OUTPUT.png
 
 RUN_FOLDER is the folder of one rf testbench run, which holds the
-Touchstone files corner_band_0.s2p to corner_band_7.s2p and noise.log.
+Touchstone files corner_band_0.s2p to corner_band_7.s2p and command.log.
 """
 
 import re
@@ -28,7 +28,7 @@ BAND  = (2.40, 2.48)
 
 
 def chosen_code(folder):
-    log = (folder / "command.log")
+    log = folder / "command.log"
     if not log.is_file():
         raise MeasurementError(f"{log} does not exist")
     found = re.findall(r"(?m)^code = (\d+)$", log.read_text())

@@ -25,6 +25,10 @@ BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg", "xdut.xcore.bias_cas"
 # Noise and operating point at the held code
 # ------------------------------------------------------------------------------
 
+def vector_name(node):
+    return node.replace(".", "_")
+
+
 def noise_and_op(env, code, paths):
     body = "\n".join([
         fixture.supply_and_trim(code, env.vdd),
@@ -37,9 +41,8 @@ def noise_and_op(env, code, paths):
                     f"let vdsat{index} = {fixture.device_vector(path, 'vdsat')}",
                     f"let id{index} = {fixture.device_vector(path, 'id')}",
                     f"print vds{index} vdsat{index} id{index}"]
-    for node in BIAS_NODES:
-        control.append(f"let {node.replace('.', '_')} = v({node})")
-    control.append("print " + " ".join(node.replace(".", "_") for node in BIAS_NODES))
+    control += [f"let {vector_name(node)} = v({node})" for node in BIAS_NODES]
+    control.append("print " + " ".join(map(vector_name, BIAS_NODES)))
     control += ["print i(vdd)",
                 f"noise v(rfout) vsrc lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1",
                 "setplot noise1",
@@ -127,8 +130,7 @@ def main():
             saturated.append(vds - vdsat)
     print(f"op_margin_min_mv = {min(saturated) * 1e3:.0f}")
     for node in BIAS_NODES:
-        name = node.replace(".", "_")
-        print(f"op_{fixture.short_name(node)}_v = {fixture.printed(log, name):.4f}")
+        print(f"op_{fixture.short_name(node)}_v = {fixture.printed(log, vector_name(node)):.4f}")
 
     # noise contributions
     shares = contributions(log)
