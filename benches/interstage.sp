@@ -1,17 +1,19 @@
 Taigate interstage impedance testbench
 * ----------------------------------------------------------------------------
-* interstage.sp    Interstage impedance with the tank live and shorted
+* interstage.sp    Interstage impedance at both ends of the trim range
 * ----------------------------------------------------------------------------
 
 .include ip/coil_q10.sp
 .option num_threads=1
+.param lint=27n
+.csparam lint={lint}
 
 * supply and bias
 vdd    vdd   0 {vdd}
 iref   vdd   iref 50u
 rref   vdd   iref 1meg
-vtrim0 trim0 0 {vdd}
-vtrim1 trim1 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
 * core, coils and 50 ohm terminations
@@ -19,20 +21,33 @@ rsrc   rfin  0 50
 rload  rfout 0 50
 xcore  rfin source inter tank rfout iref trim0 trim1 trim2 vdd 0 taigate_core
 xls    source 0     coil_q10 ind=10n
-xl1    inter  vdd   coil_q10 ind=21n
+xl1    inter  vdd   coil_q10 ind={lint}
 xl2    tank   vdd   coil_q10 ind=6n
 
 * probe current into the interstage
 iprobe 0 inter dc 0 ac 1
 
-* The second pass grounds the tank through 1 uF, which removes the
-* feedback of the tank through the CS gate-drain capacitance.
-cshort tank  short 1u
-rshort short 0 1e12
-
 .control
-* Each pass ends by grounding the tank, so the second pass sees it shorted.
-foreach pass live shorted
+* Code 0 and code 7 put the tank at the two ends of its range, so any
+* pull of the tank on the interstage shows as a change between them.
+* The result vectors are made before the first analysis, in the constants
+* plot, so they outlive each destroyed analysis plot.
+let supply = vector(1)*0
+let f0_ghz = vector(2)*0
+let q = vector(2)*0
+let rpeak_ohm = vector(2)*0
+let z_2g44_ohm = vector(2)*0
+let c_ff = vector(2)*0
+op
+let supply[0] = v(vdd)
+destroy $curplot
+
+let index = 0
+foreach code 0 7
+  let level = supply*$code/7
+  alter vtrim0 dc = $&level
+  alter vtrim1 dc = $&level
+  alter vtrim2 dc = $&level
   ac lin 2001 1g 6g
   let zmag = mag(v(inter))
   meas ac zpeak max zmag
@@ -44,13 +59,33 @@ foreach pass live shorted
   meas ac flow when zmag=zhalf rise=1
   meas ac fhigh when zmag=zhalf fall=1
   meas ac zband find zmag at=2.44e9
-  let {$pass}_f0_ghz = fpeak/1e9
-  let {$pass}_q = fpeak/(fhigh - flow)
-  let {$pass}_rpeak_ohm = zpeak
-  let {$pass}_z_2g44_ohm = zband
-  let {$pass}_c_ff = 1e15/((2*pi*fpeak)^2*21e-9)
-  print {$pass}_f0_ghz {$pass}_q {$pass}_rpeak_ohm {$pass}_z_2g44_ohm {$pass}_c_ff
-  alter rshort 1e-3
+  let f0_ghz[index] = fpeak/1e9
+  let q[index] = fpeak/(fhigh - flow)
+  let rpeak_ohm[index] = zpeak
+  let z_2g44_ohm[index] = zband
+  let c_ff[index] = 1e15/((2*pi*fpeak)^2*lint)
+  destroy $curplot
+  let index = index + 1
 end
+
+* figures
+let index = 0
+foreach code 0 7
+  let value = f0_ghz[index]
+  echo code{$code}_f0_ghz = $&value
+  let value = q[index]
+  echo code{$code}_q = $&value
+  let value = rpeak_ohm[index]
+  echo code{$code}_rpeak_ohm = $&value
+  let value = z_2g44_ohm[index]
+  echo code{$code}_z_2g44_ohm = $&value
+  let value = c_ff[index]
+  echo code{$code}_c_ff = $&value
+  let index = index + 1
+end
+let q_max = vecmax(q)
+let f0_shift_mhz = (f0_ghz[0] - f0_ghz[1])*1e3
+echo q_max = $&q_max
+echo f0_shift_mhz = $&f0_shift_mhz
 .endc
 .end

@@ -79,10 +79,16 @@ let q_min = vecmin(q_bank)
 let r_shunt_min = vecmin(r_shunt)
 let idd_max = vecmax(idd_ua)
 
+* switched units
+* Code 7 has every unit on and code 0 every unit off, so their Q is that
+* of one unit in each state.
+let q_unit_on = q_bank[7]
+let q_unit_off = q_bank[0]
+
 * finite check
 * A NaN fails every comparison, so it is caught here with the marker.
 let finite = 1
-foreach name supply cap_ff q_bank r_shunt idd_ua steps step_min step_max q_min r_shunt_min idd_max
+foreach name supply cap_ff q_bank r_shunt idd_ua steps step_min step_max q_min r_shunt_min idd_max q_unit_on q_unit_off
   let index = 0
   while index < length($name)
     let value = $name[index]
@@ -106,6 +112,8 @@ end
 echo step_min_ff = $&step_min
 echo step_max_ff = $&step_max
 echo q_min = $&q_min
+echo q_unit_on = $&q_unit_on
+echo q_unit_off = $&q_unit_off
 echo r_shunt_min_ohm = $&r_shunt_min
 echo idd_max_ua = $&idd_max
 .endc

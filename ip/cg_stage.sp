@@ -2,31 +2,39 @@
 * cg_stage.sp    Cascoded common-gate input stage
 * ----------------------------------------------------------------------------
 
-.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG BIAS_CAS VDD VSS
+.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS
 
 * input DC block
-* 2 x 1.8 pF gives 18 ohm in series at 2.44 GHz; Ls is sized a little low
-* so its susceptance cancels it
-xcin1  RFIN SOURCE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcin2  RFIN SOURCE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2 x 3.5 pF leaves 9 ohm in series at 2.44 GHz, which the inductive
+* part of the source node cancels. The bottom plates face RFIN, so their
+* substrate capacitance sits on the 50 ohm side.
+xcin1  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcin2  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * common-gate device
-* 44 x 2.5 um at 2.2 mA: gm + gmb about 22 mS, so 1/gm sets the 50 ohm match;
-* the finger matches the one-finger replica in bias_tree (ratio 44)
-xm1    CASC BIAS_CG SOURCE VSS sky130_fd_pr__nfet_01v8 l=0.15 w=110 nf=44
-+      ad=15.95 as=16.675 pd=122.76 ps=128.34
+* 64 x 2.5 um at about 2.1 mA. The finger matches the one-finger replica
+* in bias_tree, but the 30 mV drop of Ls's series resistance holds M1 below
+* 64 times the replica current. gm + gmb near 28 mS puts the input
+* resistance at 30 to 38 ohm, a little below 50 ohm, for noise.
+xm1    CASC BIAS_CG SOURCE VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=64
++      ad=23.2 as=23.925 pd=178.56 ps=184.14
 
 * cascode
-* 44 x 1.25 um: half the width of M1 keeps the INTERSTAGE drain load low
-xm2    INTERSTAGE BIAS_CAS CASC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=55 nf=44
-+      ad=7.975 as=8.3375 pd=67.76 ps=70.84
+* 64 x 1.25 um: half the width of M1 keeps the INTERSTAGE drain load low.
+* The gate sits at VDD, so the interstage swing divides between M2 and M1
+* and neither sees more than its rating at the input limit.
+xm2    INTERSTAGE VDD CASC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=64
++      ad=11.6 as=11.9625 pd=98.56 ps=101.64
 
 * gate bypass
 * 3.6 pF holds the M1 gate within 18 ohm of ground at 2.44 GHz, so the
-* input resistance stays 1/gm; the cascode gate needs less
+* input resistance stays 1/gm
 xcbcg1 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcbcg2 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbcas BIAS_CAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* supply decoupling
+* The cascode gates return to VDD, so VDD is held to VSS on chip.
+xcdec  VDD      VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * interstage damping
 * about 800 ohm, which with the coil's own loss gives R_int near 650 ohm

@@ -3,11 +3,8 @@
 * ----------------------------------------------------------------------------
 
 .subckt taigate_core RFIN SOURCE INTERSTAGE TANK RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS
-xcg    RFIN SOURCE INTERSTAGE BIAS_CG BIAS_CAS VDD VSS cg_stage
+xcg    RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS          cg_stage
 xcs    INTERSTAGE TANK RFOUT BIAS_CS VDD VSS           cs_stage
-xbias  IREF BIAS_CG BIAS_CAS BIAS_CS VDD VSS           bias_tree
+xbias  IREF BIAS_CG BIAS_CS VDD VSS                    bias_tree
 xtrim  TANK TRIM0 TRIM1 TRIM2 VDD VSS                  trim_bank
-
-* Estimated wire loads, removed once the core is drawn and extracted.
-xwires RFIN SOURCE INTERSTAGE TANK RFOUT IREF BIAS_CG BIAS_CAS BIAS_CS VSS core_wires
 .ends taigate_core

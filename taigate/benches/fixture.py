@@ -153,36 +153,68 @@ def printed(log, name):
 # Device list
 # ------------------------------------------------------------------------------
 
-def devices(env):
-    """Hierarchical paths of every nfet below xdut, from the netlists."""
+TOP_NODES = ["rfin", "rfout", "iref", "trim0", "trim1", "trim2", "vdd", "0"]
+
+
+def netlist_lines(path):
+    """Lines of a SPICE file with continuation lines joined and comments dropped."""
+    lines = []
+    for line in path.read_text().splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(sources):
+    """{name: (ports, [(instance, nodes, model)])} of every subcircuit."""
     cells = {}
     current = None
-    sources = [env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
     for source in sources:
-        for line in source.read_text().splitlines():
+        for line in netlist_lines(source):
             words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                current = cells.setdefault(words[1].lower(), [])
-            elif words[0].lower() == ".ends":
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                current = cells.setdefault(words[1].lower(), (ports, []))[1]
+            elif keyword == ".ends":
                 current = None
-            elif current is not None and words[0].lower().startswith("x"):
-                model = [word.lower() for word in words if "=" not in word][-1]
-                current.append((words[0].lower(), model))
+            elif current is not None and keyword.startswith("x"):
+                names = [word.lower() for word in words[1:] if "=" not in word]
+                current.append((keyword, names[:-1], names[-1]))
+    return cells
 
-    def walk(cell, path):
+
+def devices(env):
+    """Every nfet below xdut, as (path, [drain, gate, source, body] nodes).
+
+    Nodes are the names that ngspice gives them in a bench deck, so
+    v(node) reads each terminal.
+    """
+    cells = subcircuits([env.netlist] + [ROOT / name for name in OUTSIDE_CELLS])
+
+    def walk(cell, path, mapping):
         if cell not in cells:
             raise SimulationError(f"subcircuit {cell} is not defined in the netlists")
-        for instance, model in cells[cell]:
-            if model == NFET:
-                yield f"{path}.{instance}"
-            elif model.startswith("sky130_fd_pr__"):
-                continue
-            else:
-                yield from walk(model, f"{path}.{instance}")
+        ports, instances = cells[cell]
+        if len(ports) != len(mapping):
+            raise SimulationError(f"{path}: {cell} has {len(ports)} ports, given {len(mapping)}")
+        nodes = dict(zip(ports, mapping))
 
-    found = list(walk("taigate_lna", "xdut"))
+        def node(name):
+            return nodes.get(name, "0" if name == "0" else f"{path}.{name}")
+
+        for instance, names, model in instances:
+            if model == NFET:
+                yield f"{path}.{instance}", [node(name) for name in names]
+            elif not model.startswith("sky130_fd_pr__"):
+                yield from walk(model, f"{path}.{instance}", [node(name) for name in names])
+
+    found = list(walk("taigate_lna", "xdut", TOP_NODES))
     if not found:
         raise SimulationError("no nfet found under taigate_lna")
     return found

@@ -17,7 +17,7 @@ TARGET_HZ  = 2.44e9
 BAND       = (2.40e9, 2.48e9)
 SOURCE_OHM = 50.0
 NOISE_TOP  = 10
-BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg", "xdut.xcore.bias_cas",
+BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg",
               "xdut.xcore.bias_cs", "xdut.interstage", "xdut.tank")
 
 
@@ -97,7 +97,7 @@ def main():
         figures[f"{name}_min_ghz"] = worst[1] / 1e9
         figures[f"{name}_min_code"] = worst[2]
 
-    paths = fixture.devices(env)
+    paths = [path for path, _ in fixture.devices(env)]
     log = noise_and_op(env, code, paths)
     inoise = fixture.printed(log, "inoise_spectrum")
     onoise = fixture.printed(log, "onoise_spectrum")

@@ -1,0 +1,83 @@
+# ==============================================================================
+# stress.py
+# Largest terminal voltages at the maximum input level
+# ==============================================================================
+
+import numpy as np
+
+from taigate.benches import fixture
+from taigate.iip3 import tone_amplitudes
+from taigate.spicedata import read_real
+
+TONE_HZ    = 2.44e9
+LEVEL_DBM  = -20.0
+SOURCE_OHM = 50.0
+STOP       = 200e-9
+STEP       = 4e-12
+CYCLES     = 61
+PAIRS      = (("dg", 0, 1), ("ds", 0, 2), ("gs", 1, 2), ("gb", 1, 3), ("db", 0, 3), ("sb", 2, 3))
+DEVICE     = ("dg", "ds", "gs", "gb")
+JUNCTION   = ("db", "sb")
+
+
+def emf_amplitude(dbm):
+    """Open-circuit amplitude of a source whose available power is dbm."""
+    return float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)))
+
+
+def main():
+    env = fixture.environment()
+    code, _ = fixture.trim(env)
+    found = fixture.devices(env)
+
+    # device groups
+    # Fingers that share all four nets see the same voltages, so each
+    # group is measured once and named after its first member.
+    groups = {}
+    for path, nodes in found:
+        groups.setdefault(tuple(nodes), path)
+
+    body = "\n".join([
+        fixture.supply_and_trim(code, env.vdd),
+        f"vsrc  source 0 dc 0 sin(0 {emf_amplitude(LEVEL_DBM):.6g} {TONE_HZ:g})",
+        f"rsrc  source rfin {SOURCE_OHM:g}",
+        f"rload rfout 0 {SOURCE_OHM:g}"])
+
+    def voltage(node):
+        return "0" if node == "0" else f"v({node})"
+
+    # The run starts from the operating point, so the tone's first cycles
+    # and the bias shift that rectification brings are both inside it.
+    control = [f"tran {STEP:g} {STOP:g} 0 {STEP:g}"]
+    for index, nodes in enumerate(groups):
+        for pair, first, second in PAIRS:
+            difference = f"{voltage(nodes[first])} - {voltage(nodes[second])}"
+            control.append(f"let {pair}{index} = vecmax(abs({difference}))")
+            control.append(f"print {pair}{index}")
+    control += ["linearize v(rfout)", "wrdata stress_out.txt v(rfout)"]
+    log = fixture.run(env, "stress", fixture.deck(env, "Taigate terminal voltages at the input limit",
+                                                  env.header, body, "\n".join(control)))
+
+    # output tone over the last whole cycles
+    time, (output,) = read_real(env.folder / "stress_out.txt", 1)
+    samples = int(round(CYCLES / TONE_HZ / STEP)) + 1
+    if time.size < samples:
+        raise fixture.SimulationError(f"transient ended early: {time.size} of {samples} samples")
+    amplitude = tone_amplitudes(time[-samples:], output[-samples:], [TONE_HZ])[0]
+    output_dbm = 10 * np.log10(amplitude ** 2 / (2 * SOURCE_OHM) / 1e-3)
+
+    print(f"code = {code}")
+    print(f"level_dbm = {LEVEL_DBM:.1f}")
+    print(f"output_dbm = {output_dbm:.3f}")
+    print(f"gain_db = {output_dbm - LEVEL_DBM:.3f}")
+    worst = {pair: 0.0 for pair, _, _ in PAIRS}
+    for index, path in enumerate(groups.values()):
+        name = fixture.short_name(path)
+        for pair, _, _ in PAIRS:
+            value = fixture.printed(log, f"{pair}{index}")
+            worst[pair] = max(worst[pair], value)
+            print(f"{name}_{pair}_v = {value:.3f}")
+    for pair, value in worst.items():
+        print(f"max_{pair}_v = {value:.3f}")
+    print(f"max_device_v = {max(worst[pair] for pair in DEVICE):.3f}")
+    print(f"max_junction_v = {max(worst[pair] for pair in JUNCTION):.3f}")
