@@ -25,7 +25,7 @@ ngspice 45 stopped with a segmentation fault on ``print`` of several ``@m`` devi
 4. mu fell to 1.0001 below the band
 -----------------------------------
 
-The first tt rf run gave mu = 1.0001 at 0.1 GHz. The capacitor divider is lossless there, so |S22| approached 1 and mu approached 1 / |S22|. A 2 kohm poly resistor from RFOUT to VSS (Rout) now gives the output a real loss at low frequency for about 0.2 dB of gain.
+The first tt rf run gave mu = 1.0001 at 0.1 GHz. The capacitor divider is lossless there, so the magnitude of S22 approached 1 and mu approached its inverse. A 2 kohm poly resistor from RFOUT to VSS (Rout) now gives the output a real loss at low frequency for about 0.2 dB of gain.
 
 The least mu then moved to 10 GHz at code 7, where C2 again shorts the output. It is 1.0095 at tt and 1.0077 at slow_cold, which is a thin margin to carry into extraction.
 
@@ -46,14 +46,131 @@ The first cut of the bank (4.3 um MIM unit and a 12 um switch) gave a 33 fF step
 
 The switched-unit Q is about 52 at tt but about 31 at slow_hot, against a budget of 40, in single-unit AC runs outside the committed testbench. A wider switch would push the off capacitance past 0.3 of the unit. The slow corners use low codes with few switches on, which limits the effect, and the rows pass there. The miss stays in ``signoff/pending`` as ``trim_unit_q``.
 
-The same runs estimate that an off switch drain reaches about VDD + 0.77 V under a 1 V tank swing, above the device rating. That is listed as ``trim_off_drain_swing`` and still needs a transient.
+The same runs estimate that an off switch drain reaches about VDD + 0.77 V under a 1 V tank swing, above the device rating. The stress testbench of note 10 confirmed it, and the keepers now return to mid-supply.
 
 8. The tank sharpens the interstage
 -----------------------------------
 
-The interstage testbench injects a current into INTERSTAGE. With the tank grounded the interstage resonates at 3.04 GHz with Q = 1.69 (130 fF with L1 = 21 nH), as the plan intends. With the tank live, M3's gate-drain capacitance couples the tuned tank back into the interstage, which then peaks at 2.38 GHz with Q = 5.5 and 736 ohm at 2.44 GHz. The combined response meets every row at the four corners, but the interstage is sharper than the plan's loaded Q of 2. A narrower M3 or a cascode in the CS stage would reduce the coupling and is left for the corner work.
+The interstage testbench injects a current into INTERSTAGE. With the tank grounded the interstage resonates at 3.04 GHz with Q = 1.69 (130 fF with L1 = 21 nH), as the plan intends. With the tank live, M3's gate-drain capacitance couples the tuned tank back into the interstage, which then peaks at 2.38 GHz with Q = 5.5 and 736 ohm at 2.44 GHz. The combined response meets every row at the four corners, but the interstage is sharper than the plan's loaded Q of 2. The cascode of note 10 removes the coupling, and note 12 retunes the interstage on its own.
 
 9. The idle current was read before the bias had settled
 ---------------------------------------------------------
 
 The first tran testbench read the idle current from 600 to 700 ns after a 100 ns supply ramp. At slow_cold the current still moved by 2.5% between the 100 ns windows before and in that span, because BIAS_CG charges its 3.6 pF bypass through 20 kohm and settles with a time constant near 110 ns. The testbench now starts the tone at 1.2 us, reads the idle current from 1.1 to 1.2 us and prints the change from the window before (``idle_drift_pct``), which is 0.024% at slow_cold and 0.004% at tt.
+
+10. The tank swing overstressed M3 and the off trim switches
+------------------------------------------------------------
+
+A 2.44 GHz tone of -20 dBm available power at tt (code 3) swung TANK about 1.05 V either side of VDD. The stress testbench of the first cut gave 2.77 V from drain to source and 2.11 V from drain to gate on M3, and 2.62 V from drain to source and 2.40 V from drain to gate on an off trim switch, whose drain keeper held it at VDD. The interstage swing also put 1.81 V across M2 at tt, which grows with VDD.
+
+M4 now cascodes M3 with its gate at VDD, and M2's gate moves from the replica stack to VDD as well, so each stage's swing divides between two devices. The keepers of the off switches return to MID, a 10 kohm divider at VDD/2, so an off drain swings about mid-supply. The same run on the repaired schematic gives at most 1.67 V from drain to source (M4) and 1.80 V overall at tt, where 1.80 V is the cascode gates' own gate-body voltage at VDD.
+
+11. An on trim switch put its own ripple above VDD
+--------------------------------------------------
+
+With the trim pins at VDD, an on switch carries its unit's RF current, so its drain ripples by about 12 mV and its gate, which follows through Cgd, by half that. The stress testbench at fast_cold gave 1.987 V from gate to drain, above the 1.98 V limit, although nothing but that ripple sits on top of the supply. Each bit's gates now sit behind a 3 kohm and 100 kohm divider, 3% below the pin, which gives 1.93 V at fast_cold for a few percent more on-resistance.
+
+12. The cascode left the interstage tuned to 2.9 GHz
+----------------------------------------------------
+
+Once M4 stopped M3's gate-drain capacitance from coupling the tank back, the interstage testbench gave the same resonance with the tank live and grounded, 2.91 GHz with Q = 1.67 and 143 fF. That is the interstage's own tuning, which the first cut had hidden, and S21 at 2.44 GHz fell to 15.3 dB. L1 is now 27 nH, so the interstage peaks near 2.5 GHz at codes 0 and 7 with Q between 1.3 and 1.7 at every corner.
+
+13. The replica copied a coil resistance that does not move with the resistor corner
+-------------------------------------------------------------------------------------
+
+The bias replica carried a poly resistor equal to 44 times Ls's 15 ohm of series resistance, so that M1's source drop would be mirrored. The coil is outside the core and does not follow the poly corners, so at ss with low resistors (1.62 V, 85 C) M1 drew 2.02 mA against 2.18 mA at slow_hot, and the noise figure there was 5.10 dB. The replica's source is now grounded and M1 has 64 fingers, so Ls's fixed 32 mV drop holds M1 near 2.07 mA at every corner and crossing.
+
+14. M4 came within 7 mV of its rating at a crossing
+---------------------------------------------------
+
+With 110 ohm of degeneration, the crossing of ss transistors with low passives at 1.98 V and -40 C gave 18.1 dB of S21 and 1.973 V from drain to source on M4 at -20 dBm. The drain-source voltage of M4 at the tank's peak is the tank amplitude plus nearly a threshold, so it follows the gain. The degeneration is now five 620 ohm units (125 ohm) with RSHIFT lengthened to hold 2.5 mA in M3, which takes 0.8 dB of gain, gives 1.90 V there and moves the two-tone intercept at tt from -8.0 to -7.3 dBm.
+
+15. Noise margin and the noise figure stretch row
+-------------------------------------------------
+
+The crossing of ss transistors with low resistors and capacitors at 1.62 V and 85 C is the noisiest case, because M1's gm is lowest there and the devices are hot while the source stays at 290 K. The first cut gave 5.08 dB there and 4.02 dB at tt. The attempts below are rf testbench runs on the schematic, at tt and at that crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Attempt
+     - NF at tt
+     - NF at crossing
+     - Outcome
+   * - L1 21 to 30 nH after the cascode, so the interstage peaks in band
+     - 3.88 dB
+     - 5.10 dB
+     - Kept, in the retuned form of note 12
+   * - R1 from 810 ohm to 1.2 and 1.6 kohm, for less damping noise
+     - 3.67 and 3.55 dB
+     - 4.81 and 4.67 dB
+     - Refused. The CS stage then sees so much swing that the two-tone IM3 slope reaches 3.6 and the fit is no longer in the weakly nonlinear range, even with more degeneration.
+   * - M1 at 50 to 72 fingers with the replica source grounded and 2 x 3.5 pF input blocks
+     - 3.74 to 3.53 dB
+     - 4.93 to 4.63 dB
+     - 64 fingers kept. S11 at fast_cold falls from -13.1 dB at 56 fingers to -11.6 dB at 64 and -10.5 dB at 72, so more current buys noise with the input match.
+   * - Final schematic, with the degeneration of note 14
+     - 3.77 dB
+     - 4.91 dB
+     - The stretch row is met at tt and the crossing keeps 0.59 dB to the 5.5 dB limit.
+
+16. Crossings of the specification's ranges
+-------------------------------------------
+
+``make crossings`` runs the rf, tran, stress, trim_bank and interstage testbenches once at the four locked corners and ten crossings, outside CI, through ``crossings/taigate_crossings.toml``. The crossings are slow transistors cold at 1.98 V (``ss_cold_hv``), fast transistors hot at 1.62 V (``ff_hot_lv``), and ss transistors with low resistors and capacitors and ff transistors with high ones, each at -40 and 85 C and at 1.62 and 1.98 V. Every run holds the code that the trim chose at 27 C and 1.8 V on the same die. In the tables below, Code is that code, Peak the peak offset, mu the least mu factor, Tone the gain of the tran testbench, Stress the largest terminal voltage at -20 dBm, Int Q the interstage Q and Margin the least VDS - VDSAT of any device that must saturate.
+
+The first run was made on the schematic before the core was drawn, with a 9 x 9 um fixed tank MIM, R1 5.9 um long and RSHIFT in one piece. Every row was met at every case. Stress never falls below the supply, because the cascode gates sit at VDD and their gate-body voltage is the supply itself.
+
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+Case            Code     S21      NF     S11    Peak      mu    Tone  Stress   Int Q  Margin
+\                        dB      dB      dB     MHz              dB       V             mV
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+tt                 3   16.89    3.77  -14.55    12.1    1.01   16.87    1.80    1.45     454
+slow_hot           1   16.13    4.74  -17.14     3.1    1.01   16.10    1.67    1.66     199
+slow_cold          1   17.01    3.10  -13.92     2.1    1.01   16.98    1.70    1.60     228
+fast_cold          6   17.65    2.76  -11.64    13.3    1.02   17.63    1.98    1.26     718
+ss_cold_hv         1   17.69    2.84  -12.01     6.9    1.01   17.67    1.98    1.58     544
+ff_hot_lv          6   15.91    4.67  -18.21    10.8    1.02   15.89    1.62    1.32     366
+ss_low_cold_lv     6   16.64    3.26  -13.59     2.5    1.02   16.62    1.76    1.27     312
+ss_low_cold_hv     6   17.34    2.99  -11.77     7.4    1.02   17.31    1.98    1.26     629
+ss_low_hot_lv      6   15.70    4.91  -16.68     2.6    1.02   15.68    1.62    1.33     290
+ss_low_hot_hv      6   16.38    4.58  -14.63     7.8    1.02   16.36    1.98    1.32     607
+ff_high_cold_lv    1   17.11    2.92  -14.73    15.7    1.01   17.09    1.65    1.56     305
+ff_high_cold_hv    1   17.96    2.62  -11.93    21.7    1.01   17.94    1.98    1.55     627
+ff_high_hot_lv     1   16.32    4.49  -18.80    15.9    1.01   16.30    1.62    1.63     270
+ff_high_hot_hv     1   17.07    4.10  -15.49    22.6    1.01   17.05    1.98    1.62     593
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+The second run was made on Magic's extraction of the drawn core, after the changes of note 17. Every row is met at every case again. The worst cases are the noise figure at ss with low passives, 85 C and 1.62 V (5.33 dB, 0.17 dB inside the limit), S11 at fast_cold (-10.96 dB) and the interstage Q at slow_hot (1.96). The trim_bank testbench simulates the bank's own schematic in both runs, because the bank is drawn inside the core and not as a cell of its own. Its least on-state unit Q is 30.2 at slow_hot.
+
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+Case            Code     S21      NF     S11    Peak      mu    Tone  Stress   Int Q  Margin
+\                        dB      dB      dB     MHz              dB       V             mV
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+tt                 3   16.01    3.98  -14.17     4.0   1.009   15.98    1.80    1.75     455
+slow_hot           1   15.03    5.14  -17.35    28.9   1.006   14.98    1.62    1.96     204
+slow_cold          1   16.04    3.38  -14.33    22.7   1.007   16.00    1.66    1.88     227
+fast_cold          6   16.99    2.84  -10.96    14.2   1.014   16.97    1.98    1.55     715
+ss_cold_hv         1   16.86    3.06  -12.35    14.5   1.007   16.83    1.98    1.87     543
+ff_hot_lv          6   15.16    4.82  -16.45     8.4   1.012   15.14    1.62    1.61     366
+ss_low_cold_lv     6   15.74    3.55  -13.89     4.2   1.013   15.72    1.68    1.53     310
+ss_low_cold_hv     6   16.52    3.23  -12.02     9.3   1.013   16.50    1.98    1.53     627
+ss_low_hot_lv      6   14.69    5.33  -16.63     0.4   1.012   14.67    1.62    1.59     291
+ss_low_hot_hv      6   15.47    4.93  -14.74     6.0   1.012   15.45    1.98    1.59     608
+ff_high_cold_lv    1   16.30    3.00  -13.65     8.5   1.007   16.27    1.62    1.87     304
+ff_high_cold_hv    1   17.21    2.68  -11.28     3.6   1.007   17.18    1.98    1.88     627
+ff_high_hot_lv     1   15.45    4.63  -17.16    13.3   1.007   15.41    1.62    1.95     275
+ff_high_hot_hv     1   16.27    4.21  -14.54     7.7   1.007   16.23    1.98    1.95     598
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+17. What the extraction moved
+-----------------------------
+
+The first rf run on the extracted core put tt at code 0 with the peak 32 MHz below 2.44 GHz. About 90 fF more sits on TANK in the extraction. Part of it is wiring, and part is met4 over met3 under each MIM's top plate, which Magic counts as wiring although the top plate shields it, so every MIM reads 4 to 6% high. The fixed tank MIM is now 6 x 6 um against 9 x 9 um on the schematic, and the extracted tt picks code 3 with the peak 4 MHz from 2.44 GHz. The schematic alone now sits one code high, and at fast_cold its tank runs out of range (113 MHz), which is why every row is taken on the extraction.
+
+RSHIFT is drawn as five straight segments, and each segment brings a head of its own. The first extraction had 9.5 kohm there against 7.4 kohm in the one-piece schematic resistor, and 3.05 mA in M3. The schematic now lists the five segments as drawn, 2 um each, and M3 draws 2.49 mA in both views.
+
+The interstage capacitance grew from 160 to 190 fF, mostly wiring on INTERSTAGE and on M1's drain, and the interstage Q reached 2.05 at slow_hot against the project's limit of 2. R1 is now 5.5 um long instead of 5.9 um, which gives 1.96 and costs 0.05 dB of noise figure there. The wiring on M1's drain (71 fF) also doubles M2's share of the output noise, from 4 to 8.5% at slow_hot. Together these take the noise figure at slow_hot from 4.74 dB on the schematic to 5.14 dB. The least mu is 1.0061 on the extraction (slow_hot, at 10 GHz), so the thin margin of note 4 holds.
+
+One more attempt was made at the noise margin on the extraction. Ls at 9 nH instead of 10 nH gives 5.04 dB at slow_hot, because its smaller series resistance lets M1 draw more current, but S11 at fast_cold falls to -10.71 dB, so Ls stays at 10 nH.

@@ -4,7 +4,7 @@ Taigate design review
 1. Findings on the plan
 -----------------------
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked through a concrete case, and the plan was fixed without easing any limit of the specification. The last column names the testbench or run that covers the finding, or says plainly that nothing covers it yet. Figures quoted here are schematic figures from ``signoff run signoff/taigate.toml``.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was worked through a concrete case, and the plan was fixed without easing any limit of the specification. The last column names the testbench or run that covers the finding, or says plainly that nothing covers it yet. Figures quoted in this section were schematic figures of the first cut, from ``signoff run signoff/taigate.toml``, where they are not said to come from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -19,27 +19,27 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The locked configuration is of kind models, which runs no DRC, LVS or extraction, so a layout fault caught by LVS could not be declared there.
      - Blocks the design
      - The locked rows stay in ``signoff/taigate.toml``. The drawn core gets its own configuration, ``signoff/taigate_core.toml`` of kind analog, with DRC, LVS, extraction and the layout fault.
-     - Not covered yet: the core is not drawn (``layout_taigate_core`` in ``signoff/pending``).
+     - ``signoff run signoff/taigate_core.toml -j 1`` passes DRC in both decks and LVS, and its planted fault (one trim unit's via2 left out) is caught by LVS.
    * - R2
      - Estimated wire loads written as ideal capacitors inside taigate_core would make LVS of the drawn core fail.
      - Blocks LVS
      - The wire loads live in their own subcircuit, core_wires, which taigate_core instantiates once and loses when the core is drawn.
-     - Built in ``ip/core_wires.sp``. LVS is not covered yet.
+     - core_wires served the first cut and was removed when the core was drawn. LVS of the drawn core against taigate_core passes in ``signoff/taigate_core.toml``.
    * - R3
      - BIAS_CAS at 0.95 V leaves M1 in triode at tt and at slow_cold.
      - Blocks the design
-     - BIAS_CAS comes from a replica of M2 stacked on a replica of M1, with a poly level shift that holds the M1 replica at about 0.3 V of VDS.
-     - The rf testbench prints VDS - VDSAT of every device at every corner (``op_*_margin_mv``). The least margin of a device that must saturate is 162 mV at tt, 167 mV at slow_hot, 209 mV at slow_cold and 163 mV at fast_cold. The crossings are not run yet.
+     - BIAS_CAS came from a replica stack in the first cut. Since the review of the first cut (F1) the cascode gate sits at VDD, which gives M1 about 0.8 V of VDS, and the replica is one diode-connected M1 finger.
+     - The rf testbench prints VDS - VDSAT of every device group at every corner (``op_*_margin_mv``). On the extracted core the least margin of a device that must saturate is 455 mV at tt, 204 mV at slow_hot, 227 mV at slow_cold and 715 mV at fast_cold, and 275 mV at the worst crossing.
    * - R4
      - The noise terms summed to 4.3 dB at tt and 5.2 to 5.3 dB at slow_hot, close to the 5.5 dB limit before extraction.
      - Costs margin
      - Gain moved to the interstage, M1 biased at gm Rs about 1.1, and the targets restated as 4.3 dB at tt and 5.1 dB at slow_hot.
-     - The rf testbench prints ``nf_db`` and the ten largest noise contributions at every corner. The noise figure is 4.02 dB at tt and 4.81 dB at slow_hot. At tt the source gives 39.6% of the output noise, M1 38.7% and R1 8.4%.
+     - The rf testbench prints ``nf_db`` and the ten largest noise contributions at every corner. On the extracted core the noise figure is 3.98 dB at tt and 5.14 dB at slow_hot.
    * - R5
      - The trim range was sized for a 12% MIM spread with uniform steps, and fast_cold ran out of codes.
      - Costs margin
      - The range covers the whole tank spread, the typical corner sits at code 3, and the steps are taken from the tank equation.
-     - The rf testbench prints the chosen code, the peak offset and the peak of all eight codes at every corner. The codes are 3 (tt), 1 (slow_hot and slow_cold) and 5 (fast_cold), with at most 7.9 MHz of offset. The steps at tt run from 46.1 MHz (code 0 to 1) to 36.6 MHz (code 6 to 7).
+     - The rf testbench prints the chosen code, the peak offset and the peak of all eight codes at every corner. On the extracted core the codes are 3 (tt), 1 (slow_hot and slow_cold) and 6 (fast_cold), with at most 28.9 MHz of offset (slow_hot), and the steps at tt run from 50 MHz (code 0 to 1) to 33 MHz (code 6 to 7).
    * - R6
      - The model had no tank loss, and any omitted shunt loss below 8 kohm moves its peak S21 past the 0.5 dB agreement limit.
      - Breaks model agreement
@@ -80,3 +80,43 @@ A second reading of the plan found three more cases. Each was worked through the
      - Ships a die off band
      - Scale both C0 and the step by the measured capacitance ratio, measure the neighbouring code when the confirming peak is more than half a step off, and test dice between the corners.
      - Not covered yet: the production trim is not built, and the rule stands in the ``production_trim`` entry of ``signoff/pending``.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was read as a design review, with its testbenches run at the four corners. Each finding was fixed at its cause and is covered by a testbench or a run. The figures in the last column come from the extracted core at the four corners and the ten crossings of ``make crossings``, unless they are said to be schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A -20 dBm tone at 2.44 GHz (tt, code 3) put 2.77 V from drain to source on M3 and 2.62 V on an off trim switch, whose keeper held its drain at VDD (stress testbench on the first cut's schematic).
+     - Damages the part at a normal input level
+     - M4 cascodes M3 and M2's gate moves to VDD, so each stage's swing divides between two devices. The off drains are kept at MID, a VDD/2 divider, and each bit's gates sit 3% below the pin, so an on switch's own ripple stays under VDD. The stated maximum input level is -20 dBm in band.
+     - The stress testbench applies -20 dBm through 50 ohm at the held code and prints the largest gate-drain, drain-source, gate-source and gate-body voltage of every device group. The project row overstress holds the largest to 1.98 V at every corner. Its worst is 1.98 V at fast_cold, the cascode gates' own gate-body voltage at VDD. The largest drain-source voltage is 1.80 V (M4 at ss with low passives, -40 C, 1.98 V). Drain and source junctions are printed too, up to 2.94 V, against a breakdown near 12 V in the kit's own n+ to p-well diode model.
+   * - F2
+     - The output divider was centred on 2.40 GHz, with S22 of -8.8 dB at tt (first cut's rf testbench).
+     - Costs the user
+     - C1 and C2 were resized so that the S22 minimum falls at 2.44 GHz with the trimmed code.
+     - The rf testbench prints ``s22_db`` at every corner, and the project row s22 holds it to -10 dB at tt. It is -16.7 dB at tt, -15.2 dB at slow_hot, -15.3 dB at slow_cold and -13.4 dB at fast_cold.
+   * - F3
+     - Through M3's gate-drain capacitance the tank pulled the interstage to Q = 5.5 at 2.38 GHz, against 1.69 at 3.04 GHz with the tank grounded (first cut's interstage testbench at tt).
+     - Costs margin in gain and stability
+     - M4 holds M3's drain still, so the tank no longer reaches the interstage. L1 is now 27 nH, since the interstage's own tuning had been at 2.9 GHz.
+     - The interstage testbench prints Q and peak frequency at codes 0 and 7 at every corner, and the project row interstage_q holds Q to 2. The extracted core gives Q from 1.46 to 1.96 and peaks from 2.19 to 2.29 GHz, which code 7 moves by at most 57 MHz.
+   * - F4
+     - At ss transistors with low resistors and capacitors, 1.62 V and 85 C, the first cut's rf testbench gives a noise figure of 5.08 dB on the schematic.
+     - Costs margin
+     - The replica no longer copies the coil's resistance in poly, M1 has 64 fingers and the input block is 2 x 3.5 pF. The attempts and their figures are in notes 15 and 17 of the design notes.
+     - ``make crossings``, on the schematic before drawing (4.91 dB there) and on the extracted core (5.33 dB there). The stretch row is met at tt with 3.98 dB on the extracted core.
+   * - F5
+     - The figures depend on the ngspice settings that the sign-off tool writes into its start-up file. The rf testbench's noise deck at tt, run by hand on the schematic, draws 5.17 mA and gives 3.62 dB without them, against 4.72 mA and 3.82 dB with them.
+     - Misleads a user who reruns a deck
+     - The settings are stated in README.md and kept in ``spice/.spiceinit``, and the Makefile points ngspice at that file.
+     - README.md, section 4. On the extracted netlist, whose resistors carry their length alone, the same deck gives the same figures with and without the settings.

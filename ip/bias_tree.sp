@@ -6,10 +6,15 @@
 
 * level shift
 * M3 runs near the replica's current density, so its gate needs the
-* replica VGS plus its 0.31 V degeneration drop. IREF through RSHIFT
-* (7.4 kohm) supplies that drop, which then tracks the degeneration
-* resistors in process and temperature.
-xrsh   IREF  TOP  VSS sky130_fd_pr__res_high_po w=0.69 l=14.5
+* replica VGS plus its degeneration drop. IREF through RSHIFT supplies
+* that drop, which then tracks the degeneration resistors in process and
+* temperature. RSHIFT is five segments in series, as drawn, because each
+* segment's head resistance adds to the shift.
+xrsh1  IREF  SH1  VSS sky130_fd_pr__res_high_po w=0.69 l=2
+xrsh2  SH1   SH2  VSS sky130_fd_pr__res_high_po w=0.69 l=2
+xrsh3  SH2   SH3  VSS sky130_fd_pr__res_high_po w=0.69 l=2
+xrsh4  SH3   SH4  VSS sky130_fd_pr__res_high_po w=0.69 l=2
+xrsh5  SH4   TOP  VSS sky130_fd_pr__res_high_po w=0.69 l=2
 
 * M1 replica
 * One 2.5 um finger of M1 at 50 uA. Diode connected, its VDS is near

@@ -39,5 +39,5 @@ xcdec  VDD      VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * interstage damping
 * about 800 ohm, which with the coil's own loss gives R_int near 650 ohm
 * and a loaded Q under 2
-xr1    INTERSTAGE VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.9
+xr1    INTERSTAGE VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.5
 .ends cg_stage

@@ -33,7 +33,7 @@ xrdeg5 DEGEN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * fixed tank capacitance
 * sized last, so that tt picks code 3
-xctank TANK VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xctank TANK VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * output divider
 * C1 and C2 map the 50 ohm load onto the tank's own loss, with the S22

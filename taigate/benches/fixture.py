@@ -189,13 +189,13 @@ def subcircuits(sources):
     return cells
 
 
-def devices(env):
-    """Every nfet below xdut, as (path, [drain, gate, source, body] nodes).
+def kit_devices(sources, cell, path, mapping):
+    """Every kit device below instance path of cell, as (path, model, nodes).
 
-    Nodes are the names that ngspice gives them in a bench deck, so
-    v(node) reads each terminal.
+    mapping gives the nodes that the cell's ports connect to. Nodes are the
+    names that ngspice gives them in a deck, so v(node) reads each terminal.
     """
-    cells = subcircuits([env.netlist] + [ROOT / name for name in OUTSIDE_CELLS])
+    cells = subcircuits(sources)
 
     def walk(cell, path, mapping):
         if cell not in cells:
@@ -209,15 +209,101 @@ def devices(env):
             return nodes.get(name, "0" if name == "0" else f"{path}.{name}")
 
         for instance, names, model in instances:
-            if model == NFET:
-                yield f"{path}.{instance}", [node(name) for name in names]
-            elif not model.startswith("sky130_fd_pr__"):
+            if model.startswith("sky130_fd_pr__"):
+                yield f"{path}.{instance}", model, [node(name) for name in names]
+            else:
                 yield from walk(model, f"{path}.{instance}", [node(name) for name in names])
 
-    found = list(walk("taigate_lna", "xdut", TOP_NODES))
+    return list(walk(cell.lower(), path, mapping))
+
+
+def nfets(sources, cell, path, mapping):
+    """Every nfet below instance path of cell, as (path, [drain, gate, source, body])."""
+    found = []
+    for device, model, nodes in kit_devices(sources, cell, path, mapping):
+        if model == NFET:
+            if len(nodes) != 4:
+                raise SimulationError(f"{device}: an nfet needs 4 nodes, has {len(nodes)}")
+            found.append((device, nodes))
     if not found:
-        raise SimulationError("no nfet found under taigate_lna")
+        raise SimulationError(f"no nfet found under {cell}")
     return found
+
+
+def amplifier(env):
+    """The netlists and top instance of the amplifier in a bench deck."""
+    return [env.netlist] + [ROOT / name for name in OUTSIDE_CELLS], "taigate_lna", "xdut", TOP_NODES
+
+
+def devices(env):
+    """Every nfet of the amplifier in a bench deck, with its terminal nodes."""
+    return nfets(*amplifier(env))
+
+
+def net_name(nodes):
+    """A device's name from its nets, which reads alike in schematic and extraction."""
+    return "__".join(short_name(node) for node in nodes)
+
+
+def device_groups(env):
+    """{name: (first device path, [drain, gate, source, body])} of the amplifier.
+
+    An extracted layout lists every finger as a device, with drain and
+    source in either order, so fingers that share their nets form one group
+    that is measured once. A group is named after its drain, gate and source
+    nets. Dummies, whose drain and source are one net, are left out.
+    """
+    groups = {}
+    for path, (drain, gate, source, body) in devices(env):
+        if drain == source:
+            continue
+        key = (tuple(sorted((drain, source))), gate, body)
+        if key not in groups:
+            groups[key] = (net_name([drain, gate, source]), path, [drain, gate, source, body])
+    return {name: (path, nodes) for name, path, nodes in groups.values()}
+
+
+def device_names(env):
+    """{device path: name from its nets} of every kit device of the amplifier.
+
+    Parallel fingers and resistor units share a name, so their noise adds
+    up under it. An extracted device that is itself a kit subcircuit, such
+    as res_high_po_0p69, is found by the longest path that names it.
+    """
+    names = {}
+    groups = {tuple(nodes): name for name, (_, nodes) in device_groups(env).items()}
+    for path, model, nodes in kit_devices(*amplifier(env)):
+        if model == NFET:
+            drain, gate, source, body = nodes
+            names[path] = groups.get((drain, gate, source, body)) or groups.get((source, gate, drain, body)) \
+                or net_name(nodes[:3])
+        else:
+            names[path] = net_name(sorted(nodes[:2]))
+    return names
+
+
+def name_of(path, names):
+    """The name of the device at path, or of the nearest device above it."""
+    parts = path.split(".")
+    for end in range(len(parts), 0, -1):
+        if ".".join(parts[:end]) in names:
+            return names[".".join(parts[:end])]
+    return short_name(path)
+
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+def switches(env):
+    """Names of the device groups that switch trim units.
+
+    A trim switch is the only nfet with a channel terminal on a MIM's
+    bottom plate other than ground. Extraction cannot name the inner nets
+    of interchangeable units, so the rule goes by connection, not by name.
+    """
+    plates = {nodes[1] for _, model, nodes in kit_devices(*amplifier(env)) if model == MIM} - {"0"}
+    return {name for name, (_, (drain, _, source, _)) in device_groups(env).items()
+            if drain in plates or source in plates}
 
 
 def device_vector(path, quantity):

@@ -51,11 +51,12 @@ def noise_and_op(env, code, paths):
                                                   "\n".join(control)))
 
 
-def contributions(log):
-    """Output noise power of each instance, summed over its own parts.
+def contributions(log, names):
+    """Output noise power of each named device, summed over its own parts.
 
     ngspice lists a device total and then its separate sources; only the
     totals are summed (the nfet itself, a poly resistor's body and head).
+    names maps a kit device's path to its name, so fingers and units add up.
     """
     shares = {}
     for name, value in re.findall(r"(?m)^onoise[._](\S+)\s*=\s*(\S+)\s*$", log):
@@ -64,7 +65,7 @@ def contributions(log):
             continue
         name = re.sub(r"^[mr]\.", "", name)
         name = re.sub(r"\.(m" + fixture.NFET + r"|rbody|rhead|r1)$", "", name)
-        name = fixture.short_name(name)
+        name = fixture.name_of(name, names)
         shares[name] = shares.get(name, 0.0) + float(value) ** 2
     if not shares:
         raise fixture.SimulationError("the noise run listed no device contributions")
@@ -97,7 +98,8 @@ def main():
         figures[f"{name}_min_ghz"] = worst[1] / 1e9
         figures[f"{name}_min_code"] = worst[2]
 
-    paths = [path for path, _ in fixture.devices(env)]
+    groups = fixture.device_groups(env)
+    paths = [path for path, _ in groups.values()]
     log = noise_and_op(env, code, paths)
     inoise = fixture.printed(log, "inoise_spectrum")
     onoise = fixture.printed(log, "onoise_spectrum")
@@ -118,22 +120,24 @@ def main():
         print(f"step_code{each}_mhz = {(peaks[each] - peaks[each + 1]) / 1e6:.1f}")
 
     # saturation margins
+    # Either end of an extracted finger may be its drain, so the margin
+    # takes the size of VDS.
     saturated = []
-    for index, path in enumerate(paths):
-        vds = fixture.printed(log, f"vds{index}")
+    switches = fixture.switches(env)
+    for index, name in enumerate(groups):
+        vds = abs(fixture.printed(log, f"vds{index}"))
         vdsat = fixture.printed(log, f"vdsat{index}")
-        drain = fixture.printed(log, f"id{index}")
-        name = fixture.short_name(path)
+        drain = abs(fixture.printed(log, f"id{index}"))
         print(f"op_{name}_id_ua = {drain * 1e6:.1f}")
         print(f"op_{name}_margin_mv = {(vds - vdsat) * 1e3:.0f}")
-        if "xtrim" not in path:
+        if name not in switches:
             saturated.append(vds - vdsat)
     print(f"op_margin_min_mv = {min(saturated) * 1e3:.0f}")
     for node in BIAS_NODES:
         print(f"op_{fixture.short_name(node)}_v = {fixture.printed(log, vector_name(node)):.4f}")
 
     # noise contributions
-    shares = contributions(log)
+    shares = contributions(log, fixture.device_names(env))
     total = onoise ** 2
     for name, power in sorted(shares.items(), key=lambda item: -item[1])[:NOISE_TOP]:
         print(f"noise_{name}_pct = {100 * power / total:.1f}")

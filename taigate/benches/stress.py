@@ -28,14 +28,7 @@ def emf_amplitude(dbm):
 def main():
     env = fixture.environment()
     code, _ = fixture.trim(env)
-    found = fixture.devices(env)
-
-    # device groups
-    # Fingers that share all four nets see the same voltages, so each
-    # group is measured once and named after its first member.
-    groups = {}
-    for path, nodes in found:
-        groups.setdefault(tuple(nodes), path)
+    groups = fixture.device_groups(env)
 
     body = "\n".join([
         fixture.supply_and_trim(code, env.vdd),
@@ -49,7 +42,7 @@ def main():
     # The run starts from the operating point, so the tone's first cycles
     # and the bias shift that rectification brings are both inside it.
     control = [f"tran {STEP:g} {STOP:g} 0 {STEP:g}"]
-    for index, nodes in enumerate(groups):
+    for index, (_, nodes) in enumerate(groups.values()):
         for pair, first, second in PAIRS:
             difference = f"{voltage(nodes[first])} - {voltage(nodes[second])}"
             control.append(f"let {pair}{index} = vecmax(abs({difference}))")
@@ -71,8 +64,7 @@ def main():
     print(f"output_dbm = {output_dbm:.3f}")
     print(f"gain_db = {output_dbm - LEVEL_DBM:.3f}")
     worst = {pair: 0.0 for pair, _, _ in PAIRS}
-    for index, path in enumerate(groups.values()):
-        name = fixture.short_name(path)
+    for index, name in enumerate(groups):
         for pair, _, _ in PAIRS:
             value = fixture.printed(log, f"{pair}{index}")
             worst[pair] = max(worst[pair], value)

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* .spiceinit    ngspice settings that every Taigate figure assumes
+* ----------------------------------------------------------------------------
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
