@@ -81,7 +81,7 @@ Every row below is taken on Magic's extraction of the drawn core (capacitance on
 
 The trim codes are 3 at tt, 1 at slow_hot and slow_cold, and 6 at fast_cold. The 1.98 V of the stress row is the gate-body voltage of the two cascodes, whose gates sit at VDD. The largest drain-source voltage at -20 dBm is 1.75 V (M4, fast_cold), and the largest gate-drain voltage 1.93 V (an on trim switch). The last row comes from `signoff run signoff/taigate_core.toml -j 1`, whose DRC, LVS and extraction of the core pass.
 
-The stretch row for S11 (-15 dB) is missed at slow_cold, fast_cold and some samples, and stands in `signoff/pending`. The two rows of the Verilog-A model are not built yet and stand there too.
+The stretch row for S11 (-15 dB) is missed at tt, slow_cold and fast_cold, and stands in `signoff/pending`. The two rows of the Verilog-A model are not built yet and stand there too.
 
 ![S-parameters at tt](doc/figures/sparameters_tt.png)
 
