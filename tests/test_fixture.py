@@ -7,12 +7,12 @@ import math
 
 import pytest
 
-from taigate.benches.fixture import SimulationError, device_groups, device_names, name_of, nfets, switches
-from taigate.benches.stress import emf_amplitude
+from taigate.benches.fixture import (SimulationError, amplifier, available_amplitude, device_groups,
+                                     device_names, kit_devices, name_of, nfets_of, output_dbm, switches)
 
 
 def test_nfets_follow_ports_and_inner_nets(cases):
-    found = nfets([cases / "devices_netlist.sp"], "top", "xdut", ["in", "bias", "out", "0"])
+    found = nfets_of(kit_devices([cases / "devices_netlist.sp"], "top", "xdut", ["in", "bias", "out", "0"]))
     assert found == [
         ("xdut.xp.xm1", ["in", "bias", "xdut.xp.mid", "0"]),
         ("xdut.xp.xm2", ["xdut.xp.mid", "bias", "out", "0"]),
@@ -22,18 +22,24 @@ def test_nfets_follow_ports_and_inner_nets(cases):
 
 def test_nfets_refuse_a_missing_subcircuit(cases):
     with pytest.raises(SimulationError, match="pair is not defined"):
-        nfets([cases / "devices_missing.sp"], "top", "xdut", ["a", "b", "c", "0"])
+        kit_devices([cases / "devices_missing.sp"], "top", "xdut", ["a", "b", "c", "0"])
 
 
 def test_nfets_refuse_a_wrong_port_count(cases):
     with pytest.raises(SimulationError, match="4 ports, given 3"):
-        nfets([cases / "devices_netlist.sp"], "top", "xdut", ["a", "b", "0"])
+        kit_devices([cases / "devices_netlist.sp"], "top", "xdut", ["a", "b", "0"])
 
 
 def test_emf_amplitude_of_known_levels():
     # 0 dBm available from 50 ohm is 1 mW, an open-circuit amplitude of 0.632 V
-    assert emf_amplitude(0.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
-    assert emf_amplitude(-20.0) == pytest.approx(math.sqrt(0.4) / 10, rel=1e-12)
+    assert available_amplitude(0.0) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    assert available_amplitude(-20.0) == pytest.approx(math.sqrt(0.4) / 10, rel=1e-12)
+
+
+def test_output_dbm_of_known_amplitudes():
+    # a 0.316 V sine into 50 ohm carries 1 mW
+    assert output_dbm(math.sqrt(0.1)) == pytest.approx(0.0, abs=1e-12)
+    assert output_dbm(math.sqrt(0.1) / 10) == pytest.approx(-20.0, abs=1e-12)
 
 
 class Corner:
@@ -42,7 +48,7 @@ class Corner:
 
 
 def test_groups_join_fingers_in_both_orientations_and_drop_dummies(cases):
-    groups = device_groups(Corner(cases / "core_fingers.sp"))
+    groups = device_groups(amplifier(Corner(cases / "core_fingers.sp")))
     assert sorted(groups) == ["casc__bias__source", "iref__iref__0", "sw__trim0__0"]
     path, nodes = groups["casc__bias__source"]
     assert path == "xdut.xcore.x0"
@@ -51,11 +57,13 @@ def test_groups_join_fingers_in_both_orientations_and_drop_dummies(cases):
 
 def test_switches_are_found_by_their_mim_bottom_plate(cases):
     # the fixed tank MIM has its bottom plate on ground, which marks nothing
-    assert switches(Corner(cases / "core_fingers.sp")) == {"sw__trim0__0"}
+    kit = amplifier(Corner(cases / "core_fingers.sp"))
+    assert switches(kit, device_groups(kit)) == {"sw__trim0__0"}
 
 
 def test_device_names_share_a_name_across_fingers(cases):
-    names = device_names(Corner(cases / "core_fingers.sp"))
+    kit = amplifier(Corner(cases / "core_fingers.sp"))
+    names = device_names(kit, device_groups(kit))
     assert names["xdut.xcore.x0"] == names["xdut.xcore.x1"] == "casc__bias__source"
     assert names["xdut.xcore.x7"] == "vdd__interstage"
     assert name_of("xdut.xcore.x7.x0.rbody", names) == "vdd__interstage"

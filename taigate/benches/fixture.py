@@ -6,6 +6,8 @@
 import os
 import re
 import subprocess
+
+import numpy as np
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +23,8 @@ TRIM_VDD      = 1.8
 BAND_SWEEP    = "lin 241 1.9g 3.1g"
 WIDE_SWEEP    = "dec 50 0.1g 10g"
 NFET          = "sky130_fd_pr__nfet_01v8"
+MIM           = "sky130_fd_pr__cap_mim_m3_1"
+PORT_OHM      = 50.0
 
 # ngspice prints these and still exits 0 in batch mode
 FAILURE_MARKERS = re.compile(
@@ -81,6 +85,16 @@ def header_at(env, temp, vdd, name):
 # ------------------------------------------------------------------------------
 # Deck parts
 # ------------------------------------------------------------------------------
+
+def available_amplitude(dbm):
+    """Open-circuit amplitude of a 50 ohm source whose available power is dbm."""
+    return float(np.sqrt(8 * PORT_OHM * 1e-3 * 10 ** (dbm / 10)))
+
+
+def output_dbm(amplitude):
+    """Power of a sine of this amplitude into the 50 ohm load."""
+    return float(10 * np.log10(amplitude ** 2 / (2 * PORT_OHM) / 1e-3))
+
 
 def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
@@ -217,27 +231,21 @@ def kit_devices(sources, cell, path, mapping):
     return list(walk(cell.lower(), path, mapping))
 
 
-def nfets(sources, cell, path, mapping):
-    """Every nfet below instance path of cell, as (path, [drain, gate, source, body])."""
-    found = []
-    for device, model, nodes in kit_devices(sources, cell, path, mapping):
-        if model == NFET:
-            if len(nodes) != 4:
-                raise SimulationError(f"{device}: an nfet needs 4 nodes, has {len(nodes)}")
-            found.append((device, nodes))
-    if not found:
-        raise SimulationError(f"no nfet found under {cell}")
-    return found
-
-
 def amplifier(env):
-    """The netlists and top instance of the amplifier in a bench deck."""
-    return [env.netlist] + [ROOT / name for name in OUTSIDE_CELLS], "taigate_lna", "xdut", TOP_NODES
+    """Every kit device of the amplifier in a bench deck, as (path, model, nodes)."""
+    sources = [env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
+    return kit_devices(sources, "taigate_lna", "xdut", TOP_NODES)
 
 
-def devices(env):
-    """Every nfet of the amplifier in a bench deck, with its terminal nodes."""
-    return nfets(*amplifier(env))
+def nfets_of(kit):
+    """The nfets of a kit device list, as (path, [drain, gate, source, body])."""
+    found = [(path, nodes) for path, model, nodes in kit if model == NFET]
+    for path, nodes in found:
+        if len(nodes) != 4:
+            raise SimulationError(f"{path}: an nfet needs 4 nodes, has {len(nodes)}")
+    if not found:
+        raise SimulationError("no nfet found under taigate_lna")
+    return found
 
 
 def net_name(nodes):
@@ -245,8 +253,8 @@ def net_name(nodes):
     return "__".join(short_name(node) for node in nodes)
 
 
-def device_groups(env):
-    """{name: (first device path, [drain, gate, source, body])} of the amplifier.
+def device_groups(kit):
+    """{name: (first device path, [drain, gate, source, body])} of a kit device list.
 
     An extracted layout lists every finger as a device, with drain and
     source in either order, so fingers that share their nets form one group
@@ -254,7 +262,7 @@ def device_groups(env):
     nets. Dummies, whose drain and source are one net, are left out.
     """
     groups = {}
-    for path, (drain, gate, source, body) in devices(env):
+    for path, (drain, gate, source, body) in nfets_of(kit):
         if drain == source:
             continue
         key = (tuple(sorted((drain, source))), gate, body)
@@ -263,20 +271,20 @@ def device_groups(env):
     return {name: (path, nodes) for name, path, nodes in groups.values()}
 
 
-def device_names(env):
-    """{device path: name from its nets} of every kit device of the amplifier.
+def device_names(kit, groups):
+    """{device path: name from its nets} of every device of a kit device list.
 
     Parallel fingers and resistor units share a name, so their noise adds
     up under it. An extracted device that is itself a kit subcircuit, such
     as res_high_po_0p69, is found by the longest path that names it.
     """
     names = {}
-    groups = {tuple(nodes): name for name, (_, nodes) in device_groups(env).items()}
-    for path, model, nodes in kit_devices(*amplifier(env)):
+    by_nodes = {tuple(nodes): name for name, (_, nodes) in groups.items()}
+    for path, model, nodes in kit:
         if model == NFET:
             drain, gate, source, body = nodes
-            names[path] = groups.get((drain, gate, source, body)) or groups.get((source, gate, drain, body)) \
-                or net_name(nodes[:3])
+            names[path] = by_nodes.get((drain, gate, source, body)) \
+                or by_nodes.get((source, gate, drain, body)) or net_name(nodes[:3])
         else:
             names[path] = net_name(sorted(nodes[:2]))
     return names
@@ -291,18 +299,15 @@ def name_of(path, names):
     return short_name(path)
 
 
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-
-
-def switches(env):
+def switches(kit, groups):
     """Names of the device groups that switch trim units.
 
     A trim switch is the only nfet with a channel terminal on a MIM's
     bottom plate other than ground. Extraction cannot name the inner nets
     of interchangeable units, so the rule goes by connection, not by name.
     """
-    plates = {nodes[1] for _, model, nodes in kit_devices(*amplifier(env)) if model == MIM} - {"0"}
-    return {name for name, (_, (drain, _, source, _)) in device_groups(env).items()
+    plates = {nodes[1] for _, model, nodes in kit if model == MIM} - {"0"}
+    return {name for name, (_, (drain, _, source, _)) in groups.items()
             if drain in plates or source in plates}
 
 

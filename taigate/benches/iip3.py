@@ -3,8 +3,6 @@
 # Two-tone third-order intercept on the transistors
 # ==============================================================================
 
-import numpy as np
-
 from taigate.benches import fixture
 from taigate.iip3 import fit_intercept, tone_amplitudes
 from taigate.spicedata import read_real
@@ -15,16 +13,6 @@ LEVELS_DBM = (-41.0, -37.0, -33.0, -29.0)
 SETTLE     = 40e-9
 WINDOW     = 200e-9
 STEP       = 5e-12
-LOAD_OHM   = 50.0
-
-
-def available_amplitude(dbm):
-    """EMF amplitude of one tone whose available power into 50 ohm is dbm."""
-    return np.sqrt(8 * LOAD_OHM * 1e-3 * 10 ** (dbm / 10))
-
-
-def output_dbm(amplitude):
-    return 10 * np.log10(amplitude ** 2 / (2 * LOAD_OHM) / 1e-3)
 
 
 def main():
@@ -37,12 +25,12 @@ def main():
         fixture.supply_and_trim(code, env.vdd),
         f"vtone1 source mid dc 0 sin(0 1m {TONES[0]:g})",
         f"vtone2 mid 0 dc 0 sin(0 1m {TONES[1]:g})",
-        f"rsrc  source rfin {LOAD_OHM:g}",
-        f"rload rfout 0 {LOAD_OHM:g}",
+        f"rsrc  source rfin {fixture.PORT_OHM:g}",
+        f"rload rfout 0 {fixture.PORT_OHM:g}",
         ".option reltol=1e-4"])
     control = []
     for index, level in enumerate(LEVELS_DBM):
-        amplitude = available_amplitude(level)
+        amplitude = fixture.available_amplitude(level)
         control += [f"alter vtone1 sin = [ 0 {amplitude:.6g} {TONES[0]:g} ]",
                     f"alter vtone2 sin = [ 0 {amplitude:.6g} {TONES[1]:g} ]",
                     f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",
@@ -60,8 +48,8 @@ def main():
         if time.size != samples:
             raise fixture.SimulationError(f"level {level} dBm: {time.size} of {samples} samples")
         amplitudes = tone_amplitudes(time, output, TONES + PRODUCTS)
-        fundamental.append(output_dbm(min(amplitudes[:2])))
-        im3.append(output_dbm(max(amplitudes[2:])))
+        fundamental.append(fixture.output_dbm(min(amplitudes[:2])))
+        im3.append(fixture.output_dbm(max(amplitudes[2:])))
         print(f"level{index}_pin_dbm = {level:.1f}")
         print(f"level{index}_fund_dbm = {fundamental[-1]:.3f}")
         print(f"level{index}_im3_dbm = {im3[-1]:.3f}")

@@ -98,7 +98,8 @@ def main():
         figures[f"{name}_min_ghz"] = worst[1] / 1e9
         figures[f"{name}_min_code"] = worst[2]
 
-    groups = fixture.device_groups(env)
+    kit = fixture.amplifier(env)
+    groups = fixture.device_groups(kit)
     paths = [path for path, _ in groups.values()]
     log = noise_and_op(env, code, paths)
     inoise = fixture.printed(log, "inoise_spectrum")
@@ -123,7 +124,7 @@ def main():
     # Either end of an extracted finger may be its drain, so the margin
     # takes the size of VDS.
     saturated = []
-    switches = fixture.switches(env)
+    switches = fixture.switches(kit, groups)
     for index, name in enumerate(groups):
         vds = abs(fixture.printed(log, f"vds{index}"))
         vdsat = fixture.printed(log, f"vdsat{index}")
@@ -137,7 +138,7 @@ def main():
         print(f"op_{fixture.short_name(node)}_v = {fixture.printed(log, vector_name(node)):.4f}")
 
     # noise contributions
-    shares = contributions(log, fixture.device_names(env))
+    shares = contributions(log, fixture.device_names(kit, groups))
     total = onoise ** 2
     for name, power in sorted(shares.items(), key=lambda item: -item[1])[:NOISE_TOP]:
         print(f"noise_{name}_pct = {100 * power / total:.1f}")

@@ -3,15 +3,12 @@
 # Largest terminal voltages at the maximum input level
 # ==============================================================================
 
-import numpy as np
-
 from taigate.benches import fixture
 from taigate.iip3 import tone_amplitudes
 from taigate.spicedata import read_real
 
 TONE_HZ    = 2.44e9
 LEVEL_DBM  = -20.0
-SOURCE_OHM = 50.0
 STOP       = 200e-9
 STEP       = 4e-12
 CYCLES     = 61
@@ -20,21 +17,16 @@ DEVICE     = ("dg", "ds", "gs", "gb")
 JUNCTION   = ("db", "sb")
 
 
-def emf_amplitude(dbm):
-    """Open-circuit amplitude of a source whose available power is dbm."""
-    return float(np.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10)))
-
-
 def main():
     env = fixture.environment()
     code, _ = fixture.trim(env)
-    groups = fixture.device_groups(env)
+    groups = fixture.device_groups(fixture.amplifier(env))
 
     body = "\n".join([
         fixture.supply_and_trim(code, env.vdd),
-        f"vsrc  source 0 dc 0 sin(0 {emf_amplitude(LEVEL_DBM):.6g} {TONE_HZ:g})",
-        f"rsrc  source rfin {SOURCE_OHM:g}",
-        f"rload rfout 0 {SOURCE_OHM:g}"])
+        f"vsrc  source 0 dc 0 sin(0 {fixture.available_amplitude(LEVEL_DBM):.6g} {TONE_HZ:g})",
+        f"rsrc  source rfin {fixture.PORT_OHM:g}",
+        f"rload rfout 0 {fixture.PORT_OHM:g}"])
 
     def voltage(node):
         return "0" if node == "0" else f"v({node})"
@@ -57,7 +49,7 @@ def main():
     if time.size < samples:
         raise fixture.SimulationError(f"transient ended early: {time.size} of {samples} samples")
     amplitude = tone_amplitudes(time[-samples:], output[-samples:], [TONE_HZ])[0]
-    output_dbm = 10 * np.log10(amplitude ** 2 / (2 * SOURCE_OHM) / 1e-3)
+    output_dbm = fixture.output_dbm(amplitude)
 
     print(f"code = {code}")
     print(f"level_dbm = {LEVEL_DBM:.1f}")
