@@ -8,13 +8,14 @@ MAIN      := signoff/taigate.toml
 CORE      := signoff/taigate_core.toml
 CROSSINGS := crossings/taigate_crossings.toml
 GDS       := build/layout/taigate_core.gds
+OSDI      := build/model/taigate_lna.osdi
 
 # signoff writes the same settings into its own start-up file; this one
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: typical rf tran iip3 stress trim_bank interstage corners crossings \
-        layout layout_plot plots test check clean
+.PHONY: typical rf tran iip3 stress model_bench trim_bank interstage corners crossings \
+        layout layout_plot model plots test check clean
 
 # ============================================================================
 # Typical results
@@ -56,6 +57,20 @@ plots: rf
 	$(PYTHON) -m taigate.plots build/signoff/taigate.sim.rf/spec/rf/tt doc/figures/sparameters_tt.png
 
 # ============================================================================
+# Model
+# ============================================================================
+
+model: $(OSDI)
+
+$(OSDI): model/taigate_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the model testbench at tt
+model_bench: layout model
+	signoff sim $(MAIN) model --corner tt --samples 0
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 
@@ -64,7 +79,7 @@ test:
 
 # The core's own configuration runs with -j 1, so that KLayout's DRC
 # takes one thread.
-check: layout test
+check: layout model test
 	@echo "== signoff run $(MAIN)"
 	signoff run $(MAIN)
 	@echo "== signoff run $(CORE) -j 1"

@@ -127,9 +127,9 @@ def sparameter_ports():
             "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50")
 
 
-def deck(env, title, header, body, control):
+def deck(env, title, header, body, control, netlist=None):
     """A batch deck: the corner header, the listed cells and the coils."""
-    includes = [header, env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
+    includes = [header, netlist or env.netlist] + [ROOT / name for name in OUTSIDE_CELLS]
     return "\n".join([title, *(f".include {path}" for path in includes),
                       ".option num_threads=1", body, ".control", control, ".endc", ".end", ""])
 

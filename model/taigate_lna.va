@@ -1,0 +1,222 @@
+// ----------------------------------------------------------------------------
+// taigate_lna.va    Behavioural model of the Taigate LNA
+// ----------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Weakly nonlinear model about the operating point. Node voltages are
+// increments, VDD and VSS are both the AC ground, and each of the four
+// devices is a cubic in its gate-source and drain-source voltages.
+
+module taigate_lna(rfin, rfout);
+    inout rfin, rfout;
+    electrical rfin, rfout;
+    electrical cg_source, cg_cascode, interstage, cs_gate, cs_degen, cs_cascode, tank;
+
+    // ========================================================================
+    // Parameters
+    // ========================================================================
+
+    // coils, Q given at the band centre
+    parameter real    l_source       = 10n   from (0:inf);
+    parameter real    l_interstage   = 27n   from (0:inf);
+    parameter real    l_tank         = 6n    from (0:inf);
+    parameter real    q_coil         = 10    from (0:inf);
+    parameter real    f_coil         = 2.44G from (0:inf);
+
+    // input
+    parameter real    c_rfin         = 0;
+    parameter real    c_input        = 7p    from (0:inf);
+    parameter real    g_source       = 0;
+    parameter real    c_source       = 0;
+
+    // common-gate device M1
+    parameter real    gm_cg          = 30m   from [0:inf);
+    parameter real    gds_cg         = 0     from [0:inf);
+    parameter real    gm2_cg         = 0;
+    parameter real    gmd_cg         = 0;
+    parameter real    gds2_cg        = 0;
+    parameter real    gm3_cg         = 0;
+    parameter real    gm2d_cg        = 0;
+    parameter real    gmd2_cg        = 0;
+    parameter real    gds3_cg        = 0;
+    parameter real    cds_cg         = 0;
+    parameter real    cm_cg          = 0;
+
+    // its cascode M2
+    parameter real    gm_cg_casc     = 30m   from [0:inf);
+    parameter real    gds_cg_casc    = 0     from [0:inf);
+    parameter real    gm2_cg_casc    = 0;
+    parameter real    gmd_cg_casc    = 0;
+    parameter real    gds2_cg_casc   = 0;
+    parameter real    gm3_cg_casc    = 0;
+    parameter real    gm2d_cg_casc   = 0;
+    parameter real    gmd2_cg_casc   = 0;
+    parameter real    gds3_cg_casc   = 0;
+    parameter real    cds_cg_casc    = 0;
+    parameter real    cm_cg_casc     = 0;
+    parameter real    c_cg_casc      = 0;
+
+    // interstage
+    parameter real    g_interstage   = 1.5m;
+    parameter real    c_interstage   = 0;
+
+    // common-source gate and degeneration
+    parameter real    c_couple       = 1p    from [0:inf);
+    parameter real    c_gate         = 0;
+    parameter real    g_gate         = 30u   from (0:inf);
+    parameter real    c_gs_cs        = 0;
+    parameter real    c_gd_cs        = 0;
+    parameter real    g_degen        = 8m    from (0:inf);
+    parameter real    c_degen        = 0;
+
+    // common-source device M3
+    parameter real    gm_cs          = 30m   from [0:inf);
+    parameter real    gds_cs         = 0     from [0:inf);
+    parameter real    gm2_cs         = 0;
+    parameter real    gmd_cs         = 0;
+    parameter real    gds2_cs        = 0;
+    parameter real    gm3_cs         = 0;
+    parameter real    gm2d_cs        = 0;
+    parameter real    gmd2_cs        = 0;
+    parameter real    gds3_cs        = 0;
+    parameter real    cds_cs         = 0;
+    parameter real    cm_cs          = 0;
+    parameter real    eta_cs         = 0     from [0:inf);
+
+    // its cascode M4
+    parameter real    gm_cs_casc     = 30m   from [0:inf);
+    parameter real    gds_cs_casc    = 0     from [0:inf);
+    parameter real    gm2_cs_casc    = 0;
+    parameter real    gmd_cs_casc    = 0;
+    parameter real    gds2_cs_casc   = 0;
+    parameter real    gm3_cs_casc    = 0;
+    parameter real    gm2d_cs_casc   = 0;
+    parameter real    gmd2_cs_casc   = 0;
+    parameter real    gds3_cs_casc   = 0;
+    parameter real    cds_cs_casc    = 0;
+    parameter real    cm_cs_casc     = 0;
+    parameter real    c_cs_casc      = 0;
+
+    // tank at each trim code
+    parameter integer code           = 3     from [0:7];
+    parameter real    c_tank0        = 700f;
+    parameter real    c_tank1        = 700f;
+    parameter real    c_tank2        = 700f;
+    parameter real    c_tank3        = 700f;
+    parameter real    c_tank4        = 700f;
+    parameter real    c_tank5        = 700f;
+    parameter real    c_tank6        = 700f;
+    parameter real    c_tank7        = 700f;
+    parameter real    g_tank0        = 0;
+    parameter real    g_tank1        = 0;
+    parameter real    g_tank2        = 0;
+    parameter real    g_tank3        = 0;
+    parameter real    g_tank4        = 0;
+    parameter real    g_tank5        = 0;
+    parameter real    g_tank6        = 0;
+    parameter real    g_tank7        = 0;
+
+    // output divider
+    parameter real    c_top          = 400f  from [0:inf);
+    parameter real    c_bottom       = 500f  from [0:inf);
+    parameter real    g_divider      = 0.5m;
+
+    // ========================================================================
+    // Equations
+    // ========================================================================
+
+    branch (cg_source)  source_coil;
+    branch (interstage) interstage_coil;
+    branch (tank)       tank_coil;
+
+    real c_tank, g_tank;
+
+    // Drain current about the operating point as the two-variable Taylor
+    // series in vgs and vds, up to the third order.
+    analog function real drain;
+        input vgs, vds, gm, gds, gm2, gmd, gds2, gm3, gm2d, gmd2, gds3;
+        real vgs, vds, gm, gds, gm2, gmd, gds2, gm3, gm2d, gmd2, gds3;
+        begin
+            drain = gm * vgs + gds * vds
+                    + gm2 * vgs * vgs + gmd * vgs * vds + gds2 * vds * vds
+                    + gm3 * vgs * vgs * vgs + gm2d * vgs * vgs * vds
+                    + gmd2 * vgs * vds * vds + gds3 * vds * vds * vds;
+        end
+    endfunction
+
+    analog begin
+        case (code)
+            0: begin c_tank = c_tank0; g_tank = g_tank0; end
+            1: begin c_tank = c_tank1; g_tank = g_tank1; end
+            2: begin c_tank = c_tank2; g_tank = g_tank2; end
+            3: begin c_tank = c_tank3; g_tank = g_tank3; end
+            4: begin c_tank = c_tank4; g_tank = g_tank4; end
+            5: begin c_tank = c_tank5; g_tank = g_tank5; end
+            6: begin c_tank = c_tank6; g_tank = g_tank6; end
+            default: begin c_tank = c_tank7; g_tank = g_tank7; end
+        endcase
+
+        // coils with series loss
+        V(source_coil)     <+ `M_TWO_PI * f_coil * l_source / q_coil * I(source_coil)
+                              + l_source * ddt(I(source_coil));
+        V(interstage_coil) <+ `M_TWO_PI * f_coil * l_interstage / q_coil * I(interstage_coil)
+                              + l_interstage * ddt(I(interstage_coil));
+        V(tank_coil)       <+ `M_TWO_PI * f_coil * l_tank / q_coil * I(tank_coil)
+                              + l_tank * ddt(I(tank_coil));
+
+        // input network
+        I(rfin)            <+ c_rfin * ddt(V(rfin));
+        I(rfin, cg_source) <+ c_input * ddt(V(rfin, cg_source));
+        I(cg_source)       <+ g_source * V(cg_source) + c_source * ddt(V(cg_source));
+
+        // common-gate stage
+        // Both gates are at AC ground. M1's current also loads the input,
+        // which is the 1/gm match.
+        I(cg_cascode, cg_source) <+ drain(-V(cg_source), V(cg_cascode, cg_source),
+                                          gm_cg, gds_cg, gm2_cg, gmd_cg, gds2_cg,
+                                          gm3_cg, gm2d_cg, gmd2_cg, gds3_cg)
+                                    + cm_cg * ddt(-V(cg_source))
+                                    + cds_cg * ddt(V(cg_cascode, cg_source));
+        I(interstage, cg_cascode) <+ drain(-V(cg_cascode), V(interstage, cg_cascode),
+                                           gm_cg_casc, gds_cg_casc, gm2_cg_casc, gmd_cg_casc,
+                                           gds2_cg_casc, gm3_cg_casc, gm2d_cg_casc,
+                                           gmd2_cg_casc, gds3_cg_casc)
+                                     + cm_cg_casc * ddt(-V(cg_cascode))
+                                     + cds_cg_casc * ddt(V(interstage, cg_cascode));
+        I(cg_cascode) <+ c_cg_casc * ddt(V(cg_cascode));
+
+        // interstage
+        I(interstage) <+ g_interstage * V(interstage) + c_interstage * ddt(V(interstage));
+
+        // common-source stage
+        // The gate takes the interstage through the coupling capacitor, and
+        // c_gs_cs brings the degeneration node's own distortion back to it.
+        I(interstage, cs_gate) <+ c_couple * ddt(V(interstage, cs_gate));
+        I(cs_gate)             <+ g_gate * V(cs_gate) + c_gate * ddt(V(cs_gate));
+        I(cs_gate, cs_degen)   <+ c_gs_cs * ddt(V(cs_gate, cs_degen));
+        I(cs_gate, cs_cascode) <+ c_gd_cs * ddt(V(cs_gate, cs_cascode));
+        I(cs_degen)            <+ g_degen * V(cs_degen) + c_degen * ddt(V(cs_degen));
+        // The body acts as a second gate of gain eta_cs, so its effect
+        // shares the curvature of the gate's own.
+        I(cs_cascode, cs_degen) <+ drain(V(cs_gate, cs_degen) - eta_cs * V(cs_degen),
+                                         V(cs_cascode, cs_degen),
+                                         gm_cs, gds_cs, gm2_cs, gmd_cs, gds2_cs,
+                                         gm3_cs, gm2d_cs, gmd2_cs, gds3_cs)
+                                   + cm_cs * ddt(V(cs_gate, cs_degen))
+                                   + cds_cs * ddt(V(cs_cascode, cs_degen));
+        I(tank, cs_cascode) <+ drain(-V(cs_cascode), V(tank, cs_cascode),
+                                     gm_cs_casc, gds_cs_casc, gm2_cs_casc, gmd_cs_casc,
+                                     gds2_cs_casc, gm3_cs_casc, gm2d_cs_casc,
+                                     gmd2_cs_casc, gds3_cs_casc)
+                               + cm_cs_casc * ddt(-V(cs_cascode))
+                               + cds_cs_casc * ddt(V(tank, cs_cascode));
+        I(cs_cascode) <+ c_cs_casc * ddt(V(cs_cascode));
+
+        // tank and output divider
+        I(tank)        <+ g_tank * V(tank) + c_tank * ddt(V(tank));
+        I(tank, rfout) <+ c_top * ddt(V(tank, rfout));
+        I(rfout)       <+ g_divider * V(rfout) + c_bottom * ddt(V(rfout));
+    end
+endmodule
