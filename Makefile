@@ -13,7 +13,7 @@ GDS       := build/layout/taigate_core.gds
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: typical rf tran iip3 stress trim_bank interstage corners crossings \
+.PHONY: typical rf tran iip3 stress trim_bank interstage production corners crossings \
         layout layout_plot plots test check clean
 
 # ============================================================================
@@ -22,7 +22,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 typical: rf tran iip3 stress
 
-rf tran iip3 stress trim_bank interstage: layout
+rf tran iip3 stress trim_bank interstage production: layout
 	signoff sim $(MAIN) $@ --corner tt --samples 0
 
 # every corner and the mismatch samples of one bench, e.g. make corners BENCH=rf
