@@ -14,8 +14,8 @@ OSDI      := build/model/taigate_lna.osdi
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: typical rf tran iip3 stress model_bench trim_bank interstage corners crossings \
-        layout layout_plot model plots test check clean
+.PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production corners \
+        crossings layout layout_plot model plots test check clean
 
 # ============================================================================
 # Typical results
@@ -23,7 +23,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 typical: rf tran iip3 stress
 
-rf tran iip3 stress trim_bank interstage: layout
+rf tran iip3 stress trim_bank interstage production: layout
 	signoff sim $(MAIN) $@ --corner tt --samples 0
 
 # every corner and the mismatch samples of one bench, e.g. make corners BENCH=rf
