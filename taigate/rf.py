@@ -135,13 +135,14 @@ def _parameters(network):
 
 def rollett_k(network):
     """Return the Rollett stability factor K at every sweep point."""
-    s11, s12, s21, s22, delta = _parameters(network)
+    _, s12, s21, _, _ = _parameters(network)
 
-    loop = np.abs(s12 * s21)
-    if np.any(loop == 0):
+    # scikit-rf returns infinity where S12 S21 is zero, which would pass
+    # any lower limit on K.
+    if np.any(np.abs(s12 * s21) == 0):
         raise MeasurementError(f"{_label(network)}: S12 S21 is zero, so K is undefined")
 
-    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return np.asarray(network.stability, dtype=float)
 
 
 def mu_factor(network):

@@ -104,6 +104,17 @@ def test_mu_sees_port_swap():
     assert mu_factor(swapped)[0] == pytest.approx(0.91 / 0.715, abs=1e-9)
 
 
+def test_k_follows_rollett_over_a_sweep():
+    rng = np.random.default_rng(7)
+    values = [0.5 * (rng.random(20) + 1j * rng.random(20)) for _ in range(4)]
+    s11, s21, s12, s22 = values[0], 4 * values[1], 0.1 * values[2], values[3]
+    network = make_network(np.linspace(1e9, 3e9, 20), s11, s21, s12, s22)
+    delta = s11 * s22 - s12 * s21
+    expected = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+    np.testing.assert_allclose(rollett_k(network), expected, rtol=1e-12)
+
+
 def test_unilateral_k_raises():
     network = make_network([2.4e9], 0.5, 2.0, 0.0, 0.3)
 
