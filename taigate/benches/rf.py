@@ -9,16 +9,19 @@ import numpy as np
 
 from taigate import rf
 from taigate.benches import fixture
-from taigate.noise import noise_figure_db
+from taigate.noise import noise_figure_at, noise_figure_db, read_noise
 from taigate.rf import peak_frequency
 from taigate.trim import pick_code
 
-TARGET_HZ  = 2.44e9
-BAND       = (2.40e9, 2.48e9)
-SOURCE_OHM = 50.0
-NOISE_TOP  = 10
-BIAS_NODES = ("iref", "xdut.source", "xdut.xcore.bias_cg",
-              "xdut.xcore.bias_cs", "xdut.interstage", "xdut.tank")
+TARGET_HZ    = 2.44e9
+BAND         = (2.40e9, 2.48e9)
+SOURCE_OHM   = 50.0
+NOISE_TOP    = 10
+NOISE_LIN    = (51, 2.2e9, 2.7e9)
+NOISE_FILE   = "noise_sweep.txt"
+NF_AGREEMENT = 0.01
+BIAS_NODES   = ("iref", "xdut.source", "xdut.xcore.bias_cg",
+                "xdut.xcore.bias_cs", "xdut.interstage", "xdut.tank")
 
 
 # ------------------------------------------------------------------------------
@@ -47,6 +50,14 @@ def noise_and_op(env, code, paths):
                 f"noise v(rfout) vsrc lin 1 {TARGET_HZ:g} {TARGET_HZ:g} 1",
                 "setplot noise1",
                 "print all"]
+
+    # The sweep runs after the printed point, so the log keeps one value of
+    # each spectrum. A single-point run makes no integrated-noise plot, so
+    # the sweep's spectrum is noise2.
+    points, start, stop = NOISE_LIN
+    control += [f"noise v(rfout) vsrc lin {points} {start:g} {stop:g} 1",
+                "setplot noise2",
+                f"wrdata {NOISE_FILE} inoise_spectrum onoise_spectrum"]
     return fixture.run(env, "noise", fixture.deck(env, "Taigate noise and bias", env.header, body,
                                                   "\n".join(control)))
 
@@ -106,6 +117,17 @@ def main():
     onoise = fixture.printed(log, "onoise_spectrum")
     figures["nf_db"] = noise_figure_db(inoise, SOURCE_OHM)
     figures["power_op_mw"] = -fixture.printed(log, "i(vdd)") * env.vdd * 1e3
+
+    # noise sweep
+    freq, _, _ = read_noise(env.folder / NOISE_FILE)
+    if len(freq) != NOISE_LIN[0] or not np.allclose(freq[[0, -1]], NOISE_LIN[1:], rtol=1e-6):
+        raise fixture.SimulationError(
+            f"{NOISE_FILE} holds {len(freq)} points from {freq[0]:g} to {freq[-1]:g} Hz")
+    swept = noise_figure_at(env.folder / NOISE_FILE, TARGET_HZ, SOURCE_OHM)
+    if abs(swept - figures["nf_db"]) > NF_AGREEMENT:
+        raise fixture.SimulationError(
+            f"{NOISE_FILE} gives {swept:.4f} dB at {TARGET_HZ / 1e9:g} GHz, "
+            f"the noise point {figures['nf_db']:.4f} dB")
 
     # trim
     print(f"code = {code}")
