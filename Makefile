@@ -8,13 +8,17 @@ MAIN      := signoff/taigate.toml
 CORE      := signoff/taigate_core.toml
 CROSSINGS := crossings/taigate_crossings.toml
 GDS       := build/layout/taigate_core.gds
+RF_RUNS   := build/signoff/taigate.sim.rf/spec/rf
+IIP3_RUN  := build/signoff/taigate.sim.iip3/spec/iip3/tt
+FIGURES   := doc/figures
+CORNERS   := tt slow_hot slow_cold fast_cold
 
 # signoff writes the same settings into its own start-up file; this one
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 .PHONY: typical rf tran iip3 stress trim_bank interstage corners crossings \
-        layout layout_plot plots test check clean
+        rf_corners touchstone layout layout_plot plots figures test check clean
 
 # ============================================================================
 # Typical results
@@ -51,9 +55,30 @@ $(GDS): layout/taigate_core.py
 layout_plot: layout
 	$(KLAYOUT) layout/plot.py $(GDS) doc/figures/taigate_core_layout.png
 
-# S-parameter figure of README.md, from the tt run of the rf testbench
-plots: rf
-	$(PYTHON) -m taigate.plots build/signoff/taigate.sim.rf/spec/rf/tt doc/figures/sparameters_tt.png
+# ============================================================================
+# Touchstone files and datasheet figures
+# ============================================================================
+
+# A run of one corner clears the other corners' folders, so the files and
+# figures are made from this run of all four.
+rf_corners: layout
+	signoff sim $(MAIN) rf --samples 0 -j 2
+
+touchstone: rf_corners
+	$(PYTHON) -m taigate.views touchstone $(RF_RUNS) build/touchstone
+
+plots: rf_corners iip3
+	$(MAKE) figures
+
+# draws the figures again from the runs in build/
+figures:
+	for corner in $(CORNERS); do \
+		$(PYTHON) -m taigate.plots sparameters $(RF_RUNS)/$$corner \
+			$(FIGURES)/sparameters_$$corner.png || exit 1; \
+	done
+	$(PYTHON) -m taigate.plots noise $(RF_RUNS) $(FIGURES)/noise_figure.png
+	$(PYTHON) -m taigate.plots trim $(RF_RUNS) $(FIGURES)/trim_steps.png
+	$(PYTHON) -m taigate.plots iip3 $(IIP3_RUN) $(FIGURES)/two_tone_tt.png
 
 # ============================================================================
 # Tests and sign-off

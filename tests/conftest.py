@@ -1,6 +1,6 @@
 # ==============================================================================
 # conftest.py
-# Shared case folder and ngspice runner
+# Shared case folders and ngspice runner
 # ==============================================================================
 
 import shutil
@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-CASES = Path(__file__).parent / "cases"
+CASES           = Path(__file__).parent / "cases"
 NGSPICE_TIMEOUT = 120
+CORNERS         = ("tt", "slow_hot", "slow_cold", "fast_cold")
 
 
 @pytest.fixture
@@ -36,3 +37,19 @@ def run_deck(tmp_path):
         return tmp_path
 
     return run
+
+
+@pytest.fixture
+def rf_bench(tmp_path):
+    """A bench folder of rf runs at every corner, each a copy of cases/run_rf.
+
+    Every code's Touchstone files are copies of code 0.
+    """
+    bench = tmp_path / "rf"
+    for corner in CORNERS:
+        folder = bench / corner
+        shutil.copytree(CASES / "run_rf", folder)
+        for code in range(1, 8):
+            for sweep in ("band", "wide"):
+                shutil.copy(folder / f"corner_{sweep}_0.s2p", folder / f"corner_{sweep}_{code}.s2p")
+    return bench

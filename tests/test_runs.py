@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_runs.py
+# Tests of the run folder readers
+# ==============================================================================
+
+import shutil
+
+import pytest
+
+from taigate.errors import MeasurementError
+from taigate.runs import common_source, conditions, read_log, run_folder, source
+
+
+def copy_run(cases, tmp_path, name="run_rf"):
+    folder = tmp_path / "tt"
+    shutil.copytree(cases / name, folder)
+    return folder
+
+
+def replace_line(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+# ------------------------------------------------------------------------------
+# Printed figures
+# ------------------------------------------------------------------------------
+
+def test_log_values(cases):
+    log = read_log(cases / "run_rf")
+
+    assert log.integer("code") == 2
+    assert log.value("peak_code5_ghz") == 2.335
+    assert log.value("step_code6_mhz") == 30.0
+    assert len(log.values) == 26
+
+
+def test_missing_log_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="command.log: file not found"):
+        read_log(tmp_path)
+
+
+def test_missing_line_raises(cases):
+    with pytest.raises(MeasurementError, match="no line 'oip3_dbm = value'"):
+        read_log(cases / "run_rf").value("oip3_dbm")
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("peak_code3_ghz = 2.4100", "peak_code3_ghz = 2.41x0", r"command.log:10: cannot parse line"),
+    ("peak_code3_ghz = 2.4100", "peak_code3_ghz =", r"command.log:10: cannot parse line"),
+    ("peak_code3_ghz = 2.4100", "peak_code3_ghz = nan", r"command.log:10: non-finite"),
+    ("step_code6_mhz = 30.0", "code = 3", r"command.log:26: code is printed twice"),
+])
+def test_garbled_line_raises(cases, tmp_path, old, new, reason):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "command.log", old, new)
+
+    with pytest.raises(MeasurementError, match=reason):
+        read_log(folder)
+
+
+def test_fractional_code_raises(cases, tmp_path):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "command.log", "code = 2", "code = 2.5")
+
+    with pytest.raises(MeasurementError, match="code = 2.5 is not a whole number"):
+        read_log(folder).integer("code")
+
+
+# ------------------------------------------------------------------------------
+# Conditions and source
+# ------------------------------------------------------------------------------
+
+def test_conditions_and_source(cases):
+    assert conditions(cases / "run_rf") == (1.8, 27.0)
+    assert source(cases / "run_rf") == "extracted core"
+
+
+def test_schematic_run(cases, tmp_path):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "cells.spice", "taigate_core, extracted by Magic", "taigate_core")
+
+    assert source(folder) == "schematic"
+    with pytest.raises(MeasurementError, match="mix extracted core and schematic"):
+        common_source([cases / "run_rf", folder])
+
+
+def test_unknown_source_raises(cases, tmp_path):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "cells.spice", "taigate_core, extracted by Magic", "nokit_core")
+
+    with pytest.raises(MeasurementError, match="cannot tell schematic from extraction"):
+        source(folder)
+
+
+def test_header_without_supply_raises(cases, tmp_path):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "header.spice", ".param vdd=1.8\n", "")
+
+    with pytest.raises(MeasurementError, match="expected one .temp and one .param vdd"):
+        conditions(folder)
+
+
+def test_missing_run_folder_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="slow_hot: run folder not found"):
+        run_folder(tmp_path, "slow_hot")
