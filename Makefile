@@ -11,6 +11,7 @@ GDS       := build/layout/taigate_core.gds
 OSDI      := build/model/taigate_lna.osdi
 RF_RUNS   := build/signoff/taigate.sim.rf/spec/rf
 IIP3_RUN  := build/signoff/taigate.sim.iip3/spec/iip3/tt
+MODEL_RUNS := build/signoff/taigate.sim.model/spec/model
 FIGURES   := doc/figures
 CORNERS   := tt slow_hot slow_cold fast_cold
 
@@ -19,7 +20,7 @@ CORNERS   := tt slow_hot slow_cold fast_cold
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 .PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production corners \
-        crossings rf_corners touchstone layout layout_plot model plots figures test check \
+        crossings rf_corners model_corners touchstone layout layout_plot model plots figures test check \
         clean
 
 # ============================================================================
@@ -69,10 +70,13 @@ layout_plot: layout
 rf_corners: layout
 	signoff sim $(MAIN) rf --samples 0 -j 2
 
+model_corners: layout model
+	signoff sim $(MAIN) model --samples 0 -j 2
+
 touchstone: rf_corners
 	$(PYTHON) -m taigate.views touchstone $(RF_RUNS) build/touchstone
 
-plots: rf_corners iip3
+plots: rf_corners iip3 model_corners
 	$(MAKE) figures
 
 # draws the figures again from the runs in build/
@@ -84,6 +88,8 @@ figures:
 	$(PYTHON) -m taigate.plots noise $(RF_RUNS) $(FIGURES)/noise_figure.png
 	$(PYTHON) -m taigate.plots trim $(RF_RUNS) $(FIGURES)/trim_steps.png
 	$(PYTHON) -m taigate.plots iip3 $(IIP3_RUN) $(FIGURES)/two_tone_tt.png
+	$(PYTHON) -m taigate.plots model $(MODEL_RUNS) $(FIGURES)/model_s21.png
+	$(PYTHON) -m taigate.tables model $(MODEL_RUNS) doc/model_parameters.rst
 
 # ============================================================================
 # Model

@@ -8,9 +8,11 @@
     python3 -m taigate.plots noise       BENCH_FOLDER OUTPUT.png
     python3 -m taigate.plots trim        BENCH_FOLDER OUTPUT.png
     python3 -m taigate.plots iip3        RUN_FOLDER OUTPUT.png
+    python3 -m taigate.plots model       BENCH_FOLDER OUTPUT.png
 
 RUN_FOLDER is the folder of one corner's run, BENCH_FOLDER holds the run
-folders of all four corners of the rf testbench.
+folders of all four corners of the rf testbench, or of the model testbench
+for the model figure.
 """
 
 import sys
@@ -28,7 +30,7 @@ from taigate.errors import MeasurementError
 from taigate.iip3 import fit_intercept
 from taigate.noise import noise_figure_db, read_noise
 from taigate.rf import db20
-from taigate.touchstone import read_touchstone
+from taigate.touchstone import network_from_wrdata, read_touchstone
 
 CODES            = range(8)
 BAND_GHZ         = (2.40, 2.48)
@@ -213,6 +215,38 @@ def plot_iip3(folder, output):
 
 
 # ------------------------------------------------------------------------------
+# Model against the transistors
+# ------------------------------------------------------------------------------
+
+def plot_model(bench_folder, output):
+    folders = corner_folders(bench_folder)
+    kind = runs.common_source(folders.values())
+    figure, (gain, error) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
+    for index, (corner, folder) in enumerate(folders.items()):
+        transistors = network_from_wrdata(folder / "transistor_band.txt")
+        model = network_from_wrdata(folder / "model_band.txt")
+        if not np.array_equal(transistors.f, model.f):
+            raise MeasurementError(f"{folder}: the model and the transistors use other sweeps")
+        ghz = transistors.f / 1e9
+        colour = f"C{index}"
+        label = f"{corner}, code {chosen_code(folder)}"
+        gain.plot(ghz, db20(transistors.s[:, 1, 0]), color=colour, linewidth=1.2, label=label)
+        gain.plot(ghz, db20(model.s[:, 1, 0]), color=colour, linewidth=1.0, linestyle="--")
+        error.plot(ghz, db20(model.s[:, 1, 0]) - db20(transistors.s[:, 1, 0]), color=colour,
+                   label=corner)
+    for axes in (gain, error):
+        axes.axvspan(*BAND_GHZ, color="0.9")
+        axes.set_xlabel("frequency (GHz)")
+    gain.set_ylabel("S21 (dB)")
+    gain.set_title(f"S21, {kind} (solid) and model (dashed)", fontsize=10)
+    gain.legend(fontsize=7)
+    error.set_ylabel("model minus transistors (dB)")
+    error.set_title("S21 error of the model", fontsize=10)
+    error.legend(fontsize=7)
+    finish(figure, (gain, error), output, bench_folder, kind)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -221,6 +255,7 @@ PLOTS = {
     "noise":       plot_noise,
     "trim":        plot_trim,
     "iip3":        plot_iip3,
+    "model":       plot_model,
 }
 
 

@@ -56,6 +56,15 @@ def intercept(folder, prefix):
         amplitudes = tone_amplitudes(time, output, TONES + PRODUCTS)
         table.append((level, fixture.output_dbm(min(amplitudes[:2])),
                       fixture.output_dbm(max(amplitudes[2:]))))
+    return fit_levels(table)
+
+
+def fit_levels(table):
+    """Intercept of the lowest levels of (input, fundamental, IM3) rows that fit.
+
+    Returns the intercept and the rows it was fitted on.
+    """
+    failure = MeasurementError(f"at least {MIN_LEVELS} levels are needed, got {len(table)}")
     for count in range(len(table), MIN_LEVELS - 1, -1):
         try:
             return fit_intercept(*zip(*table[:count])), table[:count]
