@@ -10,8 +10,7 @@ CROSSINGS := crossings/taigate_crossings.toml
 GDS       := build/layout/taigate_core.gds
 OSDI      := build/model/taigate_lna.osdi
 RF_RUNS   := build/signoff/taigate.sim.rf/spec/rf
-IIP3_RUN  := build/signoff/taigate.sim.iip3/spec/iip3/tt
-MODEL_RUNS := build/signoff/taigate.sim.model/spec/model
+SIGNED    := build/signoff/taigate/spec
 FIGURES   := doc/figures
 CORNERS   := tt slow_hot slow_cold fast_cold
 
@@ -20,7 +19,7 @@ CORNERS   := tt slow_hot slow_cold fast_cold
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 .PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production corners \
-        crossings rf_corners model_corners touchstone layout layout_plot model plots figures test check \
+        crossings rf_corners touchstone layout layout_plot model plots figures test check \
         clean
 
 # ============================================================================
@@ -65,31 +64,31 @@ layout_plot: layout
 # Touchstone files and datasheet figures
 # ============================================================================
 
-# A run of one corner clears the other corners' folders, so the files and
-# figures are made from this run of all four.
+# A run of one corner clears the other corners' folders, so the files are
+# made from this run of all four.
 rf_corners: layout
 	signoff sim $(MAIN) rf --samples 0 -j 2
-
-model_corners: layout model
-	signoff sim $(MAIN) model --samples 0 -j 2
 
 touchstone: rf_corners
 	$(PYTHON) -m taigate.views touchstone $(RF_RUNS) build/touchstone
 
-plots: rf_corners iip3 model_corners
+# The datasheet's figures and model table come from the runs of a whole
+# signoff run, as CI makes it.
+plots: layout model
+	signoff run $(MAIN)
 	$(MAKE) figures
 
 # draws the figures again from the runs in build/
 figures:
 	for corner in $(CORNERS); do \
-		$(PYTHON) -m taigate.plots sparameters $(RF_RUNS)/$$corner \
+		$(PYTHON) -m taigate.plots sparameters $(SIGNED)/rf/$$corner \
 			$(FIGURES)/sparameters_$$corner.png || exit 1; \
 	done
-	$(PYTHON) -m taigate.plots noise $(RF_RUNS) $(FIGURES)/noise_figure.png
-	$(PYTHON) -m taigate.plots trim $(RF_RUNS) $(FIGURES)/trim_steps.png
-	$(PYTHON) -m taigate.plots iip3 $(IIP3_RUN) $(FIGURES)/two_tone_tt.png
-	$(PYTHON) -m taigate.plots model $(MODEL_RUNS) $(FIGURES)/model_s21.png
-	$(PYTHON) -m taigate.tables model $(MODEL_RUNS) doc/model_parameters.rst
+	$(PYTHON) -m taigate.plots noise $(SIGNED)/rf $(FIGURES)/noise_figure.png
+	$(PYTHON) -m taigate.plots trim $(SIGNED)/rf $(FIGURES)/trim_steps.png
+	$(PYTHON) -m taigate.plots iip3 $(SIGNED)/iip3/tt $(FIGURES)/two_tone_tt.png
+	$(PYTHON) -m taigate.plots model $(SIGNED)/model $(FIGURES)/model_s21.png
+	$(PYTHON) -m taigate.tables model $(SIGNED)/model doc/model_parameters.rst
 
 # ============================================================================
 # Model

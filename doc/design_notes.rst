@@ -44,7 +44,7 @@ With the first fixed tank MIM (9 x 9 um) and the resized trim bank, the tt peak 
 
 The first cut of the bank (4.3 um MIM unit and a 12 um switch) gave a 33 fF step and a switched-unit Q of about 25 at tt. The bank now uses a 4.25 um unit with a 24 um switch whose gate is fed through 21 kohm, so the gate follows the drain through Cgd and the off capacitance falls. The trim_bank testbench gives a 29.94 fF step at tt, 35.1 fF at slow_hot and 25.3 fF at fast_cold.
 
-The switched-unit Q is about 52 at tt but about 31 at slow_hot, against a budget of 40, in single-unit AC runs outside the committed testbench. A wider switch would push the off capacitance past 0.3 of the unit. The slow corners use low codes with few switches on, which limits the effect, and the rows pass there. The miss stays in ``signoff/pending`` as ``trim_unit_q``.
+The switched-unit Q is about 52 at tt but about 31 at slow_hot, against a budget of 40, in single-unit AC runs outside the committed testbench. A wider switch would push the off capacitance past 0.3 of the unit. The slow corners use low codes with few switches on, which limits the effect, and the rows pass there. The miss is a budget of the plan and not a row of the specification, so it is recorded here and in the datasheet's section 12 rather than in ``signoff/pending``.
 
 The same runs estimate that an off switch drain reaches about VDD + 0.77 V under a 1 V tank swing, above the device rating. The stress testbench of note 10 confirmed it, and the keepers now return to mid-supply.
 
@@ -174,3 +174,45 @@ RSHIFT is drawn as five straight segments, and each segment brings a head of its
 The interstage capacitance grew from 160 to 190 fF, mostly wiring on INTERSTAGE and on M1's drain, and the interstage Q reached 2.05 at slow_hot against the project's limit of 2. R1 is now 5.5 um long instead of 5.9 um, which gives 1.96 and costs 0.05 dB of noise figure there. The wiring on M1's drain (71 fF) also doubles M2's share of the output noise, from 4 to 8.5% at slow_hot. Together these take the noise figure at slow_hot from 4.74 dB on the schematic to 5.14 dB. The least mu is 1.0061 on the extraction (slow_hot, at 10 GHz), so the thin margin of note 4 holds.
 
 One more attempt was made at the noise margin on the extraction. Ls at 9 nH instead of 10 nH gives 5.04 dB at slow_hot, because its smaller series resistance lets M1 draw more current, but S11 at fast_cold falls to -10.71 dB, so Ls stays at 10 nH.
+
+18. A model built from pin admittances missed the intercept by 2 dB
+-------------------------------------------------------------------
+
+The first Verilog-A model took each stage from the admittances at the core's pins and a DC curve of each stage's transconductance, with the CS stage seen from its gate through the degeneration. Its peak S21 agreed with the extracted core within 0.14 dB at tt, but its two-tone IIP3 was -4.87 dBm against -7.01 dBm on the transistors. A two-tone run of the extracted core at tt, run outside the testbenches with every internal net saved, showed the missing distortion at the interstage: IM3 there was 13 dB higher than in the model at -29 dBm. The CS stage's own IM3 appears on its degeneration node and returns through M3's gate-source capacitance to the gate and the interstage, and the model had no such path.
+
+The model now keeps the CS gate, the degeneration node and both cascode nodes. The testbench makes those nets ports of a copy of the extracted netlist, so every capacitance of the model is one entry of the admittance matrix, and each device is a cubic in its gate-source and drain-source voltages. BSIM's charge model makes the gate-to-drain and drain-to-gate capacitances unequal by about 30 fF in M3, so each device also carries a channel transcapacitance, without which the model's peak sat 45 MHz low and 0.9 dB off.
+
+The three attempts, each a run of the model testbench at tt, are listed below against the transistors' -7.01 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Peak S21 error
+     - IIP3
+   * - Stages from pin admittances, CS seen from its gate
+     - 0.14 dB
+     - -4.87 dBm
+   * - Explicit degeneration node, M3 body effect as a linear gmb
+     - 0.13 dB
+     - -9.35 dBm
+   * - Explicit degeneration node, M3 body as a second gate of gain gmb/gm
+     - 0.13 dB
+     - -6.80 dBm
+
+The second attempt took M3's curvature with its source held, so the body's own curvature was lost. A composite DC check shows it: the model's CS stage, solved with its degeneration, gave twice the second- and third-order terms of the transistors' own curve from gate to drain. Treating the body as a second gate whose curvature follows the gate's gives 0.54 and -0.88 mA/V2 and mA/V3 against 0.60 and -0.93 on the transistors, and the intercept within 0.2 dB.
+
+19. Wide DC sweeps gave false terms at the slow corners
+-------------------------------------------------------
+
+With the DC sweeps spanning the full two-tone swing of the top level (0.6 V on TANK), M4 entered its linear region at slow_hot, the fifth-order fit missed the curve by 0.3% and M3's transconductance came out at 8 mS against 22 mS from the admittance column. The spans now cover the swing of the lower intercept levels and stay inside saturation at every corner (0.3 V on TANK, 0.2 V on INTERSTAGE, 20 mV on SOURCE). The DC sweeps run with a relative tolerance of 1e-6, and every device's transconductance from DC now agrees with its admittance column to four digits.
+
+20. The model diverges above its fitted range
+---------------------------------------------
+
+With R1 ten times too large the interstage swing triples, and at -29 dBm the model's polynomials leave their fitted range and its output grows without bound. The intercept fit now takes the lowest levels whose fundamental and IM3 keep slopes near 1 and 3, dropping the top level and then the next while they miss, down to three levels, which is how the architecture defines IIP3. The model is a weakly nonlinear model and does not describe compression.
+
+21. A longer R1 could not be joined to VDD
+------------------------------------------
+
+The damping resistor's planted units fault draws R1 55 um long. Drawn as one segment, its VDD head lands above the decoupling capacitor, whose VSS strip lies between the head and the VDD riser, and LVS found R1 open at VDD. The fault's layout folds the longer resistor into two segments, so both heads stay at the bottom where the product's R1 sits, and LVS of the faulty core matches its schematic.

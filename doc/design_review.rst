@@ -44,12 +44,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The model had no tank loss, and any omitted shunt loss below 8 kohm moves its peak S21 past the 0.5 dB agreement limit.
      - Breaks model agreement
      - The model carries every shunt conductance, extracted from the same block runs.
-     - Not covered yet: the model is not built (``model`` in ``signoff/pending``).
+     - The model testbench takes every shunt conductance from the admittance matrix of the extracted core, less the devices' own terms (R1 with the interstage, the CS gate's bias path, the degeneration, the tank at every code and the divider). Its peak S21 agrees with the transistors within 0.13 dB at every corner (row model_agreement).
    * - R7
      - A planted short of the CS degeneration moved the model's IIP3 anywhere from -14 to -5 dBm, so iip3_model would not dependably catch it.
      - Blocks the faults check
      - The planted circuit fault that must move a model figure is R1 made ten times too large.
-     - Not covered yet: the fault needs the model (``fault_damping_units`` in ``signoff/pending``).
+     - ``tests/faults/r1_units.patch`` draws R1 55 um long in the schematic and the layout, and fails iip3_model in ``signoff run signoff/taigate.toml``. A run of the model testbench on a copy with the patch gave -13.50 dBm at tt and -15.29 dBm at slow_hot.
 
 2. Second review of the plan
 ----------------------------
@@ -69,7 +69,7 @@ A second reading of the plan found three more cases. Each was worked through the
      - The model gives a cubic term to the CS transconductance alone. With a CG intercept of -8 dBm and a CS intercept of -10 dBm the whole amplifier reaches only -12.1 dBm, while the model still prints -10 dBm.
      - Hides a linearity miss at the corners
      - The model must carry third-order terms for the CG stage and the cascode too, extracted at each corner, and its IIP3 at tt must agree with the transistor two-tone run within 1 dB.
-     - Not covered yet: the rule stands in the ``model`` entry of ``signoff/pending``. The transistor two-tone run gives -7.65 dBm at tt.
+     - The model carries a cubic in each device's gate-source and drain-source voltages for M1, M2, M3 and M4, extracted at each corner. The project row iip3_model_agreement holds the model's IIP3 at tt within 1 dB of the transistor two-tone run, and gives 0.22 dB (-6.80 against -7.01 dBm on the extracted core).
    * - D2
      - Each corner chose its own trim code, although a production die is trimmed once and then runs over the whole supply and temperature range. A drift of 4.7 fF after trim uses up the 8 MHz left by the step error.
      - Hides a peak offset miss
@@ -79,7 +79,7 @@ A second reading of the plan found three more cases. Each was worked through the
      - The one-measurement production trim divides the capacitance error by the design-time step. A die at 82% of the high corner then gets code 0 (46 MHz off) where code 1 would give 13 MHz.
      - Ships a die off band
      - Scale both C0 and the step by the measured capacitance ratio, measure the neighbouring code when the confirming peak is more than half a step off, and test dice between the corners.
-     - Not covered yet: the production trim is not built, and the rule stands in the ``production_trim`` entry of ``signoff/pending``.
+     - The production trim (``taigate/production.py``) scales C0 and the step by the measured ratio and measures the neighbour, and its tests hold dice at and between the corners, including one at 66% of the way to the high capacitor corner where the step division gives 33 MHz of offset and the procedure 13 MHz. The review's own die at 82% gets code 0, 10 MHz off, from both methods with the drawn core's tank, so the tests use the 66% die instead. The production testbench meets 40 MHz at every corner (28.9 MHz at slow_hot) and on the 16 mismatch samples (5.2 MHz).
 
 3. Review of the first cut
 --------------------------
