@@ -36,7 +36,7 @@ iip3: model
 
 # every corner and the mismatch samples of one bench, e.g. make corners BENCH=rf
 BENCH ?= rf
-corners: layout
+corners: layout model
 	signoff sim $(MAIN) $(BENCH)
 
 # each block's shortest testbench once at every crossing, outside CI

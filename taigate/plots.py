@@ -260,16 +260,7 @@ PLOTS = {
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] not in PLOTS:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        PLOTS[argv[0]](argv[1], argv[2])
-    except MeasurementError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return runs.command("plots", __doc__, PLOTS, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -5,6 +5,7 @@
 
 import math
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,3 +109,20 @@ def read_log(folder):
             raise MeasurementError(f"{path}:{number}: {name} is printed twice")
         values[name] = value
     return RunLog(path, values)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def command(program, usage, actions, argv):
+    """Run actions[NAME](INPUT, OUTPUT) for argv NAME INPUT OUTPUT; returns the exit status."""
+    if len(argv) != 3 or argv[0] not in actions:
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        actions[argv[0]](argv[1], argv[2])
+    except MeasurementError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    return 0

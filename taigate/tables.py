@@ -14,7 +14,6 @@ import sys
 from pathlib import Path
 
 from taigate import runs
-from taigate.errors import MeasurementError
 
 DEVICES = [("cg", "M1"), ("cg_casc", "M2"), ("cs", "M3"), ("cs_casc", "M4")]
 TERMS   = [("gm", "mS"), ("gds", "mS"), ("gm2", "mA/V2"), ("gmd", "mA/V2"), ("gds2", "mA/V2"),
@@ -82,16 +81,7 @@ TABLES = {"model": model_table}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] not in TABLES:
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        TABLES[argv[0]](argv[1], argv[2])
-    except MeasurementError as error:
-        print(f"tables: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return runs.command("tables", __doc__, TABLES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -10,19 +10,8 @@ import numpy as np
 import pytest
 
 from taigate.errors import MeasurementError
+from tests.helpers import copy_run, replace_line
 from taigate.plots import main, noise_curve, trim_table, two_tone
-
-
-def copy_run(cases, tmp_path, name):
-    folder = tmp_path / "tt"
-    shutil.copytree(cases / name, folder)
-    return folder
-
-
-def replace_line(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
 
 
 def picture_size(path):

@@ -3,24 +3,12 @@
 # Tests of the run folder readers
 # ==============================================================================
 
-import shutil
 
 import pytest
 
 from taigate.errors import MeasurementError
+from tests.helpers import copy_run, replace_line
 from taigate.runs import common_source, conditions, read_log, run_folder, source
-
-
-def copy_run(cases, tmp_path, name="run_rf"):
-    folder = tmp_path / "tt"
-    shutil.copytree(cases / name, folder)
-    return folder
-
-
-def replace_line(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
 
 
 # ------------------------------------------------------------------------------

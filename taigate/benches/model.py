@@ -34,10 +34,12 @@ DRAIN_SPAN      = 0.15
 SWEEP_POINTS    = 11
 FIT_ORDER       = 5
 SWEEP_OPTIONS   = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
-TERMS          = ["gm", "gds", "gm2", "gmd", "gds2", "gm3", "gm2d", "gmd2", "gds3"]
-DEVICES        = ["cg", "cg_casc", "cs", "cs_casc"]
-DEVICE_NODES   = {"cg": ("cg_casc", "source"), "cg_casc": ("interstage", "cg_casc"),
-                  "cs": ("cs_casc", "cs_degen"), "cs_casc": ("tank", "cs_casc")}
+
+# device terms, and each device's drain and source node
+TERMS        = ["gm", "gds", "gm2", "gmd", "gds2", "gm3", "gm2d", "gmd2", "gds3"]
+DEVICES      = ["cg", "cg_casc", "cs", "cs_casc"]
+DEVICE_NODES = {"cg": ("cg_casc", "source"), "cg_casc": ("interstage", "cg_casc"),
+                "cs": ("cs_casc", "cs_degen"), "cs_casc": ("tank", "cs_casc")}
 
 
 # ------------------------------------------------------------------------------
@@ -167,8 +169,9 @@ def admittance_runs(env, code, bias, nets):
 def transfer_sweeps(env, code, bias, nets):
     """DC transfer curves with the internal nets free.
 
-    SOURCE moves against INTERSTAGE, and the reference current (which
-    moves the CS gate with IREF) against TANK.
+    SOURCE moves against INTERSTAGE for M1 and M2, and the reference
+    current, which moves M3's gate with IREF and so M4's current, against
+    TANK.
     """
     body = "\n".join([
         *supplies(code, env.vdd), SWEEP_OPTIONS,
@@ -180,8 +183,7 @@ def transfer_sweeps(env, code, bias, nets):
         + span("vp_interstage", bias["interstage"], INTERSTAGE_SPAN),
         f"wrdata sweep_cg.txt i(vp_source) v(source) v(interstage) v(xcore.{nets['cg_casc']})",
         "dc " + span("iref", REFERENCE_AMPS, IREF_SPAN) + " " + span("vp_tank", bias["tank"], TANK_SPAN),
-        f"wrdata sweep_cs.txt i(vp_tank) v(iref) v(tank) v(xcore.{nets['cs_degen']}) "
-        f"v(xcore.{nets['cs_casc']})"]
+        f"wrdata sweep_cs.txt i(vp_tank) v(tank) v(xcore.{nets['cs_casc']})"]
     fixture.run(env, "sweeps", fixture.deck(env, "Taigate DC transfer curves of the core", env.header,
                                             body, "\n".join(control)))
 
@@ -279,7 +281,7 @@ def extract(folder, frequency, tank_frequencies):
     source, interstage, casc = source - source[middle], interstage - interstage[middle], casc - casc[middle]
     cg = drain_terms(-source, casc - source, current, "M1")
     cg_casc = drain_terms(-casc, interstage - casc, current, "M2")
-    current, gate, tank, degen, casc = sweep_table(folder / "sweep_cs.txt", 5)
+    current, tank, casc = sweep_table(folder / "sweep_cs.txt", 3)
     tank, casc = tank - tank[middle], casc - casc[middle]
     cs_casc = drain_terms(-casc, tank - casc, -current, "M4")
     current, gate, casc = sweep_table(folder / "sweep_m3.txt", 3)
