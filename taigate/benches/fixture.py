@@ -323,10 +323,10 @@ def short_name(path):
 # Trim search
 # ------------------------------------------------------------------------------
 
-def sweep_codes(env, header, vdd, name, wide=False):
-    """S-parameters of all eight codes; returns {code: (band, wide or None)}."""
+def sweep_codes(env, header, vdd, name, wide=False, codes=CODES):
+    """S-parameters of the codes, all eight by default; returns {code: (band, wide or None)}."""
     control = []
-    for code in CODES:
+    for code in codes:
         control += [alter_trim(code, vdd), f"sp {BAND_SWEEP}",
                     f"wrdata {name}_band_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
         if wide:
@@ -335,7 +335,7 @@ def sweep_codes(env, header, vdd, name, wide=False):
     body = supply_and_trim(0, vdd) + "\n" + sparameter_ports()
     run(env, name, deck(env, f"Taigate {name} sweep", header, body, "\n".join(control)))
     networks = {}
-    for code in CODES:
+    for code in codes:
         band = network_from_wrdata(env.folder / f"{name}_band_{code}.txt")
         write_touchstone(band, env.folder / f"{name}_band_{code}.s2p")
         wide_network = None

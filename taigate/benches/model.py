@@ -210,9 +210,15 @@ def column(path, frequency):
 
 
 def sweep_table(path, count):
-    """Vectors of a wrdata file of a two-source DC sweep, one row a point."""
+    """Vectors of a wrdata file of a two-source DC sweep, one row a point.
+
+    The first vector is returned as read. Every other one is taken from its
+    value at the middle point, which is the operating point.
+    """
     table = read_wrdata(path, columns=2 * count)
-    return [table[:, 2 * index + 1] for index in range(count)]
+    vectors = [table[:, 2 * index + 1] for index in range(count)]
+    middle = table.shape[0] // 2
+    return [vectors[0]] + [vector - vector[middle] for vector in vectors[1:]]
 
 
 def drain_terms(vgs, vds, current, what):
@@ -275,17 +281,13 @@ def extract(folder, frequency, tank_frequencies):
     p = {}
 
     # device terms
-    # The middle point of each sweep is the operating point.
     current, source, interstage, casc = sweep_table(folder / "sweep_cg.txt", 4)
-    middle = current.size // 2
-    source, interstage, casc = source - source[middle], interstage - interstage[middle], casc - casc[middle]
     cg = drain_terms(-source, casc - source, current, "M1")
     cg_casc = drain_terms(-casc, interstage - casc, current, "M2")
     current, tank, casc = sweep_table(folder / "sweep_cs.txt", 3)
-    tank, casc = tank - tank[middle], casc - casc[middle]
     cs_casc = drain_terms(-casc, tank - casc, -current, "M4")
     current, gate, casc = sweep_table(folder / "sweep_m3.txt", 3)
-    cs = drain_terms(gate - gate[middle], casc - casc[middle], current, "M3")
+    cs = drain_terms(gate, casc, current, "M3")
     for device, terms in zip(DEVICES, (cg, cg_casc, cs, cs_casc)):
         for name, value in terms.items():
             p[f"{name}_{device}"] = value

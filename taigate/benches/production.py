@@ -6,7 +6,6 @@
 from taigate.benches import fixture
 from taigate.production import trim_die
 from taigate.rf import peak_frequency
-from taigate.touchstone import network_from_wrdata, write_touchstone
 from taigate.trim import TARGET_HZ
 
 
@@ -16,13 +15,8 @@ from taigate.trim import TARGET_HZ
 
 def single_code(env, header, code, vdd, name):
     """S-parameters of one code in a run of its own, as a network."""
-    body = fixture.supply_and_trim(code, vdd) + "\n" + fixture.sparameter_ports()
-    control = [f"sp {fixture.BAND_SWEEP}", f"wrdata {name}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
-    fixture.run(env, name, fixture.deck(env, f"Taigate {name} code {code}", header, body,
-                                        "\n".join(control)))
-    network = network_from_wrdata(env.folder / f"{name}.txt")
-    write_touchstone(network, env.folder / f"{name}.s2p")
-    return network
+    band, _ = fixture.sweep_codes(env, header, vdd, name, codes=[code])[code]
+    return band
 
 
 def tester(env):
