@@ -4,25 +4,30 @@ Taigate interstage impedance testbench
 * ----------------------------------------------------------------------------
 
 .include ip/coil_q10.sp
+.include ip/package.sp
 .option num_threads=1
+* the coil and its bond wire
 .param lint=27n
-.csparam lint={lint}
+.csparam lloop={lint + 1n}
 
 * supply and bias
 vdd    vdd   0 {vdd}
+ven    en    0 {vdd}
 iref   vdd   iref 50u
-rref   vdd   iref 1meg
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 
-* core, coils and 50 ohm terminations
+* core, package, coils and 50 ohm terminations
 rsrc   rfin  0 50
 rload  rfout 0 50
-xcore  rfin source inter tank rfout iref trim0 trim1 trim2 vdd 0 taigate_core
-xls    source 0     coil_q10 ind=10n
-xl1    inter  vdd   coil_q10 ind={lint}
-xl2    tank   vdd   coil_q10 ind=6n
+xcore  drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2
++      taigate_core
+xpkg   drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2
++      rfin bsource binter btank rfout iref en trim0 trim1 trim2 vdd 0 package
+xls    bsource 0    coil_q10 ind=10n
+xl1    binter  vdd  coil_q10 ind={lint}
+xl2    btank   vdd  coil_q10 ind=6n
 
 * probe current into the interstage
 iprobe 0 inter dc 0 ac 1
@@ -63,7 +68,7 @@ foreach code 0 7
   let q[index] = fpeak/(fhigh - flow)
   let rpeak_ohm[index] = zpeak
   let z_2g44_ohm[index] = zband
-  let c_ff[index] = 1e15/((2*pi*fpeak)^2*lint)
+  let c_ff[index] = 1e15/((2*pi*fpeak)^2*lloop)
   destroy $curplot
   let index = index + 1
 end

@@ -2,7 +2,7 @@
 * cg_stage.sp    Cascoded common-gate input stage
 * ----------------------------------------------------------------------------
 
-.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS
+.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS1
 
 * input DC block
 * 2 x 3.5 pF leaves 9 ohm in series at 2.44 GHz, which the inductive
@@ -12,32 +12,39 @@ xcin1  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xcin2  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * common-gate device
-* 64 x 2.5 um at about 2.1 mA. The finger matches the one-finger replica
-* in bias_tree, but the 30 mV drop of Ls's series resistance holds M1 below
-* 64 times the replica current. gm + gmb near 28 mS puts the input
-* resistance at 30 to 38 ohm, a little below 50 ohm, for noise.
-xm1    CASC BIAS_CG SOURCE VSS sky130_fd_pr__nfet_01v8 l=0.15 w=160 nf=64
-+      ad=23.2 as=23.925 pd=178.56 ps=184.14
+* 44 x 2.5 um, a mirror of the one-finger replica in bias_tree, whose
+* source shares SOURCE, so 44 x 50 uA flows whatever the coil's DC
+* resistance.
+xm1    CASC BIAS_CG SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=110 nf=44
++      ad=15.95 as=16.675 pd=123.42 ps=129.0
 
 * cascode
-* 64 x 1.25 um: half the width of M1 keeps the INTERSTAGE drain load low.
-* The gate sits at VDD, so the interstage swing divides between M2 and M1
-* and neither sees more than its rating at the input limit.
-xm2    INTERSTAGE VDD CASC VSS sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=64
+* 64 x 1.25 um keeps the INTERSTAGE drain load low. The gate swing of
+* the interstage divides between M2 and M1.
+xm2    INTERSTAGE CASG CASC VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=64
 +      ad=11.6 as=11.9625 pd=98.56 ps=101.64
+
+* cascode gate
+* Held at VDD through 10 kohm and decoupled to this stage's own ground,
+* so that a bounce of VDD or of the CS ground never reaches M2's gate.
+xrcasg VDD CASG VSS1 sky130_fd_pr__res_high_po w=0.69 l=20
+xccasg CASG VSS1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bypass
 * 3.6 pF holds the M1 gate within 18 ohm of ground at 2.44 GHz, so the
 * input resistance stays 1/gm
-xcbcg1 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcbcg2 BIAS_CG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbcg1 BIAS_CG VSS1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbcg2 BIAS_CG VSS1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * supply decoupling
-* The cascode gates return to VDD, so VDD is held to VSS on chip.
-xcdec  VDD      VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 1.8 pF with about 24 ohm in series. Undamped, the VDD bond wire and
+* this capacitor would ring near 3.7 GHz, inside the stability sweep.
+xcdec  VDD DECAY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrdec1 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdec2 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * interstage damping
 * about 800 ohm, which with the coil's own loss gives R_int near 650 ohm
 * and a loaded Q under 2
-xr1    INTERSTAGE VDD VSS sky130_fd_pr__res_high_po w=2.85 l=5.5
+xr1    INTERSTAGE VDD VSS1 sky130_fd_pr__res_high_po w=2.85 l=5.5
 .ends cg_stage

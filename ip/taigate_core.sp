@@ -2,9 +2,9 @@
 * taigate_core.sp    Taigate drawn core: stages, bias tree, trim bank
 * ----------------------------------------------------------------------------
 
-.subckt taigate_core RFIN SOURCE INTERSTAGE TANK RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS
-xcg    RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS          cg_stage
-xcs    INTERSTAGE TANK RFOUT BIAS_CS VDD VSS           cs_stage
-xbias  IREF BIAS_CG BIAS_CS VDD VSS                    bias_tree
-xtrim  TANK TRIM0 TRIM1 TRIM2 VDD VSS                  trim_bank
+.subckt taigate_core RFIN SOURCE INTERSTAGE TANK RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD VSS1 VSS2
+xcg    RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS1                cg_stage
+xcs    INTERSTAGE TANK RFOUT BIAS_CS VDD VSS2                 cs_stage
+xbias  IREF EN SOURCE BIAS_CG BIAS_CS MID VDD VSS1            bias_tree
+xtrim  TANK TRIM0 TRIM1 TRIM2 MID VSS2                        trim_bank
 .ends taigate_core

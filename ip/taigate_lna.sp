@@ -1,12 +1,18 @@
 * ----------------------------------------------------------------------------
-* taigate_lna.sp    Taigate core with its three external coils
+* taigate_lna.sp    Taigate core in its package with the board coils
 * ----------------------------------------------------------------------------
 
-.subckt taigate_lna RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS
-xcore RFIN SOURCE INTERSTAGE TANK RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS taigate_core
+* rdc < 0 gives coils whose Q = 10 loss is also their DC resistance;
+* rdc = 0.3 gives coils of the same impedance at 2.44 GHz with 0.3 ohm.
+.subckt taigate_lna RFIN RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD GND rdc=-1
+xcore DRFIN SOURCE INTERSTAGE TANK DRFOUT DIREF DEN DTRIM0 DTRIM1 DTRIM2 DVDD VSS1 VSS2
++     taigate_core
+xpkg  DRFIN SOURCE INTERSTAGE TANK DRFOUT DIREF DEN DTRIM0 DTRIM1 DTRIM2 DVDD VSS1 VSS2
++     RFIN BSOURCE BINTERSTAGE BTANK RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD GND
++     package
 
-* coils
-xls   SOURCE     VSS coil_q10 ind=10n
-xl1   INTERSTAGE VDD coil_q10 ind=27n
-xl2   TANK       VDD coil_q10 ind=6n
+* coils on the board
+xls   BSOURCE     GND coil_q10 ind=10n rdc={rdc}
+xl1   BINTERSTAGE VDD coil_q10 ind=27n rdc={rdc}
+xl2   BTANK       VDD coil_q10 ind=6n  rdc={rdc}
 .ends taigate_lna

@@ -49,21 +49,21 @@ class Corner:
 
 def test_groups_join_fingers_in_both_orientations_and_drop_dummies(cases):
     groups = device_groups(amplifier(Corner(cases / "core_fingers.sp")))
-    assert sorted(groups) == ["casc__bias__source", "iref__iref__0", "sw__trim0__0"]
+    assert sorted(groups) == ["casc__bias__source", "diref__diref__source", "sw__dtrim0__vss2"]
     path, nodes = groups["casc__bias__source"]
     assert path == "xdut.xcore.x0"
-    assert nodes == ["xdut.xcore.casc", "xdut.xcore.bias", "xdut.source", "0"]
+    assert nodes == ["xdut.xcore.casc", "xdut.xcore.bias", "xdut.source", "xdut.vss1"]
 
 
 def test_switches_are_found_by_their_mim_bottom_plate(cases):
-    # the fixed tank MIM has its bottom plate on ground, which marks nothing
+    # the fixed tank MIM has its bottom plate on a ground pin, which marks nothing
     kit = amplifier(Corner(cases / "core_fingers.sp"))
-    assert switches(kit, device_groups(kit)) == {"sw__trim0__0"}
+    assert switches(kit, device_groups(kit)) == {"sw__dtrim0__vss2"}
 
 
 def test_device_names_share_a_name_across_fingers(cases):
     kit = amplifier(Corner(cases / "core_fingers.sp"))
     names = device_names(kit, device_groups(kit))
     assert names["xdut.xcore.x0"] == names["xdut.xcore.x1"] == "casc__bias__source"
-    assert names["xdut.xcore.x7"] == "vdd__interstage"
-    assert name_of("xdut.xcore.x7.x0.rbody", names) == "vdd__interstage"
+    assert names["xdut.xcore.x7"] == "dvdd__interstage"
+    assert name_of("xdut.xcore.x7.x0.rbody", names) == "dvdd__interstage"

@@ -16,7 +16,7 @@ from taigate.rf import peak_frequency
 from taigate.trim import pick_code
 
 ROOT          = Path(__file__).resolve().parents[2]
-OUTSIDE_CELLS = ["ip/coil_q10.sp", "ip/taigate_lna.sp"]
+OUTSIDE_CELLS = ["ip/coil_q10.sp", "ip/package.sp", "ip/taigate_lna.sp"]
 CODES         = range(8)
 TRIM_TEMP     = 27.0
 TRIM_VDD      = 1.8
@@ -25,6 +25,12 @@ WIDE_SWEEP    = "dec 50 0.1g 10g"
 NFET          = "sky130_fd_pr__nfet_01v8"
 MIM           = "sky130_fd_pr__cap_mim_m3_1"
 PORT_OHM      = 50.0
+REFERENCE_AMPS = 50e-6
+
+# board coils: all loss in series, or 0.3 ohm of DC resistance
+SERIES_COIL   = -1.0
+LOW_DC_COIL   = 0.3
+COILS         = {"series": SERIES_COIL, "lowdc": LOW_DC_COIL}
 
 # ngspice prints these and still exits 0 in batch mode
 FAILURE_MARKERS = re.compile(
@@ -100,11 +106,13 @@ def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
 
 
-def supply_and_trim(code, vdd, ramp=None):
-    """Supply, reference, trim pins and the amplifier.
+def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL):
+    """Supply, enable, reference, trim pins and the amplifier on its board.
 
-    With a ramp time the supply, the reference and the asserted trim pins
-    all rise together from zero, as they do at power-up.
+    With a ramp time the supply, EN, the reference and the asserted trim
+    pins all rise together from zero, as they do at power-up. coil is the
+    DC resistance of the board coils, or SERIES_COIL for coils whose whole
+    loss is in series.
     """
     def level(value):
         return f"pwl(0 0 {ramp:g} {value})" if ramp else value
@@ -112,10 +120,10 @@ def supply_and_trim(code, vdd, ramp=None):
     trim = trim_levels(code, vdd)
     return "\n".join([
         f"vdd   vdd   0 {level('{vdd}')}",
-        f"iref  vdd   iref {level('50u')}",
-        "rref  vdd   iref 1meg",
+        f"ven   en    0 {level('{vdd}')}",
+        f"iref  vdd   iref {level(f'{REFERENCE_AMPS:g}')}",
         *(f"vtrim{bit} trim{bit} 0 {level(f'{value:g}')}" for bit, value in enumerate(trim)),
-        "xdut  rfin rfout iref trim0 trim1 trim2 vdd 0 taigate_lna"])
+        f"xdut  rfin rfout iref en trim0 trim1 trim2 vdd 0 taigate_lna rdc={coil:g}"])
 
 
 def alter_trim(code, vdd):
@@ -167,7 +175,10 @@ def printed(log, name):
 # Device list
 # ------------------------------------------------------------------------------
 
-TOP_NODES = ["rfin", "rfout", "iref", "trim0", "trim1", "trim2", "vdd", "0"]
+TOP_NODES = ["rfin", "rfout", "iref", "en", "trim0", "trim1", "trim2", "vdd", "0"]
+
+# board ground and the two ground pins of the die
+GROUNDS = {"0", "xdut.vss1", "xdut.vss2"}
 
 
 def netlist_lines(path):
@@ -306,9 +317,23 @@ def switches(kit, groups):
     bottom plate other than ground. Extraction cannot name the inner nets
     of interchangeable units, so the rule goes by connection, not by name.
     """
-    plates = {nodes[1] for _, model, nodes in kit if model == MIM} - {"0"}
+    plates = {nodes[1] for _, model, nodes in kit if model == MIM} - GROUNDS
     return {name for name, (_, (drain, _, source, _)) in groups.items()
             if drain in plates or source in plates}
+
+
+def enable_logic(groups, enable="xdut.den"):
+    """Names of the device groups of the enable logic.
+
+    These are the devices gated by the EN pin, which switch in their linear
+    region, and the clamps gated by the nets that those devices drive.
+    Like switches(), the rule goes by connection, so it reads alike in
+    schematic and extraction.
+    """
+    inverters = {name: nodes for name, (_, nodes) in groups.items() if nodes[1] == enable}
+    driven = {net for nodes in inverters.values() for net in (nodes[0], nodes[2])} - GROUNDS
+    clamps = {name for name, (_, nodes) in groups.items() if nodes[1] in driven}
+    return set(inverters) | clamps
 
 
 def device_vector(path, quantity):
@@ -323,7 +348,7 @@ def short_name(path):
 # Trim search
 # ------------------------------------------------------------------------------
 
-def sweep_codes(env, header, vdd, name, wide=False, codes=CODES):
+def sweep_codes(env, header, vdd, name, wide=False, codes=CODES, coil=SERIES_COIL):
     """S-parameters of the codes, all eight by default; returns {code: (band, wide or None)}."""
     control = []
     for code in codes:
@@ -332,7 +357,7 @@ def sweep_codes(env, header, vdd, name, wide=False, codes=CODES):
         if wide:
             control += [f"sp {WIDE_SWEEP}",
                         f"wrdata {name}_wide_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
-    body = supply_and_trim(0, vdd) + "\n" + sparameter_ports()
+    body = supply_and_trim(0, vdd, coil=coil) + "\n" + sparameter_ports()
     run(env, name, deck(env, f"Taigate {name} sweep", header, body, "\n".join(control)))
     networks = {}
     for code in codes:
@@ -346,12 +371,12 @@ def sweep_codes(env, header, vdd, name, wide=False, codes=CODES):
     return networks
 
 
-def trim(env):
+def trim(env, coil=SERIES_COIL, name="trim"):
     """Pick the code at the trim tester's 27 C and 1.8 V, on this corner's die.
 
     Returns the code and the peak frequency of each code there.
     """
     header = header_at(env, TRIM_TEMP, TRIM_VDD, "trim_header.spice")
-    networks = sweep_codes(env, header, TRIM_VDD, "trim")
+    networks = sweep_codes(env, header, TRIM_VDD, name, coil=coil)
     peaks = {code: peak_frequency(band) for code, (band, _) in networks.items()}
     return pick_code(peaks), peaks

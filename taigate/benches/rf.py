@@ -20,8 +20,8 @@ NOISE_TOP    = 10
 NOISE_LIN    = (51, 2.2e9, 2.7e9)
 NOISE_FILE   = "noise_sweep.txt"
 NF_AGREEMENT = 0.01
-BIAS_NODES   = ("iref", "xdut.source", "xdut.xcore.bias_cg",
-                "xdut.xcore.bias_cs", "xdut.interstage", "xdut.tank")
+BIAS_NODES   = ("xdut.diref", "xdut.source", "xdut.xcore.bias_cg",
+                "xdut.xcore.bias_cs", "xdut.xcore.mid", "xdut.interstage", "xdut.tank")
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +146,7 @@ def main():
     # Either end of an extracted finger may be its drain, so the margin
     # takes the size of VDS.
     saturated = []
-    switches = fixture.switches(kit, groups)
+    switches = fixture.switches(kit, groups) | fixture.enable_logic(groups)
     for index, name in enumerate(groups):
         vds = abs(fixture.printed(log, f"vds{index}"))
         vdsat = fixture.printed(log, f"vdsat{index}")
