@@ -2,7 +2,7 @@
 * cg_stage.sp    Cascoded common-gate input stage
 * ----------------------------------------------------------------------------
 
-.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS1
+.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG EN VDD VSS1
 
 * input DC block
 * 2 x 3.5 pF leaves 9 ohm in series at 2.44 GHz, which the inductive
@@ -25,9 +25,11 @@ xm2    INTERSTAGE CASG CASC VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=64
 +      ad=11.6 as=11.9625 pd=98.56 ps=101.64
 
 * cascode gate
-* Held at VDD through 10 kohm and decoupled to this stage's own ground,
-* so that a bounce of VDD or of the CS ground never reaches M2's gate.
-xrcasg VDD CASG VSS1 sky130_fd_pr__res_high_po w=0.69 l=20
+* Held at EN, which is VDD when the part is on, through 10 kohm and
+* decoupled to this stage's own ground, so that neither a bounce of VDD
+* nor one of the CS ground reaches M2's gate. In power-down it sits at
+* VSS1 with EN.
+xrcasg EN CASG VSS1 sky130_fd_pr__res_high_po w=0.69 l=20
 xccasg CASG VSS1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bypass

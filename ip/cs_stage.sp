@@ -5,7 +5,7 @@
 * VSS2 is the ground pin of this stage, the tank and the output. It takes
 * every signal return and the bodies, which sit on their own substrate
 * region, so the tank's currents stay off the CG stage's ground.
-.subckt cs_stage INTERSTAGE TANK RFOUT BIAS_CS VDD VSS2
+.subckt cs_stage INTERSTAGE TANK RFOUT BIAS_CS EN VSS2
 
 * coupling
 * 1 pF is large against the degenerated gate capacitance
@@ -24,9 +24,9 @@ xm4    TANK CASG CASC VSS2 sky130_fd_pr__nfet_01v8 l=0.15 w=125 nf=50
 +      ad=18.125 as=18.85 pd=139.5 ps=145.08
 
 * cascode gate
-* Held at VDD through 10 kohm and decoupled to VSS2, the ground of M3's
-* degeneration, so that the gate moves with the stage it serves.
-xrcasg VDD CASG VSS2 sky130_fd_pr__res_high_po w=0.69 l=20
+* Held at EN through 10 kohm and decoupled to VSS2, the ground of M3's
+* degeneration, so that the gate moves with the stage it serves
+xrcasg EN CASG VSS2 sky130_fd_pr__res_high_po w=0.69 l=20
 xccasg CASG VSS2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * source degeneration
