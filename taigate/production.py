@@ -18,8 +18,19 @@ The result is printed as 'name = value' lines:
     code              chosen code
     peak_offset_mhz   peak of the chosen code minus 2.44 GHz
 
-A missing or unreadable file exits with status 1. For a missing file the
-message names the code that must be measured.
+The exit status tells the tester what to do with the die:
+
+    0   the chosen code puts the peak within the limit, and the die is trimmed
+    1   a file is missing or cannot be read, and nothing is printed
+    2   the command was not given exactly one pattern
+    3   the chosen code leaves the peak outside the limit, and the die fails
+
+The limit is the specification's peak offset limit, 40 MHz either side of
+2.44 GHz (taigate.trim.OFFSET_LIMIT_HZ). A die with status 3 still gets its
+result lines, and stderr holds one line naming the code and its offset.
+Only the measured codes are judged, so such a die lies outside the range
+of the bank or has a tank that the prediction cannot follow. For a missing
+file the message names the code that must be measured.
 """
 
 import math
@@ -32,11 +43,16 @@ import numpy as np
 from taigate.errors import MeasurementError
 from taigate.rf import peak_frequency
 from taigate.touchstone import read_touchstone
-from taigate.trim import TARGET_HZ, pick_code
+from taigate.trim import OFFSET_LIMIT_HZ, TARGET_HZ, pick_code
 
 TANK_HENRY  = 6e-9
 CODES       = range(8)
 FIRST_CODE  = 3
+
+# exit statuses
+UNREADABLE  = 1
+USAGE       = 2
+OUT_OF_BAND = 3
 
 # The trim_peak_codeN_ghz figures of the rf testbench on the extracted
 # core at tt, under the trim conditions 27 C and 1.8 V, and the tank that
@@ -100,6 +116,10 @@ class Trim:
     def offset_hz(self):
         """Peak of the chosen code minus the target."""
         return self.peaks[self.code] - self.target
+
+    def in_band(self, limit=OFFSET_LIMIT_HZ):
+        """True when the chosen code puts the peak within limit of the target."""
+        return abs(self.offset_hz) <= limit
 
 
 def trim_die(measure, target=TARGET_HZ, c0=C0_FARAD, step=STEP_FARAD, inductance=TANK_HENRY):
@@ -174,17 +194,31 @@ def report(result):
     return lines
 
 
+def failure(result, limit=OFFSET_LIMIT_HZ):
+    """One line that fails a die left out of band, or None for a die in band."""
+    if result.in_band(limit):
+        return None
+    return (f"production: FAIL, code {result.code} leaves the S21 peak "
+            f"{result.offset_hz / 1e6:+.1f} MHz from {result.target / 1e9:g} GHz, "
+            f"more than {limit / 1e6:g} MHz")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print(__doc__, file=sys.stderr)
-        return 2
+        return USAGE
     try:
         result = trim_die(file_measurement(argv[0]))
     except MeasurementError as error:
         print(f"production: {error}", file=sys.stderr)
-        return 1
+        return UNREADABLE
+
     print("\n".join(report(result)))
+    message = failure(result)
+    if message:
+        print(message, file=sys.stderr)
+        return OUT_OF_BAND
     return 0
 
 

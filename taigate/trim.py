@@ -7,7 +7,9 @@ import math
 
 from taigate.errors import MeasurementError
 
-TARGET_HZ = 2.44e9
+# band centre and the specification's peak offset limit
+TARGET_HZ       = 2.44e9
+OFFSET_LIMIT_HZ = 40e6
 
 
 def _check(peaks):

@@ -3,6 +3,7 @@
 # Tests of the one-measurement production trim
 # ==============================================================================
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -12,10 +13,12 @@ import pytest
 import skrf
 
 from taigate.errors import MeasurementError
-from taigate.production import (C0_FARAD, DESIGN_PEAKS_HZ, STEP_FARAD, capacitance, file_measurement,
-                                fit_tank, main, resonance, tank_peaks, trim_die)
+from taigate.production import (C0_FARAD, DESIGN_PEAKS_HZ, OUT_OF_BAND, STEP_FARAD, UNREADABLE, Trim,
+                                capacitance, failure, file_measurement, fit_tank, main, resonance,
+                                tank_peaks, trim_die)
 from taigate.rf import peak_frequency
-from taigate.touchstone import write_touchstone
+from taigate.touchstone import read_touchstone, write_touchstone
+from taigate.trim import OFFSET_LIMIT_HZ
 
 ROOT       = Path(__file__).resolve().parents[1]
 TARGET_HZ  = 2.44e9
@@ -371,3 +374,95 @@ def test_command_refuses_a_one_port_file(cases):
 def test_command_usage():
     assert main([]) == 2
     assert main(["a{code}.s2p", "b{code}.s2p"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Dice that no code brings into band
+# ------------------------------------------------------------------------------
+
+# Every peak of a die_fNNNN case sits at NNNN thousandths of the design peaks.
+# die, exit status, chosen code, offset in MHz
+SCALED_DICE = {
+    "die_f0900": (3, 0, -119.7),
+    "die_f0930": (3, 0,  -42.4),
+    "die_f0932": (0, 0,  -37.2),
+    "die_f1082": (0, 7,  +39.3),
+    "die_f1085": (3, 7,  +46.1),
+}
+
+
+def failure_line(code, offset_mhz):
+    return (f"production: FAIL, code {code} leaves the S21 peak {offset_mhz:+.1f} MHz "
+            f"from 2.44 GHz, more than 40 MHz")
+
+
+def test_limit_is_the_peak_offset_row():
+    assert OFFSET_LIMIT_HZ == 40e6
+    assert OUT_OF_BAND == 3
+    assert UNREADABLE == 1
+
+
+@pytest.mark.parametrize("peak, in_band", [
+    (2.4800e9, True),
+    (2.4001e9, True),
+    (2.4000e9, True),
+    (2.4802e9, False),
+    (2.3998e9, False),
+    (2.5200e9, False),
+])
+def test_limit_is_held_on_both_sides(peak, in_band):
+    result = Trim(code=5, predicted=5, ratio=1.0, peaks={5: peak})
+
+    assert result.in_band() is in_band
+    assert (failure(result) is None) is in_band
+
+
+def test_failure_names_code_and_offset():
+    result = Trim(code=6, predicted=6, ratio=1.0, peaks={6: 2.3985e9})
+
+    assert failure(result) == failure_line(6, -41.5)
+    assert failure(result, limit=45e6) is None
+
+
+@pytest.mark.parametrize("die", SCALED_DICE)
+def test_command_on_a_scaled_die(cases, die):
+    status, code, offset_mhz = SCALED_DICE[die]
+
+    result = command(str(cases / f"{die}_code{{code}}.s2p"))
+    printed = figures(result.stdout)
+
+    assert result.returncode == status, result.stderr
+    assert printed["code"] == code
+    assert printed["measurements"] == 2
+    assert printed["peak_offset_mhz"] == pytest.approx(offset_mhz, abs=0.06)
+    if status:
+        assert result.stderr.splitlines() == [failure_line(code, offset_mhz)]
+    else:
+        assert result.stderr == ""
+
+
+def test_scaled_dice_match_their_generator(cases, tmp_path):
+    spec = importlib.util.spec_from_file_location("make_dice", cases / "make_dice.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    written = generator.write_dice(tmp_path)
+
+    assert sorted(path.name for path in written) == \
+        sorted(path.name for path in cases.glob("die_f*_code*.s2p"))
+    for path in written:
+        committed = read_touchstone(cases / path.name)
+        fresh = read_touchstone(path)
+        np.testing.assert_array_equal(committed.f, fresh.f)
+        np.testing.assert_allclose(committed.s, fresh.s, rtol=1e-11, atol=0)
+        assert (cases / path.name).read_text().splitlines()[:3] == path.read_text().splitlines()[:3]
+
+
+def test_scaled_die_with_a_missing_code_is_unreadable(cases, tmp_path):
+    (tmp_path / "die_code3.s2p").write_text((cases / "die_f0900_code3.s2p").read_text())
+
+    result = command(str(tmp_path / "die_code{code}.s2p"))
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "die_code0.s2p: file not found; measure trim code 0" in result.stderr
