@@ -2,7 +2,18 @@
 # touchstone.py
 # Two-port networks from wrdata and Touchstone
 # ==============================================================================
+"""Two-port networks from ngspice wrdata tables and Touchstone 1.1 files.
 
+A two-port file may end with a version 1 noise-parameter block, as VNA and
+simulator files often do. Its rows hold five numbers (frequency, NFmin in
+dB, |Gamma_opt|, the angle of Gamma_opt in degrees and Rn normalised to the
+reference), and the block begins at the first such row whose frequency is
+at or below the last S-parameter frequency. The reader checks the block as
+strictly as the S-parameters and then drops it, so the network holds the
+S-parameters alone.
+"""
+
+import io
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +25,7 @@ from taigate.spicedata import _read_text, read_complex
 GENERATOR      = "taigate.touchstone"
 REFERENCE_OHMS = 50.0
 DATA_COLUMNS   = 9
+NOISE_COLUMNS  = 5
 
 
 # ------------------------------------------------------------------------------
@@ -98,14 +110,50 @@ def _check_options(path, number, content):
         raise MeasurementError(f"{path}:{number}: reference resistance must be positive")
 
 
+def _numbers(path, number, fields, content):
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise MeasurementError(f"{path}:{number}: cannot parse line {content!r}") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}:{number}: non-finite value in {content!r}")
+    return values
+
+
+def _starts_noise(fields, freqs):
+    """True for a row of five numbers at or below the last S-parameter frequency."""
+    if not freqs or len(fields) != NOISE_COLUMNS:
+        return False
+    try:
+        return float(fields[0]) <= freqs[-1]
+    except ValueError:
+        return False
+
+
+def _check_noise(path, number, values, noise_freqs):
+    frequency, nfmin, magnitude, _, resistance = values
+    if not frequency > 0:
+        raise MeasurementError(f"{path}:{number}: noise frequency must be positive")
+    if noise_freqs and frequency <= noise_freqs[-1]:
+        raise MeasurementError(f"{path}:{number}: noise frequency is not strictly increasing")
+    if nfmin < 0:
+        raise MeasurementError(f"{path}:{number}: NFmin of {nfmin:g} dB is below 0 dB")
+    if not 0 <= magnitude <= 1:
+        raise MeasurementError(f"{path}:{number}: |Gamma_opt| of {magnitude:g} is outside 0 to 1")
+    if resistance < 0:
+        raise MeasurementError(f"{path}:{number}: normalised Rn of {resistance:g} is negative")
+
+
 def _check_touchstone(path, text):
-    """Return the number of data lines after checking every line of the file.
+    """Return (S-parameter row count, line numbers of noise rows) of a checked file.
 
     Every line is checked here before scikit-rf parses the file, so that
     a broken line is reported by its number and never shortens the network.
     """
     options = 0
     freqs = []
+    noise_freqs = []
+    noise_lines = set()
     for number, line in enumerate(text.splitlines(), start=1):
         content = line.split("!", 1)[0].strip()
         if not content:
@@ -122,15 +170,19 @@ def _check_touchstone(path, text):
             raise MeasurementError(f"{path}:{number}: Touchstone 2.0 keywords are not supported")
 
         fields = content.split()
-        if len(fields) != DATA_COLUMNS:
+        noise = bool(noise_freqs) or _starts_noise(fields, freqs)
+        expected = NOISE_COLUMNS if noise else DATA_COLUMNS
+        if len(fields) != expected:
+            block = " in the noise block" if noise else ""
             raise MeasurementError(
-                f"{path}:{number}: {len(fields)} columns where {DATA_COLUMNS} are expected")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: cannot parse line {content!r}") from None
-        if not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{path}:{number}: non-finite value in {content!r}")
+                f"{path}:{number}: {len(fields)} columns where {expected} are expected{block}")
+        values = _numbers(path, number, fields, content)
+
+        if noise:
+            _check_noise(path, number, values, noise_freqs)
+            noise_freqs.append(values[0])
+            noise_lines.add(number)
+            continue
         if freqs and values[0] <= freqs[-1]:
             raise MeasurementError(f"{path}:{number}: frequency is not strictly increasing")
         freqs.append(values[0])
@@ -139,17 +191,25 @@ def _check_touchstone(path, text):
         raise MeasurementError(f"{path}: no option line")
     if not freqs:
         raise MeasurementError(f"{path}: no data lines")
-    return len(freqs)
+    return len(freqs), noise_lines
 
 
 def read_touchstone(path):
-    """Read a 2-port Touchstone 1.1 file into a network."""
+    """Read a 2-port Touchstone 1.1 file into a network of its S-parameters."""
     path = Path(path)
     _require_s2p(path)
-    count = _check_touchstone(path, _read_text(path))
+    text = _read_text(path)
+    count, noise_lines = _check_touchstone(path, text)
+
+    # scikit-rf starts a noise block only below the last S-parameter
+    # frequency, so it is given the file with the checked noise rows blanked.
+    rows = [("" if number in noise_lines else line)
+            for number, line in enumerate(text.splitlines(), start=1)]
+    source = io.StringIO("\n".join(rows) + "\n")
+    source.name = str(path)
 
     try:
-        network = skrf.Network(str(path))
+        network = skrf.Network(source)
     except Exception as error:
         reason = str(error).strip()
         raise MeasurementError(f"{path}: scikit-rf cannot read file ({reason})") from error

@@ -95,6 +95,41 @@ def test_write_refuses_non_finite(cases, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Noise block
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["amplifier_noise.s2p", "amplifier_noise_at_top.s2p"])
+def test_noise_block_leaves_the_sparameters(cases, name):
+    plain = read_touchstone(cases / "amplifier.s2p")
+
+    noisy = read_touchstone(cases / name)
+
+    assert noisy.f.tolist() == [2.3e9, 2.4e9, 2.5e9, 2.6e9]
+    np.testing.assert_array_equal(noisy.f, plain.f)
+    np.testing.assert_array_equal(noisy.s, plain.s)
+    assert noisy.s[1, 1, 0] == pytest.approx(4.34 * np.exp(1j * np.radians(164.7)), abs=1e-12)
+    assert noisy.s[3, 0, 1] == pytest.approx(0.045 * np.exp(1j * np.radians(69.0)), abs=1e-12)
+    assert np.all(noisy.z0 == 50)
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("noise_block_garbled.s2p",    r"noise_block_garbled.s2p:9: cannot parse line '2.40  1.2O"),
+    ("noise_block_truncated.s2p",  r"noise_block_truncated.s2p:10: 4 columns where 5 are expected "
+                                   r"in the noise block"),
+    ("noise_block_sparams.s2p",    r"noise_block_sparams.s2p:10: 9 columns where 5 are expected "
+                                   r"in the noise block"),
+    ("noise_block_decreasing.s2p", r"noise_block_decreasing.s2p:10: noise frequency is not strictly"),
+    ("noise_block_swapped.s2p",    r"noise_block_swapped.s2p:8: \|Gamma_opt\| of 40 is outside 0 to 1"),
+    ("noise_block_nfmin.s2p",      r"noise_block_nfmin.s2p:9: NFmin of -1.2 dB is below 0 dB"),
+    ("noise_block_rn.s2p",         r"noise_block_rn.s2p:9: normalised Rn of -0.41 is negative"),
+    ("noise_block_above.s2p",      r"noise_block_above.s2p:8: 5 columns where 9 are expected$"),
+])
+def test_broken_noise_block_raises(cases, name, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        read_touchstone(cases / name)
+
+
+# ------------------------------------------------------------------------------
 # Broken files
 # ------------------------------------------------------------------------------
 
