@@ -50,9 +50,9 @@ def common_source(folders):
     return found.pop()
 
 
-def conditions(folder):
-    """(supply in V, temperature in C) from the run's header.spice."""
-    path = Path(folder) / "header.spice"
+def conditions(folder, name="header.spice"):
+    """(supply in V, temperature in C) from a header of the run, header.spice by default."""
+    path = Path(folder) / name
     text = _read_text(path)
     temps = re.findall(r"(?im)^\.temp\s+(\S+)\s*$", text)
     supplies = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", text)

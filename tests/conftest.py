@@ -50,6 +50,6 @@ def rf_bench(tmp_path):
         folder = bench / corner
         shutil.copytree(CASES / "run_rf", folder)
         for code in range(1, 8):
-            for sweep in ("band", "wide"):
-                shutil.copy(folder / f"corner_{sweep}_0.s2p", folder / f"corner_{sweep}_{code}.s2p")
+            for sweep in ("corner_band", "corner_wide", "trim_band"):
+                shutil.copy(folder / f"{sweep}_0.s2p", folder / f"{sweep}_{code}.s2p")
     return bench
