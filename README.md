@@ -90,13 +90,13 @@ make check    # layout, model and unit tests, then signoff run on both configura
 | `make layout` | build/layout/taigate_core.gds from layout/taigate_core.py |
 | `make model` | build/model/taigate_lna.osdi from model/taigate_lna.va |
 | `make corners BENCH=rf` | one testbench at every corner and mismatch sample |
-| `make touchstone` | build/touchstone/taigate_CORNER_codeN.s2p for every corner and code |
+| `make touchstone` | build/touchstone/taigate_CORNER_codeN.s2p at each corner's own supply and temperature, and taigate_CORNER_trim_codeN.s2p at the trim conditions (27 C, 1.8 V) with the corner's process, resistor and capacitor models, for every corner and code |
 | `make plots` | a whole sign-off run, then the datasheet's figures and model table |
 | `make crossings` | each block's testbench at the crossings of the specification's ranges, outside CI |
 
 Every figure assumes the ngspice settings of the datasheet's section 10, which `spice/.spiceinit` holds for decks run directly with ngspice (the Makefile points `SPICE_USERINIT_DIR` at that folder). A deck run without them gives other figures.
 
-The production trim reads a die's Touchstone files by a pattern: `python3 -m taigate.production 'die07_code{code}.s2p'`.
+The production trim reads a die's Touchstone files by a pattern: `python3 -m taigate.production 'die07_code{code}.s2p'`. It exits with status 0 when the chosen code puts the S21 peak within the peak offset limit, and with status 3, after the result lines and one failure line, when it does not. A missing or unreadable file gives status 1. The files may carry a Touchstone version 1 noise block, which is checked and dropped. The taigate_CORNER_trim_codeN.s2p files are the ones to try it on, because they hold what the trim tester measures.
 
 ## 5. Layout of the repository
 
