@@ -5,6 +5,7 @@ Taigate core bias testbench
 
 .include ip/coil_q10.sp
 .include ip/package.sp
+.include ip/taigate_lna.sp
 .option num_threads=1
 
 * supply, enable, reference and trim code 3
@@ -23,9 +24,9 @@ xcore  drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 v
 xpkg   drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2
 +      rfin bsource binter btank rfout iref en trim0 trim1 trim2 vdd 0 package
 vls    bsource lsin 0
-xls    lsin  0     coil_q10 ind=10n
-xl1    binter vdd  coil_q10 ind=27n
-xl2    btank  vdd  coil_q10 ind=6n
+xls    lsin  0     coil_q10 ind={ls_coil}
+xl1    binter vdd  coil_q10 ind={l1_coil}
+xl2    btank  vdd  coil_q10 ind={l2_coil}
 
 .control
 op

@@ -5,10 +5,10 @@ Taigate interstage impedance testbench
 
 .include ip/coil_q10.sp
 .include ip/package.sp
+.include ip/taigate_lna.sp
 .option num_threads=1
-* the coil and its bond wire
-.param lint=27n
-.csparam lloop={lint + 1n}
+* L1 and its bond wire
+.csparam lloop={l1_coil + 1n}
 
 * supply and bias
 vdd    vdd   0 {vdd}
@@ -25,9 +25,9 @@ xcore  drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 v
 +      taigate_core
 xpkg   drfin source inter tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2
 +      rfin bsource binter btank rfout iref en trim0 trim1 trim2 vdd 0 package
-xls    bsource 0    coil_q10 ind=10n
-xl1    binter  vdd  coil_q10 ind={lint}
-xl2    btank   vdd  coil_q10 ind=6n
+xls    bsource 0    coil_q10 ind={ls_coil}
+xl1    binter  vdd  coil_q10 ind={l1_coil}
+xl2    btank   vdd  coil_q10 ind={l2_coil}
 
 * probe current into the interstage
 iprobe 0 inter dc 0 ac 1

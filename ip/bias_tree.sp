@@ -8,13 +8,12 @@
 * M3 runs near the replica's current density, so its gate needs the
 * replica VGS plus its degeneration drop. IREF through RSHIFT supplies
 * that drop, which then tracks the degeneration resistors in process and
-* temperature. RSHIFT is five segments in series, as drawn, because each
-* segment's head resistance adds to the shift.
-xrsh1  IREF  SH1  VSS1 sky130_fd_pr__res_high_po w=0.69 l=2
-xrsh2  SH1   SH2  VSS1 sky130_fd_pr__res_high_po w=0.69 l=2
-xrsh3  SH2   SH3  VSS1 sky130_fd_pr__res_high_po w=0.69 l=2
-xrsh4  SH3   SH4  VSS1 sky130_fd_pr__res_high_po w=0.69 l=2
-xrsh5  SH4   TOP  VSS1 sky130_fd_pr__res_high_po w=0.69 l=2
+* temperature. RSHIFT is four short segments in series, as drawn, and
+* their heads carry most of its resistance.
+xrsh1  IREF  SH1  VSS1 sky130_fd_pr__res_high_po w=0.69 l=1.0
+xrsh2  SH1   SH2  VSS1 sky130_fd_pr__res_high_po w=0.69 l=1.0
+xrsh3  SH2   SH3  VSS1 sky130_fd_pr__res_high_po w=0.69 l=1.0
+xrsh4  SH3   TOP  VSS1 sky130_fd_pr__res_high_po w=0.69 l=1.0
 
 * M1 replica
 * One finger of M1 at the whole reference current. Its source is M1's

@@ -5,18 +5,21 @@
 .subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG EN VDD VSS1
 
 * input DC block
-* 2 x 3.5 pF leaves 9 ohm in series at 2.44 GHz, which the inductive
-* part of the source node cancels. The bottom plates face RFIN, so their
-* substrate capacitance sits on the 50 ohm side.
+* 3 x 3.5 pF leaves 6 ohm in series at 2.44 GHz. Ls is sized a little
+* below the source node's resonance, so the node's inductive part cancels
+* it and the RFIN pad. The bottom plates face RFIN, so their substrate
+* capacitance sits on the 50 ohm side.
 xcin1  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 xcin2  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+xcin3  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * common-gate device
-* 44 x 2.5 um, a mirror of the one-finger replica in bias_tree, whose
-* source shares SOURCE, so 44 x 50 uA flows whatever the coil's DC
-* resistance.
-xm1    CASC BIAS_CG SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=110 nf=44
-+      ad=15.95 as=16.675 pd=123.42 ps=129.0
+* 46 x 2.5 um, a mirror of the one-finger replica in bias_tree, whose
+* source is SOURCE too, so 46 x 50 uA flows whatever the coil's DC
+* resistance. More fingers would lower the noise figure at slow_hot but
+* take the input resistance under 26 ohm at fast_cold.
+xm1    CASC BIAS_CG SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=115 nf=46
++      ad=16.675 as=17.4 pd=128.34 ps=133.92
 
 * cascode
 * 64 x 1.25 um keeps the INTERSTAGE drain load low. The gate swing of
@@ -46,7 +49,7 @@ xrdec1 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
 xrdec2 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * interstage damping
-* about 800 ohm, which with the coil's own loss gives R_int near 650 ohm
-* and a loaded Q under 2
-xr1    INTERSTAGE VDD VSS1 sky130_fd_pr__res_high_po w=2.85 l=5.5
+* About 500 ohm. The pad and the wire put about 230 fF on INTERSTAGE, so
+* R_int must stay near 400 ohm for a loaded Q under 2 at every corner.
+xr1    INTERSTAGE VDD VSS1 sky130_fd_pr__res_high_po w=2.85 l=2.84
 .ends cg_stage

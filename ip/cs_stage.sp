@@ -12,7 +12,9 @@
 xcc    INTERSTAGE BIAS_CS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * gain device
-* 50 x 2.5 um at 2.5 mA
+* 50 x 2.5 um at 3.5 mA. The current and the light degeneration keep
+* its own noise low and leave M3 linear at the slow corners, where the CG
+* gain in front of it is lower than before the pads.
 xm3    CASC BIAS_CS DEGEN VSS2 sky130_fd_pr__nfet_01v8 l=0.15 w=125 nf=50
 +      ad=18.125 as=18.85 pd=139.5 ps=145.08
 
@@ -30,12 +32,21 @@ xrcasg EN CASG VSS2 sky130_fd_pr__res_high_po w=0.69 l=20
 xccasg CASG VSS2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * source degeneration
-* Five 620 ohm units in parallel give 125 ohm
-xrdeg1 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
-xrdeg2 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
-xrdeg3 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
-xrdeg4 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
-xrdeg5 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+* Fourteen 620 ohm units in parallel give 44 ohm
+xrdeg1  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg2  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg3  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg4  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg5  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg6  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg7  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg8  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg9  DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg10 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg11 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg12 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg13 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
+xrdeg14 DEGEN VSS2 VSS2 sky130_fd_pr__res_high_po w=1.41 l=1.5
 
 * fixed tank capacitance
 * sized last, so that tt picks code 3

@@ -2,6 +2,15 @@
 * taigate_lna.sp    Taigate core in its package with the board coils
 * ----------------------------------------------------------------------------
 
+* board coils
+* Each sits behind its 1 nH bond wire, which adds to its inductance. L1
+* and L2 resonate the interstage and the tank at code 3 at 2.44 GHz with
+* the pads counted. Ls sits below the source node's resonance, so its
+* inductive part cancels the input block.
+.param ls_coil = 6n
+.param l1_coil = 17.2n
+.param l2_coil = 4.43n
+
 * rdc < 0 gives coils whose Q = 10 loss is also their DC resistance;
 * rdc = 0.3 gives coils of the same impedance at 2.44 GHz with 0.3 ohm.
 .subckt taigate_lna RFIN RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD GND rdc=-1
@@ -10,9 +19,13 @@ xcore DRFIN SOURCE INTERSTAGE TANK DRFOUT DIREF DEN DTRIM0 DTRIM1 DTRIM2 DVDD VS
 xpkg  DRFIN SOURCE INTERSTAGE TANK DRFOUT DIREF DEN DTRIM0 DTRIM1 DTRIM2 DVDD VSS1 VSS2
 +     RFIN BSOURCE BINTERSTAGE BTANK RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD GND
 +     package
+* reference decoupling
+* A current source drives the bond wire's inductance and nothing else, so
+* the board holds the reference pin with 10 pF
+cref  IREF        GND 10p
 
-* coils on the board
-xls   BSOURCE     GND coil_q10 ind=10n rdc={rdc}
-xl1   BINTERSTAGE VDD coil_q10 ind=27n rdc={rdc}
-xl2   BTANK       VDD coil_q10 ind=6n  rdc={rdc}
+* coils
+xls   BSOURCE     GND coil_q10 ind={ls_coil} rdc={rdc}
+xl1   BINTERSTAGE VDD coil_q10 ind={l1_coil} rdc={rdc}
+xl2   BTANK       VDD coil_q10 ind={l2_coil} rdc={rdc}
 .ends taigate_lna

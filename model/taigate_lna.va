@@ -5,25 +5,21 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Weakly nonlinear model about the operating point. Node voltages are
-// increments, VDD and VSS are both the AC ground, and each of the four
-// devices is a cubic in its gate-source and drain-source voltages.
+// Weakly nonlinear model of the core about its operating point, placed in
+// the package with the coils outside, as the transistors are. Node
+// voltages are increments. Each element returns to the pin that the core
+// returns it to: the CG stage to VSS1, the CS stage, tank and output to
+// VSS2, and R1 to VDD. Each of the four devices is a cubic in its
+// gate-source and drain-source voltages.
 
-module taigate_lna(rfin, rfout);
-    inout rfin, rfout;
-    electrical rfin, rfout;
-    electrical cg_source, cg_cascode, interstage, cs_gate, cs_degen, cs_cascode, tank;
+module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
+    inout rfin, source, interstage, tank, rfout, vdd, vss1, vss2;
+    electrical rfin, source, interstage, tank, rfout, vdd, vss1, vss2;
+    electrical cg_cascode, cs_gate, cs_degen, cs_cascode;
 
     // ========================================================================
     // Parameters
     // ========================================================================
-
-    // coils, Q given at the band centre
-    parameter real    l_source       = 10n   from (0:inf);
-    parameter real    l_interstage   = 27n   from (0:inf);
-    parameter real    l_tank         = 6n    from (0:inf);
-    parameter real    q_coil         = 10    from (0:inf);
-    parameter real    f_coil         = 2.44G from (0:inf);
 
     // input
     parameter real    c_rfin         = 0;
@@ -127,10 +123,6 @@ module taigate_lna(rfin, rfout);
     // Equations
     // ========================================================================
 
-    branch (cg_source)  source_coil;
-    branch (interstage) interstage_coil;
-    branch (tank)       tank_coil;
-
     real c_tank, g_tank;
 
     // Drain current about the operating point as the two-variable Taylor
@@ -158,65 +150,59 @@ module taigate_lna(rfin, rfout);
             default: begin c_tank = c_tank7; g_tank = g_tank7; end
         endcase
 
-        // coils with series loss
-        V(source_coil)     <+ `M_TWO_PI * f_coil * l_source / q_coil * I(source_coil)
-                              + l_source * ddt(I(source_coil));
-        V(interstage_coil) <+ `M_TWO_PI * f_coil * l_interstage / q_coil * I(interstage_coil)
-                              + l_interstage * ddt(I(interstage_coil));
-        V(tank_coil)       <+ `M_TWO_PI * f_coil * l_tank / q_coil * I(tank_coil)
-                              + l_tank * ddt(I(tank_coil));
-
         // input network
-        I(rfin)            <+ c_rfin * ddt(V(rfin));
-        I(rfin, cg_source) <+ c_input * ddt(V(rfin, cg_source));
-        I(cg_source)       <+ g_source * V(cg_source) + c_source * ddt(V(cg_source));
+        I(rfin, vss1)   <+ c_rfin * ddt(V(rfin, vss1));
+        I(rfin, source) <+ c_input * ddt(V(rfin, source));
+        I(source, vss1) <+ g_source * V(source, vss1) + c_source * ddt(V(source, vss1));
 
         // common-gate stage
-        // Both gates are at AC ground. M1's current also loads the input,
-        // which is the 1/gm match.
-        I(cg_cascode, cg_source) <+ drain(-V(cg_source), V(cg_cascode, cg_source),
-                                          gm_cg, gds_cg, gm2_cg, gmd_cg, gds2_cg,
-                                          gm3_cg, gm2d_cg, gmd2_cg, gds3_cg)
-                                    + cm_cg * ddt(-V(cg_source))
-                                    + cds_cg * ddt(V(cg_cascode, cg_source));
-        I(interstage, cg_cascode) <+ drain(-V(cg_cascode), V(interstage, cg_cascode),
+        // Both gates are bypassed to VSS1. M1's current also loads the
+        // input, which is the 1/gm match.
+        I(cg_cascode, source) <+ drain(V(vss1, source), V(cg_cascode, source),
+                                       gm_cg, gds_cg, gm2_cg, gmd_cg, gds2_cg,
+                                       gm3_cg, gm2d_cg, gmd2_cg, gds3_cg)
+                                 + cm_cg * ddt(V(vss1, source))
+                                 + cds_cg * ddt(V(cg_cascode, source));
+        I(interstage, cg_cascode) <+ drain(V(vss1, cg_cascode), V(interstage, cg_cascode),
                                            gm_cg_casc, gds_cg_casc, gm2_cg_casc, gmd_cg_casc,
                                            gds2_cg_casc, gm3_cg_casc, gm2d_cg_casc,
                                            gmd2_cg_casc, gds3_cg_casc)
-                                     + cm_cg_casc * ddt(-V(cg_cascode))
+                                     + cm_cg_casc * ddt(V(vss1, cg_cascode))
                                      + cds_cg_casc * ddt(V(interstage, cg_cascode));
-        I(cg_cascode) <+ c_cg_casc * ddt(V(cg_cascode));
+        I(cg_cascode, vss1) <+ c_cg_casc * ddt(V(cg_cascode, vss1));
 
         // interstage
-        I(interstage) <+ g_interstage * V(interstage) + c_interstage * ddt(V(interstage));
+        // Its loss is R1, which returns to VDD.
+        I(interstage, vdd)  <+ g_interstage * V(interstage, vdd);
+        I(interstage, vss1) <+ c_interstage * ddt(V(interstage, vss1));
 
         // common-source stage
         // The gate takes the interstage through the coupling capacitor, and
         // c_gs_cs brings the degeneration node's own distortion back to it.
         I(interstage, cs_gate) <+ c_couple * ddt(V(interstage, cs_gate));
-        I(cs_gate)             <+ g_gate * V(cs_gate) + c_gate * ddt(V(cs_gate));
+        I(cs_gate, vss2)       <+ g_gate * V(cs_gate, vss2) + c_gate * ddt(V(cs_gate, vss2));
         I(cs_gate, cs_degen)   <+ c_gs_cs * ddt(V(cs_gate, cs_degen));
         I(cs_gate, cs_cascode) <+ c_gd_cs * ddt(V(cs_gate, cs_cascode));
-        I(cs_degen)            <+ g_degen * V(cs_degen) + c_degen * ddt(V(cs_degen));
+        I(cs_degen, vss2)      <+ g_degen * V(cs_degen, vss2) + c_degen * ddt(V(cs_degen, vss2));
         // The body acts as a second gate of gain eta_cs, so its effect
         // shares the curvature of the gate's own.
-        I(cs_cascode, cs_degen) <+ drain(V(cs_gate, cs_degen) - eta_cs * V(cs_degen),
+        I(cs_cascode, cs_degen) <+ drain(V(cs_gate, cs_degen) - eta_cs * V(cs_degen, vss2),
                                          V(cs_cascode, cs_degen),
                                          gm_cs, gds_cs, gm2_cs, gmd_cs, gds2_cs,
                                          gm3_cs, gm2d_cs, gmd2_cs, gds3_cs)
                                    + cm_cs * ddt(V(cs_gate, cs_degen))
                                    + cds_cs * ddt(V(cs_cascode, cs_degen));
-        I(tank, cs_cascode) <+ drain(-V(cs_cascode), V(tank, cs_cascode),
+        I(tank, cs_cascode) <+ drain(V(vss2, cs_cascode), V(tank, cs_cascode),
                                      gm_cs_casc, gds_cs_casc, gm2_cs_casc, gmd_cs_casc,
                                      gds2_cs_casc, gm3_cs_casc, gm2d_cs_casc,
                                      gmd2_cs_casc, gds3_cs_casc)
-                               + cm_cs_casc * ddt(-V(cs_cascode))
+                               + cm_cs_casc * ddt(V(vss2, cs_cascode))
                                + cds_cs_casc * ddt(V(tank, cs_cascode));
-        I(cs_cascode) <+ c_cs_casc * ddt(V(cs_cascode));
+        I(cs_cascode, vss2) <+ c_cs_casc * ddt(V(cs_cascode, vss2));
 
         // tank and output divider
-        I(tank)        <+ g_tank * V(tank) + c_tank * ddt(V(tank));
+        I(tank, vss2)  <+ g_tank * V(tank, vss2) + c_tank * ddt(V(tank, vss2));
         I(tank, rfout) <+ c_top * ddt(V(tank, rfout));
-        I(rfout)       <+ g_divider * V(rfout) + c_bottom * ddt(V(rfout));
+        I(rfout, vss2) <+ g_divider * V(rfout, vss2) + c_bottom * ddt(V(rfout, vss2));
     end
 endmodule

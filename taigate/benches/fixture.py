@@ -21,7 +21,7 @@ CODES         = range(8)
 TRIM_TEMP     = 27.0
 TRIM_VDD      = 1.8
 BAND_SWEEP    = "lin 241 1.9g 3.1g"
-WIDE_SWEEP    = "dec 50 0.1g 10g"
+WIDE_SWEEP    = "dec 50 0.1g 40g"
 NFET          = "sky130_fd_pr__nfet_01v8"
 MIM           = "sky130_fd_pr__cap_mim_m3_1"
 PORT_OHM      = 50.0
@@ -106,7 +106,7 @@ def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
 
 
-def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL):
+def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL, reference=REFERENCE_AMPS):
     """Supply, enable, reference, trim pins and the amplifier on its board.
 
     With a ramp time the supply, EN, the reference and the asserted trim
@@ -121,7 +121,7 @@ def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL):
     return "\n".join([
         f"vdd   vdd   0 {level('{vdd}')}",
         f"ven   en    0 {level('{vdd}')}",
-        f"iref  vdd   iref {level(f'{REFERENCE_AMPS:g}')}",
+        f"iref  vdd   iref {level(f'{reference:g}')}",
         *(f"vtrim{bit} trim{bit} 0 {level(f'{value:g}')}" for bit, value in enumerate(trim)),
         f"xdut  rfin rfout iref en trim0 trim1 trim2 vdd 0 taigate_lna rdc={coil:g}"])
 
@@ -348,7 +348,8 @@ def short_name(path):
 # Trim search
 # ------------------------------------------------------------------------------
 
-def sweep_codes(env, header, vdd, name, wide=False, codes=CODES, coil=SERIES_COIL):
+def sweep_codes(env, header, vdd, name, wide=False, codes=CODES, coil=SERIES_COIL,
+                reference=REFERENCE_AMPS):
     """S-parameters of the codes, all eight by default; returns {code: (band, wide or None)}."""
     control = []
     for code in codes:
@@ -357,7 +358,7 @@ def sweep_codes(env, header, vdd, name, wide=False, codes=CODES, coil=SERIES_COI
         if wide:
             control += [f"sp {WIDE_SWEEP}",
                         f"wrdata {name}_wide_{code}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
-    body = supply_and_trim(0, vdd, coil=coil) + "\n" + sparameter_ports()
+    body = supply_and_trim(0, vdd, coil=coil, reference=reference) + "\n" + sparameter_ports()
     run(env, name, deck(env, f"Taigate {name} sweep", header, body, "\n".join(control)))
     networks = {}
     for code in codes:

@@ -3,7 +3,6 @@
 # Verilog-A model from block runs, against the transistors
 # ==============================================================================
 
-import re
 
 import numpy as np
 
@@ -26,7 +25,6 @@ COLUMN_SWEEP = "lin 121 1.9g 3.1g"
 # so the fit gives the Taylor terms at the operating point.
 SOURCE_SPAN     = 0.02
 INTERSTAGE_SPAN = 0.2
-REFERENCE_AMPS  = 50e-6
 IREF_SPAN       = 10e-6
 TANK_SPAN       = 0.3
 GATE_SPAN       = 0.08
@@ -50,9 +48,9 @@ def stage_nets(kit):
     """Cascode, gate and degeneration nets found by connection from the pins.
 
     These nets are internal to the core, so they go by the device that
-    reaches them: M1 has its source on SOURCE, M4 its drain on TANK and
-    its gate on VDD, and M3 is the other device on M4's source. Returns
-    each net's name inside the core.
+    reaches them: M1 has its source on SOURCE (as has its diode-connected
+    replica), M4 its drain on TANK, and M3 is the other device on M4's
+    source. Returns each net's name inside the core.
     """
     def other_end(device_nodes, net):
         drain, _, source, _ = device_nodes
@@ -67,10 +65,11 @@ def stage_nets(kit):
                                           "the model testbench needs the extracted core")
         return net
 
-    nfets = [nodes for _, nodes in fixture.nfets_of(kit) if nodes[0] != nodes[2]]
+    # dummies have drain on source, and the M1 replica gate on drain
+    nfets = [nodes for _, nodes in fixture.nfets_of(kit) if nodes[0] != nodes[2] and nodes[0] != nodes[1]]
     cg_casc = single({other_end(nodes, "source") for nodes in nfets if "source" in (nodes[0], nodes[2])},
                      "the CG cascode node")
-    cs_devices = [nodes for nodes in nfets if "tank" in (nodes[0], nodes[2]) and nodes[1] == "vdd"]
+    cs_devices = [nodes for nodes in nfets if "tank" in (nodes[0], nodes[2])]
     cs_casc = single({other_end(nodes, "tank") for nodes in cs_devices}, "the CS cascode node")
     m3 = [nodes for nodes in nfets if cs_casc in (nodes[0], nodes[2]) and "tank" not in (nodes[0], nodes[2])]
     gate = single({nodes[1] for nodes in m3}, "the CS gate")
@@ -126,12 +125,15 @@ def span(name, middle, half):
     return f"{name} {middle - half:.6g} {middle + half:.6g} {2 * half / (SWEEP_POINTS - 1):.6g}"
 
 
+CORE_SUPPLIES = "iref en trim0 trim1 trim2 vdd 0 0"
+
+
 def supplies(code, vdd):
     trim = fixture.trim_levels(code, vdd)
     return [
         "vdd   vdd  0 {vdd}",
-        f"iref  vdd  iref {REFERENCE_AMPS:g}",
-        "rref  vdd  iref 1meg",
+        "ven   en   0 {vdd}",
+        f"iref  vdd  iref {fixture.REFERENCE_AMPS:g}",
         *(f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(trim))]
 
 
@@ -146,7 +148,7 @@ def admittance_runs(env, code, bias, nets):
     body = "\n".join([
         *supplies(code, env.vdd), SWEEP_OPTIONS,
         *(f"vp_{node} {node} 0 dc {bias[node]:.6f} ac 0" for node in NODES),
-        "xcore rfin source interstage tank rfout iref trim0 trim1 trim2 vdd 0 "
+        f"xcore rfin source interstage tank rfout {CORE_SUPPLIES} "
         + " ".join(NETS) + " taigate_core"])
     record = " ".join(f"i(vp_{node})" for node in NODES)
     control = []
@@ -176,13 +178,13 @@ def transfer_sweeps(env, code, bias, nets):
     body = "\n".join([
         *supplies(code, env.vdd), SWEEP_OPTIONS,
         *(f"vp_{pin} {pin} 0 dc {bias[pin]:.6f}" for pin in PINS),
-        "xcore rfin source interstage tank rfout iref trim0 trim1 trim2 vdd 0 taigate_core"])
+        f"xcore rfin source interstage tank rfout {CORE_SUPPLIES} taigate_core"])
 
     control = [
         "dc " + span("vp_source", bias["source"], SOURCE_SPAN) + " "
         + span("vp_interstage", bias["interstage"], INTERSTAGE_SPAN),
         f"wrdata sweep_cg.txt i(vp_source) v(source) v(interstage) v(xcore.{nets['cg_casc']})",
-        "dc " + span("iref", REFERENCE_AMPS, IREF_SPAN) + " " + span("vp_tank", bias["tank"], TANK_SPAN),
+        "dc " + span("iref", fixture.REFERENCE_AMPS, IREF_SPAN) + " " + span("vp_tank", bias["tank"], TANK_SPAN),
         f"wrdata sweep_cs.txt i(vp_tank) v(tank) v(xcore.{nets['cs_casc']})"]
     fixture.run(env, "sweeps", fixture.deck(env, "Taigate DC transfer curves of the core", env.header,
                                             body, "\n".join(control)))
@@ -244,21 +246,6 @@ def drain_terms(vgs, vds, current, what):
     if terms[1, 0] <= 0:
         raise fixture.SimulationError(f"{what}: transconductance {terms[1, 0]:g} is not positive")
     return {name: float(terms[power]) for name, power in zip(TERMS, order)}
-
-
-def coil_values():
-    """Inductance of each external coil, as ip/taigate_lna.sp gives it."""
-    values = {}
-    for line in fixture.netlist_lines(fixture.ROOT / "ip" / "taigate_lna.sp"):
-        words = line.split()
-        if words[0].lower().startswith("x") and "coil_q10" in (word.lower() for word in words):
-            found = re.search(r"ind\s*=\s*([0-9.]+)n\b", line)
-            if not found:
-                raise fixture.SimulationError(f"cannot read the inductance of '{line}'")
-            values[words[1].upper()] = float(found.group(1)) * 1e-9
-    if set(values) != {"SOURCE", "INTERSTAGE", "TANK"}:
-        raise fixture.SimulationError(f"coils found on {sorted(values)}, not SOURCE, INTERSTAGE and TANK")
-    return values
 
 
 def extract(folder, frequency, tank_frequencies):
@@ -358,9 +345,7 @@ def extract(folder, frequency, tank_frequencies):
 # ------------------------------------------------------------------------------
 
 def model_card(parameters, code):
-    coils = coil_values()
-    values = {"l_source": coils["SOURCE"], "l_interstage": coils["INTERSTAGE"],
-              "l_tank": coils["TANK"], "code": code}
+    values = {"code": code}
     values.update({name: value for name, value in parameters.items()
                    if not name.startswith(("dc_", "ac_"))})
     lines = [".model taigate taigate_lna"]
@@ -369,8 +354,23 @@ def model_card(parameters, code):
 
 
 def model_deck(title, card, body, control):
-    return "\n".join([title, ".control", f"pre_osdi {MODEL_OSDI}", ".endc", card,
-                      "nlna rfin rfout taigate", body, ".control", *control, ".endc", ".end", ""])
+    """The model in the same package, with the same coils, as the transistors.
+
+    The pins that carry no signal in the model (the reference, EN and the
+    trim pins) keep their pads and wires, tied to ground on the board.
+    """
+    includes = [fixture.ROOT / name for name in fixture.OUTSIDE_CELLS]
+    board = [
+        "nlna  drfin source interstage tank drfout dvdd vss1 vss2 taigate",
+        "xpkg  drfin source interstage tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2",
+        "+     rfin bsource binterstage btank rfout 0 0 0 0 0 vdd 0 package",
+        "vdd   vdd 0 0",
+        "xls   bsource     0   coil_q10 ind={ls_coil}",
+        "xl1   binterstage vdd coil_q10 ind={l1_coil}",
+        "xl2   btank       vdd coil_q10 ind={l2_coil}"]
+    return "\n".join([title, *(f".include {path}" for path in includes),
+                      ".control", f"pre_osdi {MODEL_OSDI}", ".endc", card,
+                      *board, body, ".control", *control, ".endc", ".end", ""])
 
 
 def model_runs(env, card):
@@ -409,7 +409,7 @@ def fit(env, code, trim_peaks):
     frequency of their S21 peak, where the parameters are fitted.
     """
     kit = fixture.kit_devices([env.netlist], "taigate_core", "xcore",
-                              PINS + ["iref", "trim0", "trim1", "trim2", "vdd", "0"])
+                              PINS + ["iref", "en", "trim0", "trim1", "trim2", "vdd", "vss1", "vss2"])
     nets = stage_nets(kit)
     bias, transistors = transistor_run(env, code, nets)
     frequency = peak_frequency(transistors)

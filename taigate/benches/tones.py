@@ -27,9 +27,12 @@ def tone_sources(amplitude="1m"):
 
 def level_control(prefix):
     """Transient runs at every level, each written to PREFIX_levelN.txt."""
+    # A second transient after an alter can stall on its first steps with
+    # the package's coupled wires, so each level starts from a reset.
     control = []
     for index, level in enumerate(LEVELS_DBM):
         amplitude = fixture.available_amplitude(level)
+        control += ["reset"] if index else []
         control += [f"alter vtone1 sin = [ 0 {amplitude:.6g} {TONES[0]:g} ]",
                     f"alter vtone2 sin = [ 0 {amplitude:.6g} {TONES[1]:g} ]",
                     f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",
