@@ -121,3 +121,13 @@ def fit_intercept(input_dbm, fundamental_dbm, im3_dbm):
     iip3 = (gain - im3_offset) / 2
     return Intercept(iip3_dbm=iip3, oip3_dbm=iip3 + gain,
                      fundamental_slope=fundamental_slope, im3_slope=im3_slope)
+
+
+def single_level_intercept(input_dbm, fundamental_dbm, im3_dbm):
+    """Intercept from one level alone, taking the slopes as exactly 1 and 3."""
+    values = np.array([input_dbm, fundamental_dbm, im3_dbm], dtype=float)
+    if values.shape != (3,) or not np.all(np.isfinite(values)):
+        raise MeasurementError("one finite input, fundamental and IM3 level is needed")
+    if im3_dbm >= fundamental_dbm:
+        raise MeasurementError(f"IM3 at {im3_dbm:g} dBm is not below the fundamental at {fundamental_dbm:g} dBm")
+    return float(input_dbm + (fundamental_dbm - im3_dbm) / 2)

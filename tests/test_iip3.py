@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from taigate.errors import MeasurementError
-from taigate.iip3 import fit_intercept, tone_amplitudes
+from taigate.iip3 import fit_intercept, single_level_intercept, tone_amplitudes
 
 F1      = 100.0
 F2      = 110.0
@@ -91,3 +91,29 @@ def test_levels_near_compression_raise():
 def test_two_levels_raise():
     with pytest.raises(MeasurementError, match="at least 3 input levels"):
         fit_intercept(*sweep([0.01, 0.02], -2.0))
+
+
+# ------------------------------------------------------------------------------
+# Intercept from one level
+# ------------------------------------------------------------------------------
+
+def test_single_level_intercept_of_a_known_cubic():
+    # A1 x + a3 x^3 has its input intercept at amplitude sqrt(4 A1 / (3 |a3|))
+    a3 = -0.5
+    levels, fundamental, im3 = sweep([0.01], a3)
+    expected = 20 * math.log10(math.sqrt(4 * A1 / (3 * abs(a3))))
+    # the cubic also compresses the fundamental by about 1e-4 dB here
+    assert single_level_intercept(levels[0], fundamental[0], im3[0]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_single_level_intercept_rises_with_the_fundamental_and_falls_with_im3():
+    assert single_level_intercept(-30.0, -10.0, -70.0) == pytest.approx(0.0)
+    assert single_level_intercept(-30.0, -10.0, -60.0) == pytest.approx(-5.0)
+    assert single_level_intercept(-30.0, -4.0, -70.0) == pytest.approx(3.0)
+
+
+def test_single_level_intercept_refuses_garbled_levels():
+    with pytest.raises(MeasurementError):
+        single_level_intercept(-30.0, float("nan"), -70.0)
+    with pytest.raises(MeasurementError):
+        single_level_intercept(-30.0, -70.0, -10.0)

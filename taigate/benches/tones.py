@@ -5,7 +5,7 @@
 
 from taigate.benches import fixture
 from taigate.errors import MeasurementError
-from taigate.iip3 import MIN_LEVELS, fit_intercept, tone_amplitudes
+from taigate.iip3 import MIN_LEVELS, fit_intercept, single_level_intercept, tone_amplitudes
 from taigate.spicedata import read_real
 
 TONES      = (2.435e9, 2.445e9)
@@ -83,6 +83,7 @@ def print_intercept(result, table, prefix=""):
         print(f"{prefix}level{index}_fund_dbm = {fundamental:.3f}")
         print(f"{prefix}level{index}_im3_dbm = {im3:.3f}")
     print(f"{prefix}iip3_dbm = {result.iip3_dbm:.3f}")
+    print(f"{prefix}iip3_lowest_dbm = {single_level_intercept(*table[0]):.3f}")
     print(f"{prefix}oip3_dbm = {result.oip3_dbm:.3f}")
     print(f"{prefix}fund_slope = {result.fundamental_slope:.3f}")
     print(f"{prefix}im3_slope = {result.im3_slope:.3f}")
