@@ -4,6 +4,10 @@
 
 .subckt bias_tree IREF EN SOURCE BIAS_CG BIAS_CS MID VDD VSS1
 
+* ============================================================================
+* Mirror bias
+* ============================================================================
+
 * level shift
 * M3 runs near the replica's current density, so its gate needs the
 * replica VGS plus its degeneration drop. IREF through RSHIFT supplies
@@ -29,24 +33,48 @@ xmr1   TOP   TOP  SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
 xriscg TOP   BIAS_CG VSS1 sky130_fd_pr__res_high_po w=0.69 l=41
 xriscs IREF  BIAS_CS VSS1 sky130_fd_pr__res_high_po w=0.69 l=41
 
-* mid-supply
-* A follower from the reference node. It holds the off trim switches'
-* drains near half the supply, and with the reference off it has no
-* gate drive, so MID falls to VSS1 and no keeper draws current.
-xmmid  VDD   IREF MID  VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
-+      ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrmid  MID   VSS1 VSS1 sky130_fd_pr__res_high_po w=0.35 l=50
+* ============================================================================
+* Enable
+* ============================================================================
+
+* enable filter
+* 11 kohm over 200 kohm holds ENF at 0.95 of EN. The pin couples to its
+* neighbouring bond wires, and a gate at the full pin level would ride
+* that ripple above the 1.98 V rating. About 0.4 pF takes the ripple down
+* 35 dB at 2.44 GHz with a time constant of 4 ns. It draws 9 uA from EN
+* while EN is high.
+xrenf  EN    ENF  VSS1 sky130_fd_pr__res_high_po w=0.35 l=10
+xrenp  ENF   VSS1 VSS1 sky130_fd_pr__res_high_po w=0.35 l=200
+xcenf  ENF   VSS1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * enable inverter
-* 19 uA flows only while EN is high. With EN low the resistor pulls ENB
-* to VDD and nothing conducts.
+* 100 kohm, so 18 uA flows at 1.8 V while EN is high, and 1 um pulls ENB
+* within a few mV of VSS1. With EN low the resistor pulls ENB to VDD and
+* nothing conducts.
 xren   VDD   ENB  VSS1 sky130_fd_pr__res_high_po w=0.35 l=100
-xmen   ENB   EN   VSS1 VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
+xmen   ENB   ENF  VSS1 VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* power-down clamps
+* replica clamp
 * ENB high takes the replica node, and through RSHIFT and the isolation
-* resistors both gate biases, to VSS1.
+* resistors IREF and both gate biases, to VSS1. With the reference off
+* it carries only the discharge of the bypasses, so 1 um will do.
 xmoff  TOP   ENB  VSS1 VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ============================================================================
+* Mid-supply
+* ============================================================================
+
+* MID follower
+* The off trim switches' drains return to MID and swing about it. A
+* follower from ENF puts MID near half the supply, so a drain at -20 dBm
+* neither forward biases its junction nor passes 1.98 V. 50 kohm sets
+* about 17 uA, and the keepers of on switches add to it. One 2.5 um
+* finger holds MID within 0.1 V from code 0 to code 7 at tt. With EN low
+* the follower has no gate drive and MID falls to VSS1, so no keeper
+* draws current.
+xmmid  VDD   ENF  MID  VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
++      ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrmid  MID   VSS1 VSS1 sky130_fd_pr__res_high_po w=0.35 l=50
 .ends bias_tree

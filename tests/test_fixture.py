@@ -8,7 +8,8 @@ import math
 import pytest
 
 from taigate.benches.fixture import (SimulationError, amplifier, available_amplitude, device_groups,
-                                     device_names, kit_devices, name_of, nfets_of, output_dbm, switches)
+                                     device_names, enable_logic, enable_nets, kit_devices, name_of,
+                                     nfets_of, output_dbm, switches)
 
 
 def test_nfets_follow_ports_and_inner_nets(cases):
@@ -67,3 +68,17 @@ def test_device_names_share_a_name_across_fingers(cases):
     assert names["xdut.xcore.x0"] == names["xdut.xcore.x1"] == "casc__bias__source"
     assert names["xdut.xcore.x7"] == "dvdd__interstage"
     assert name_of("xdut.xcore.x7.x0.rbody", names) == "dvdd__interstage"
+
+
+def test_enable_nets_follow_resistors_from_the_pin_and_stop_at_ground(cases):
+    kit = amplifier(Corner(cases / "core_enable.sp"))
+    assert enable_nets(kit) == {"xdut.den", "xdut.xcore.a", "xdut.xcore.enf", "xdut.xcore.cscasg",
+                                "xdut.xcore.cgcasg"}
+
+
+def test_enable_logic_takes_the_inverter_and_its_clamp_only(cases):
+    # the follower and the cascodes are gated from EN too, but none has a
+    # channel terminal on a ground, so all three must saturate
+    kit = amplifier(Corner(cases / "core_enable.sp"))
+    groups = device_groups(kit)
+    assert enable_logic(kit, groups) == {"vss1__enf__enb", "top__enb__vss1"}

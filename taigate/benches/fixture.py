@@ -24,6 +24,7 @@ BAND_SWEEP    = "lin 241 1.9g 3.1g"
 WIDE_SWEEP    = "dec 50 0.1g 10g"
 NFET          = "sky130_fd_pr__nfet_01v8"
 MIM           = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR      = "sky130_fd_pr__res_"
 PORT_OHM      = 50.0
 REFERENCE_AMPS = 50e-6
 
@@ -106,13 +107,14 @@ def trim_levels(code, vdd):
     return [vdd if (code >> bit) & 1 else 0.0 for bit in range(3)]
 
 
-def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL):
+def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL, enable=None, reference=None):
     """Supply, enable, reference, trim pins and the amplifier on its board.
 
     With a ramp time the supply, EN, the reference and the asserted trim
     pins all rise together from zero, as they do at power-up. coil is the
     DC resistance of the board coils, or SERIES_COIL for coils whose whole
-    loss is in series.
+    loss is in series. enable and reference, if given, replace the values
+    of the EN and reference sources, for a power-down run.
     """
     def level(value):
         return f"pwl(0 0 {ramp:g} {value})" if ramp else value
@@ -120,8 +122,8 @@ def supply_and_trim(code, vdd, ramp=None, coil=SERIES_COIL):
     trim = trim_levels(code, vdd)
     return "\n".join([
         f"vdd   vdd   0 {level('{vdd}')}",
-        f"ven   en    0 {level('{vdd}')}",
-        f"iref  vdd   iref {level(f'{REFERENCE_AMPS:g}')}",
+        f"ven   en    0 {enable or level('{vdd}')}",
+        f"iref  vdd   iref {reference or level(f'{REFERENCE_AMPS:g}')}",
         *(f"vtrim{bit} trim{bit} 0 {level(f'{value:g}')}" for bit, value in enumerate(trim)),
         f"xdut  rfin rfout iref en trim0 trim1 trim2 vdd 0 taigate_lna rdc={coil:g}"])
 
@@ -322,15 +324,33 @@ def switches(kit, groups):
             if drain in plates or source in plates}
 
 
-def enable_logic(groups, enable="xdut.den"):
+def enable_nets(kit, enable="xdut.den"):
+    """The EN pin and every net that kit resistors join to it, short of a ground."""
+    resistors = [nodes[:2] for _, model, nodes in kit if model.startswith(RESISTOR)]
+    nets = {enable}
+    grown = True
+    while grown:
+        grown = False
+        for ends in resistors:
+            if len(set(ends) & nets) == 1 and not set(ends) & GROUNDS:
+                nets |= set(ends)
+                grown = True
+    return nets
+
+
+def enable_logic(kit, groups, enable="xdut.den"):
     """Names of the device groups of the enable logic.
 
-    These are the devices gated by the EN pin, which switch in their linear
-    region, and the clamps gated by the nets that those devices drive.
-    Like switches(), the rule goes by connection, so it reads alike in
-    schematic and extraction.
+    These are the inverters, gated by an enable net with one channel
+    terminal on a ground, and the clamps gated by the nets that the
+    inverters drive. They switch in their linear region. A cascode or a
+    follower gated from EN through a resistor has no channel terminal on a
+    ground and is left out. Like switches(), the rule goes by connection,
+    so it reads alike in schematic and extraction.
     """
-    inverters = {name: nodes for name, (_, nodes) in groups.items() if nodes[1] == enable}
+    gates = enable_nets(kit, enable)
+    inverters = {name: nodes for name, (_, nodes) in groups.items()
+                 if nodes[1] in gates and {nodes[0], nodes[2]} & GROUNDS}
     driven = {net for nodes in inverters.values() for net in (nodes[0], nodes[2])} - GROUNDS
     clamps = {name for name, (_, nodes) in groups.items() if nodes[1] in driven}
     return set(inverters) | clamps

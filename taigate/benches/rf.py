@@ -146,7 +146,7 @@ def main():
     # Either end of an extracted finger may be its drain, so the margin
     # takes the size of VDS.
     saturated = []
-    switches = fixture.switches(kit, groups) | fixture.enable_logic(groups)
+    switches = fixture.switches(kit, groups) | fixture.enable_logic(kit, groups)
     for index, name in enumerate(groups):
         vds = abs(fixture.printed(log, f"vds{index}"))
         vdsat = fixture.printed(log, f"vdsat{index}")
