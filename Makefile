@@ -18,7 +18,7 @@ CORNERS   := tt slow_hot slow_cold fast_cold
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
-.PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production corners \
+.PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production power corners \
         crossings rf_corners touchstone layout layout_plot model plots figures test check \
         clean
 
@@ -28,7 +28,7 @@ export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 typical: rf tran iip3 stress model_bench production
 
-rf tran iip3 stress trim_bank interstage production: layout
+rf tran iip3 stress trim_bank interstage production power: layout
 	signoff sim $(MAIN) $@ --corner tt --samples 0
 
 # the transistor two-tone run also fits and runs the model
@@ -40,7 +40,7 @@ corners: layout model
 	signoff sim $(MAIN) $(BENCH)
 
 # each block's shortest testbench once at every crossing, outside CI
-CROSSING_BENCHES := rf tran stress trim_bank interstage
+CROSSING_BENCHES := rf tran stress trim_bank interstage power
 crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \

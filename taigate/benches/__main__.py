@@ -10,7 +10,7 @@ from taigate.benches.fixture import SimulationError
 
 
 def main():
-    benches = ("rf", "tran", "iip3", "stress", "model", "production")
+    benches = ("rf", "tran", "iip3", "stress", "model", "production", "power")
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         print(f"usage: python3 -m taigate.benches {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
