@@ -216,3 +216,115 @@ With R1 ten times too large the interstage swing triples, and at -29 dBm the mod
 ------------------------------------------
 
 The damping resistor's planted units fault draws R1 55 um long. Drawn as one segment, its VDD head lands above the decoupling capacitor, whose VSS strip lies between the head and the VDD riser, and LVS found R1 open at VDD. The fault's layout folds the longer resistor into two segments, so both heads stay at the bottom where the product's R1 sits, and LVS of the faulty core matches its schematic.
+
+22. Power-down and the static paths of the core
+-----------------------------------------------
+
+EN at VDD turns the core on. Inside the bias tree, EN reaches the enable logic through an 11 kohm and 200 kohm divider with 0.4 pF to VSS1 (ENF, 0.95 of EN). ENF drives a 1 um inverter with a 100 kohm pull-up (ENB), and ENB drives a 1 um clamp from the replica node TOP to VSS1. ENF also gates a 2.5 um follower from VDD whose source, loaded by 50 kohm, is MID. The cascode gates take EN through 10 kohm in their own stages. With EN low and the reference off, the clamp holds TOP, and through RSHIFT and the isolation resistors IREF, BIAS_CG and BIAS_CS, at VSS1. Both cascode gates follow EN to ground, and the follower has no gate drive, so MID falls to VSS1.
+
+Every static path of the core is listed below with its current in the on state and in power-down. The figures are the operating points that the power testbench prints (``on_point_*`` and ``off_point_*``) on the schematic at tt with code 7, where every switch is closed, unless another case is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 18 30
+
+   * - Path
+     - Devices
+     - On, tt
+     - Power-down
+   * - Board VDD, L1 and R1, INTERSTAGE to SOURCE and Ls
+     - M2, M1
+     - 2161 uA
+     - both gates at ground, 4.8 pA (0.52 nA at ff, 1.98 V, 85 C)
+   * - Board VDD, L2, TANK to VSS2
+     - M4, M3, Rdeg
+     - 2671 uA
+     - both gates at ground, 6.4 pA (0.65 nA at ff, 1.98 V, 85 C)
+   * - IREF pin to SOURCE
+     - RSHIFT, replica
+     - 50 uA, the reference
+     - no reference, TOP clamped
+   * - VDD to VSS1 through ENB
+     - inverter pull-up, inverter
+     - 17.8 uA
+     - ENF at VSS1, the inverter off, 0.2 pA
+   * - EN pin to VSS1 through ENF
+     - enable divider
+     - 8.5 uA, from EN
+     - EN at ground, no current
+   * - VDD to MID, MID to VSS1 and through every keeper of a closed switch to VSS2
+     - MID follower, 50 kohm, keepers, switches
+     - 68.9 uA, 7.7 uA of it in each keeper
+     - ENF at VSS1, the follower off, MID at VSS1, 1.4 pA
+   * - TOP to VSS1
+     - replica clamp
+     - off, 0.1 pA
+     - on, with nothing to carry
+   * - Trim pins to the switch gates, EN to the cascode gates, TOP and IREF to the gate biases
+     - gate feeds, isolation resistors
+     - gates only
+     - gates only
+   * - RFOUT to VSS2, the decoupling branch
+     - Rout, 1.8 pF and 24 ohm
+     - no DC, RFOUT sits behind C1
+     - no DC
+
+The bank of the previous core was the largest static load. In an operating point of that bank's schematic at tt, its MID divider drew 95 uA at code 0. At code 7 each trim pin drew 17.4 uA into its 3 kohm and 100 kohm gate divider (19.1 uA at 1.98 V), and each keeper drew 6.7 uA into its closed switch. The design review estimated 90, 19 and 9 uA, the last with MID held at 0.9 V. The gate dividers are gone, so the trim pins drive gates only and draw nothing in either state. MID now comes from a follower that EN cuts, so the keepers into closed switches draw from MID only while the part is on. The MID divider had no way to turn off, because holding MID at VSS1 in power-down would have put the full supply across its upper half.
+
+The first cut of the follower took its gate from IREF. The stress testbench's deck at -20 dBm, run with the off drains probed, gave MID at 0.41 V at fast_cold (code 3) and an off drain that swung from -0.29 to 1.14 V, which forward biased its junction by 0.29 V. The follower now takes ENF, which puts MID near half the supply. The same probed runs on the schematic give the off-drain swings below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Mean MID
+     - Off drain
+   * - tt
+     - 0
+     - 0.91 V
+     - 0.25 to 1.56 V
+   * - slow_hot
+     - 0
+     - 0.73 V
+     - 0.31 to 1.17 V
+   * - slow_cold
+     - 0
+     - 0.68 V
+     - 0.20 to 1.17 V
+   * - fast_cold
+     - 3
+     - 0.98 V
+     - 0.25 to 1.73 V
+
+Over the fourteen cases of the crossing run, probed the same way, the off drain stays between 0.03 V (ss with low passives, 1.62 V, -40 C) and 1.79 V (ff with high passives, 1.98 V, -40 C).
+
+The first cut also gated the inverter from the EN pin itself. The EN bond wire couples to its neighbours, so the stress testbench at fast_cold gave 2.002 V from gate to source on the inverter, above the 1.98 V rating, although EN sat at the supply. The divider holds ENF 5% below EN and its capacitor takes the ripple down about 35 dB. Every device of the bias tree now stays at or below 1.88 V in the stress testbench at every case at 1.98 V.
+
+The power testbench enters power-down from the on state at code 7 and averages the current from the board VDD and the three trim pins from 2 to 3 us. It then raises EN and the reference together with 2 ns edges under a 2.44 GHz tone at the trimmed code. Its figures on the schematic are given below. The averaged current still holds the tail of the discharge of the nodes that only leakage holds, so it reads above the power-down operating point (20 pA at tt, 1.4 nA at ff, 1.98 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Off current
+     - Turn-on
+   * - tt
+     - 1.39 nA
+     - 0.31 us
+   * - slow_hot
+     - 2.41 nA
+     - 0.38 us
+   * - slow_cold
+     - 0.013 nA
+     - 0.38 us
+   * - fast_cold
+     - 0.35 nA
+     - 0.24 us
+   * - ff, high passives, 1.98 V, 85 C
+     - 4.97 nA
+     - 0.39 us
+
+The gain stays more than 20 dB down for the first 90 to 170 ns after the edge, because the 50 uA reference must first charge the M1 gate bypass and the CS coupling capacitor, about 4 pC in all. The M1 gate then settles through its 20 kohm with a time constant near 80 ns, and the gain comes within 1 dB after 0.24 to 0.40 us over the fourteen cases. The enable logic adds 17.8 uA from VDD and 8.5 uA from EN at tt, and the tran testbench gives 8.85 mW of supply power at tt against 8.84 mW before the change.
+
+The stress row is still missed at fast_cold on the schematic, by parts outside the bias tree. The CS cascode gate, decoupled by 0.8 pF, swings from 1.920 to 2.035 V against VSS2, while EN itself stays within 1.958 to 2.002 V, so most of that swing comes through M4 and not through the pin. The CG cascode gate reaches 1.996 V from gate to body, and a closed trim switch, whose gate now sits at the full trim pin level, reaches 1.998 V from drain to gate. Every case at 1.98 V in the crossing run misses the same way.
