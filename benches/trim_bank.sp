@@ -1,6 +1,6 @@
 Taigate trim bank testbench
 * ----------------------------------------------------------------------------
-* trim_bank.sp    Trim bank capacitance, Q and supply current
+* trim_bank.sp    Trim bank capacitance, Q and pin current
 * ----------------------------------------------------------------------------
 
 .option num_threads=1
@@ -10,12 +10,14 @@ Taigate trim bank testbench
 * ============================================================================
 
 vvdd   VDD   0 dc {vdd}
+venf   ENF   0 dc {0.95*vdd}
+vmid   MID   0 dc {vdd/2}
 vtank  TANK  0 dc {vdd} ac 1
 vtrim0 TRIM0 0 dc 0
 vtrim1 TRIM1 0 dc 0
 vtrim2 TRIM2 0 dc 0
 
-xbank TANK TRIM0 TRIM1 TRIM2 VDD 0 trim_bank
+xbank TANK TRIM0 TRIM1 TRIM2 MID ENF 0 trim_bank
 
 * ============================================================================
 * Code sweep
@@ -58,7 +60,7 @@ while code < 8
   alter vtrim2 dc = $&supply * $&bit2
 
   op
-  let idd_ua[code] = -i(vvdd)*1e6
+  let idd_ua[code] = -(i(vtrim0) + i(vtrim1) + i(vtrim2) + i(vmid))*1e6
   destroy $curplot
 
   ac lin 1 2.44e9 2.44e9

@@ -2,7 +2,7 @@
 * bias_tree.sp    Mirror bias, mid-supply and power-down of the core
 * ----------------------------------------------------------------------------
 
-.subckt bias_tree IREF EN SOURCE BIAS_CG BIAS_CS MID VDD VSS1
+.subckt bias_tree IREF EN ENF SOURCE BIAS_CG BIAS_CS MID VDD VSS1
 
 * ============================================================================
 * Mirror bias
@@ -39,7 +39,8 @@ xriscs IREF  BIAS_CS VSS1 sky130_fd_pr__res_high_po w=0.69 l=41
 * enable filter
 * 11 kohm over 200 kohm holds ENF at 0.95 of EN. The pin couples to its
 * neighbouring bond wires, and a gate at the full pin level would ride
-* that ripple above the 1.98 V rating. About 0.4 pF takes the ripple down
+* that ripple above the 1.98 V rating. ENF also holds both cascode gates
+* and the bank's gate dividers. About 0.4 pF takes the ripple down
 * 35 dB at 2.44 GHz with a time constant of 4 ns. It draws 9 uA from EN
 * while EN is high.
 xrenf  EN    ENF  VSS1 sky130_fd_pr__res_high_po w=0.35 l=10

@@ -2,7 +2,7 @@
 * cg_stage.sp    Cascoded common-gate input stage
 * ----------------------------------------------------------------------------
 
-.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG EN VDD VSS1
+.subckt cg_stage RFIN SOURCE INTERSTAGE BIAS_CG ENF VDD VSS1
 
 * input DC block
 * 3 x 3.5 pF leaves 6 ohm in series at 2.44 GHz. Ls is sized a little
@@ -19,20 +19,22 @@ xcin3  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 * resistance. More fingers would lower the noise figure at slow_hot but
 * take the input resistance under 26 ohm at fast_cold.
 xm1    CASC BIAS_CG SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=115 nf=46
-+      ad=16.675 as=17.4 pd=128.34 ps=133.92
++      ad=24.15 as=16.675 pd=19.32 ps=128.34
 
 * cascode
-* 64 x 1.25 um keeps the INTERSTAGE drain load low. The gate swing of
-* the interstage divides between M2 and M1.
-xm2    INTERSTAGE CASG CASC VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=64
-+      ad=11.6 as=11.9625 pd=98.56 ps=101.64
+* Drawn finger by finger on M1's own diffusion, with no contact on the
+* node between the two gates, so the cascode node carries no wiring and
+* little junction. At 70 fF more, M2's noise would cost 0.15 dB at
+* slow_hot. The interstage swing divides between M2 and M1.
+xm2    INTERSTAGE CASG CASC VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=115 nf=46
++      ad=16.675 as=0 pd=128.34 ps=0
 
 * cascode gate
-* Held at EN, which is VDD when the part is on, through 10 kohm and
-* decoupled to this stage's own ground, so that neither a bounce of VDD
-* nor one of the CS ground reaches M2's gate. In power-down it sits at
-* VSS1 with EN.
-xrcasg EN CASG VSS1 sky130_fd_pr__res_high_po w=0.69 l=20
+* Held at ENF, 0.95 of EN, through 10 kohm and decoupled to this stage's
+* own ground, so that neither a bounce of VDD nor one of the CS ground
+* reaches M2's gate. The 5% below the pin leaves room for the interstage
+* swing that Cgd brings onto the gate. In power-down it sits at VSS1.
+xrcasg ENF CASG VSS1 sky130_fd_pr__res_high_po w=0.69 l=20
 xccasg CASG VSS1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * gate bypass
@@ -51,5 +53,5 @@ xrdec2 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
 * interstage damping
 * About 500 ohm. The pad and the wire put about 230 fF on INTERSTAGE, so
 * R_int must stay near 400 ohm for a loaded Q under 2 at every corner.
-xr1    INTERSTAGE VDD VSS1 sky130_fd_pr__res_high_po w=2.85 l=2.84
+xr1    INTERSTAGE VDD VSS1 sky130_fd_pr__res_high_po w=2.85 l=2.80
 .ends cg_stage

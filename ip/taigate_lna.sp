@@ -8,8 +8,8 @@
 * the pads counted. Ls sits below the source node's resonance, so its
 * inductive part cancels the input block.
 .param ls_coil = 6n
-.param l1_coil = 17.2n
-.param l2_coil = 4.43n
+.param l1_coil = 17.6n
+.param l2_coil = 4.3n
 
 * rdc < 0 gives coils whose Q = 10 loss is also their DC resistance;
 * rdc = 0.3 gives coils of the same impedance at 2.44 GHz with 0.3 ohm.

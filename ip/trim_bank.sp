@@ -34,19 +34,38 @@ xrkeep SW MID VSS2 sky130_fd_pr__res_high_po w=0.35 l=100
 * Bank
 * ============================================================================
 
-* The trim pins drive gates only, so they draw no current in any state.
-.subckt trim_bank TANK TRIM0 TRIM1 TRIM2 MID VSS2
+.subckt trim_bank TANK TRIM0 TRIM1 TRIM2 MID ENF VSS2
+
+* gate level
+* An on switch carries its unit's RF current, and the TANK bond wire
+* puts the tank current's flux on the trim wires beside it, so a gate at
+* the full pin level would ride both ripples above the 1.98 V rating.
+* Each bit's gates sit 3% below the pin, behind 3 kohm. The 100 kohm
+* half returns through a switch that ENF opens in power-down, so a high
+* trim pin draws 19 uA only while the part is on.
+xrtop0 TRIM0 GATE0 VSS2 sky130_fd_pr__res_high_po w=0.35 l=2
+xrbot0 GATE0 LOW0  VSS2 sky130_fd_pr__res_high_po w=0.35 l=100
+xmcut0 LOW0  ENF   VSS2 VSS2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtop1 TRIM1 GATE1 VSS2 sky130_fd_pr__res_high_po w=0.35 l=2
+xrbot1 GATE1 LOW1  VSS2 sky130_fd_pr__res_high_po w=0.35 l=100
+xmcut1 LOW1  ENF   VSS2 VSS2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtop2 TRIM2 GATE2 VSS2 sky130_fd_pr__res_high_po w=0.35 l=2
+xrbot2 GATE2 LOW2  VSS2 sky130_fd_pr__res_high_po w=0.35 l=100
+xmcut2 LOW2  ENF   VSS2 VSS2 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++      ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0
-xu0a   TANK TRIM0 MID VSS2 trim_unit
+xu0a   TANK GATE0 MID VSS2 trim_unit
 
 * bit 1
-xu1a   TANK TRIM1 MID VSS2 trim_unit
-xu1b   TANK TRIM1 MID VSS2 trim_unit
+xu1a   TANK GATE1 MID VSS2 trim_unit
+xu1b   TANK GATE1 MID VSS2 trim_unit
 
 * bit 2
-xu2a   TANK TRIM2 MID VSS2 trim_unit
-xu2b   TANK TRIM2 MID VSS2 trim_unit
-xu2c   TANK TRIM2 MID VSS2 trim_unit
-xu2d   TANK TRIM2 MID VSS2 trim_unit
+xu2a   TANK GATE2 MID VSS2 trim_unit
+xu2b   TANK GATE2 MID VSS2 trim_unit
+xu2c   TANK GATE2 MID VSS2 trim_unit
+xu2d   TANK GATE2 MID VSS2 trim_unit
 .ends trim_bank
