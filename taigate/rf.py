@@ -120,6 +120,30 @@ def peak_frequency(network):
     return float(points[1] - slope / (2.0 * curvature) * span)
 
 
+def group_delay(network, m=2, n=1):
+    """Return (frequency in Hz, group delay in s) of Smn at every sweep point.
+
+    The delay is minus the slope of the unwrapped phase against angular
+    frequency, by central differences inside the sweep and one-sided ones
+    at its ends.
+    """
+    freq = _sweep(network)
+    trace = _trace(network, m, n)
+    if freq.size < 3:
+        raise MeasurementError(f"{_label(network)} has {freq.size} points, too few for a delay")
+    if np.any(trace == 0):
+        raise MeasurementError(f"{_label(network)} S{m}{n} is zero, so its phase is undefined")
+
+    # Unwrapping cannot tell a step of more than half a turn from one the
+    # other way round, so a sweep that steps near that is refused.
+    phase = np.unwrap(np.angle(trace))
+    if np.max(np.abs(np.diff(phase))) > np.pi / 2:
+        raise MeasurementError(
+            f"{_label(network)}: S{m}{n} turns by more than a quarter between sweep points, "
+            f"too coarse for a delay")
+    return freq, -np.gradient(phase, 2 * np.pi * freq, edge_order=2)
+
+
 # ------------------------------------------------------------------------------
 # Stability
 # ------------------------------------------------------------------------------

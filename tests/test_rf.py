@@ -8,7 +8,8 @@ import pytest
 import skrf
 
 from taigate.errors import MeasurementError
-from taigate.rf import db20, mu_factor, peak_frequency, rollett_k, s_db_at, worst_db
+from taigate.rf import (db20, group_delay, mu_factor, peak_frequency, rollett_k, s_db_at,
+                        worst_db)
 
 
 def make_network(freq, s11, s21, s12, s22):
@@ -120,3 +121,57 @@ def test_unilateral_k_raises():
 
     with pytest.raises(MeasurementError, match="S12 S21 is zero"):
         rollett_k(network)
+
+
+# ------------------------------------------------------------------------------
+# Group delay
+# ------------------------------------------------------------------------------
+
+def test_group_delay_of_a_pure_delay():
+    freq = np.linspace(2e9, 3e9, 101)
+    network = make_network(freq, 0.1, 3 * np.exp(-2j * np.pi * freq * 0.8e-9), 0.01, 0.1)
+
+    swept, delay = group_delay(network)
+
+    assert swept.tolist() == freq.tolist()
+    np.testing.assert_allclose(delay, 0.8e-9, rtol=1e-9)
+
+
+def test_group_delay_of_a_one_pole_filter():
+    # 1 / (1 + j f / fp) delays by (1 / (2 pi fp)) / (1 + (f / fp)^2)
+    pole = 1e9
+    freq = np.linspace(0.1e9, 3e9, 2901)
+    network = make_network(freq, 0.1, 1 / (1 + 1j * freq / pole), 0.01, 0.1)
+
+    _, delay = group_delay(network)
+
+    expected = 1 / (2 * np.pi * pole) / (1 + (freq / pole) ** 2)
+    np.testing.assert_allclose(delay, expected, rtol=1e-5)
+    assert delay[np.searchsorted(freq, pole)] == pytest.approx(79.577e-12, rel=1e-4)
+
+
+def test_group_delay_reads_the_asked_trace():
+    freq = np.linspace(2e9, 3e9, 51)
+    network = make_network(freq, 0.1, np.exp(-2j * np.pi * freq * 0.8e-9),
+                           np.exp(-2j * np.pi * freq * 0.3e-9), 0.1)
+
+    np.testing.assert_allclose(group_delay(network, 2, 1)[1], 0.8e-9, rtol=1e-9)
+    np.testing.assert_allclose(group_delay(network, 1, 2)[1], 0.3e-9, rtol=1e-9)
+
+
+def test_group_delay_of_a_phase_advance_is_negative():
+    freq = np.linspace(2e9, 3e9, 51)
+    network = make_network(freq, 0.1, np.exp(2j * np.pi * freq * 0.2e-9), 0.01, 0.1)
+
+    np.testing.assert_allclose(group_delay(network)[1], -0.2e-9, rtol=1e-9)
+
+
+@pytest.mark.parametrize("freq, s21, reason", [
+    (np.linspace(2e9, 3e9, 11), np.exp(-2j * np.pi * np.linspace(2e9, 3e9, 11) * 3e-9),
+     "more than a quarter between sweep points"),
+    (np.linspace(2e9, 3e9, 11), np.r_[1.0, 0.0, np.ones(9)], "is zero"),
+    (np.array([2e9, 3e9]), np.ones(2), "too few for a delay"),
+])
+def test_group_delay_refuses(freq, s21, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        group_delay(make_network(freq, 0.1, s21, 0.01, 0.1))
