@@ -2,25 +2,27 @@
 # Makefile    Taigate results, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 
-PYTHON    ?= python3
-KLAYOUT   ?= $(or $(PYTHON_EXE),python3)
-MAIN      := signoff/taigate.toml
-CORE      := signoff/taigate_core.toml
-CROSSINGS := crossings/taigate_crossings.toml
-GDS       := build/layout/taigate_core.gds
-OSDI      := build/model/taigate_lna.osdi
-RF_RUNS   := build/signoff/taigate.sim.rf/spec/rf
-SIGNED    := build/signoff/taigate/spec
-FIGURES   := doc/figures
-CORNERS   := tt slow_hot slow_cold fast_cold
+PYTHON      ?= python3
+KLAYOUT     ?= $(or $(PYTHON_EXE),python3)
+MAIN        := signoff/taigate.toml
+CORE        := signoff/taigate_core.toml
+CROSSINGS   := crossings/taigate_crossings.toml
+GDS         := build/layout/taigate_core.gds
+OSDI        := build/model/taigate_lna.osdi
+RF_RUNS     := build/signoff/taigate.sim.rf/spec/rf
+SUPPLY_RUNS := build/signoff/taigate_core.sim.core_bias/spec/core_bias
+SUPPLIES    := 1.62,1.71,1.8,1.89,1.98
+SIGNED      := build/signoff/taigate/spec
+FIGURES     := doc/figures
+CORNERS     := tt slow_hot slow_cold fast_cold
 
 # signoff writes the same settings into its own start-up file; this one
 # serves decks run by hand
 export SPICE_USERINIT_DIR := $(CURDIR)/spice
 
 .PHONY: typical rf tran iip3 stress model_bench trim_bank interstage production corners \
-        crossings rf_corners touchstone layout layout_plot model plots figures test check \
-        clean
+        crossings rf_corners touchstone supply layout layout_plot model plots figures test \
+        check clean
 
 # ============================================================================
 # Typical results
@@ -72,10 +74,15 @@ rf_corners: layout
 touchstone: rf_corners
 	$(PYTHON) -m taigate.views touchstone $(RF_RUNS) build/touchstone
 
+# the core's idle current at every corner and supply, outside CI
+supply: layout
+	signoff sim $(CORE) core_bias --at vdd=$(SUPPLIES) -j 2
+
 # The datasheet's figures and model table come from the runs of a whole
-# signoff run, as CI makes it.
+# signoff run, as CI makes it, and the supply sweep.
 plots: layout model
 	signoff run $(MAIN)
+	$(MAKE) supply
 	$(MAKE) figures
 
 # draws the figures again from the runs in build/
@@ -88,6 +95,10 @@ figures:
 	$(PYTHON) -m taigate.plots trim $(SIGNED)/rf $(FIGURES)/trim_steps.png
 	$(PYTHON) -m taigate.plots iip3 $(SIGNED)/iip3/tt $(FIGURES)/two_tone_tt.png
 	$(PYTHON) -m taigate.plots model $(SIGNED)/model $(FIGURES)/model_s21.png
+	$(PYTHON) -m taigate.plots stability $(SIGNED)/rf $(FIGURES)/stability.png
+	$(PYTHON) -m taigate.plots delay $(SIGNED)/rf $(FIGURES)/group_delay.png
+	$(PYTHON) -m taigate.plots compression $(SIGNED)/stress $(FIGURES)/compression.png
+	$(PYTHON) -m taigate.plots supply $(SUPPLY_RUNS) $(FIGURES)/supply_current.png
 	$(PYTHON) -m taigate.tables model $(SIGNED)/model doc/model_parameters.rst
 
 # ============================================================================

@@ -9,10 +9,21 @@
     python3 -m taigate.plots trim        BENCH_FOLDER OUTPUT.png
     python3 -m taigate.plots iip3        RUN_FOLDER OUTPUT.png
     python3 -m taigate.plots model       BENCH_FOLDER OUTPUT.png
+    python3 -m taigate.plots stability   BENCH_FOLDER OUTPUT.png
+    python3 -m taigate.plots delay       BENCH_FOLDER OUTPUT.png
+    python3 -m taigate.plots compression BENCH_FOLDER OUTPUT.png
+    python3 -m taigate.plots supply      SUPPLY_FOLDER OUTPUT.png
 
-RUN_FOLDER is the folder of one corner's run, BENCH_FOLDER holds the run
-folders of all four corners of the rf testbench, or of the model testbench
-for the model figure.
+RUN_FOLDER is the folder of one corner's run. BENCH_FOLDER holds the run
+folders of all four corners of the rf testbench, of the model testbench
+for the model figure, or of the stress testbench for the compression
+figure. SUPPLY_FOLDER holds the core_bias runs of signoff/taigate_core.toml
+made with --at vdd=..., one folder CORNER_vdd_VALUE for each corner and
+supply.
+
+Every figure carries a caption line and PNG metadata with the commit, the
+signoff version and the netlist it was drawn from, and is not written when
+git or signoff cannot be asked.
 """
 
 import sys
@@ -24,7 +35,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from taigate import runs
+from taigate import curves, runs, stamp
 from taigate.benches.rf import NOISE_FILE
 from taigate.errors import MeasurementError
 from taigate.iip3 import fit_intercept
@@ -37,26 +48,26 @@ BAND_GHZ         = (2.40, 2.48)
 TARGET_GHZ       = 2.44
 SOURCE_OHM       = 50.0
 SIZE             = (9, 3.6)
-DPI              = 100
+DPI              = stamp.DPI
 FIT_AGREEMENT_DB = 0.01
+LIMIT_COLOUR     = "black"
+MARK_SPAN_GHZ    = 0.02
 
 
 def chosen_code(folder):
     return runs.read_log(Path(folder)).integer("code")
 
 
-def corner_folders(bench_folder):
-    return {corner: runs.run_folder(bench_folder, corner) for corner in runs.CORNERS}
+def mark_at_target(axes, value, bound, label, colour=LIMIT_COLOUR, style="-"):
+    """A point limit at 2.44 GHz: a short bar with an arrow into the allowed side."""
+    axes.hlines(value, TARGET_GHZ - MARK_SPAN_GHZ, TARGET_GHZ + MARK_SPAN_GHZ, color=colour,
+                linewidth=1.6, linestyle=style)
+    axes.plot(TARGET_GHZ, value, "^" if bound == "min" else "v", color=colour, markersize=6,
+              label=label)
 
 
-def finish(figure, axes, output, folder, kind):
-    for each in axes:
-        each.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI, metadata={
-        "Software": "taigate.plots",
-        "Source":   f"{kind}, run folder {folder}"})
-    plt.close(figure)
+def mark_band(axes, value, label, colour=LIMIT_COLOUR, style="--"):
+    axes.hlines(value, *BAND_GHZ, color=colour, linewidth=1.6, linestyle=style, label=label)
 
 
 # ------------------------------------------------------------------------------
@@ -68,6 +79,9 @@ def plot_sparameters(folder, output):
     code = chosen_code(folder)
     kind = runs.source(folder)
     networks = {each: read_touchstone(folder / f"corner_band_{each}.s2p") for each in CODES}
+    s21_min = stamp.spec_limit("s21", "min")
+    s11_max = stamp.spec_limit("s11", "max")
+    s12_max = stamp.spec_limit("s12", "max")
 
     figure, (gain, match) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for each, network in networks.items():
@@ -78,6 +92,10 @@ def plot_sparameters(folder, output):
     for label, (m, n) in (("S11", (0, 0)), ("S22", (1, 1)), ("S12", (0, 1))):
         match.plot(network.f / 1e9, db20(network.s[:, m, n]), label=label)
 
+    mark_at_target(gain, s21_min, "min", f"limit {s21_min:g} dB at {TARGET_GHZ:g} GHz")
+    mark_band(match, s11_max, f"S11 limit {s11_max:g} dB", colour="C0")
+    mark_band(match, s12_max, f"S12 limit {s12_max:g} dB", colour="C2")
+
     for axes in (gain, match):
         axes.axvspan(*BAND_GHZ, color="0.9")
         axes.set_xlabel("frequency (GHz)")
@@ -86,8 +104,8 @@ def plot_sparameters(folder, output):
     gain.legend(fontsize=7, ncol=2)
     match.set_ylabel("dB")
     match.set_title(f"S11, S22 and S12 at code {code}, {folder.name}, {kind}", fontsize=10)
-    match.legend(fontsize=7)
-    finish(figure, (gain, match), output, folder, kind)
+    match.legend(fontsize=7, ncol=2)
+    stamp.save(figure, (gain, match), output, folder, kind)
 
 
 # ------------------------------------------------------------------------------
@@ -101,24 +119,31 @@ def noise_curve(folder):
 
 
 def plot_noise(bench_folder, output):
-    folders = corner_folders(bench_folder)
+    folders = runs.corner_folders(bench_folder)
     kind = runs.common_source(folders.values())
+    limit = stamp.spec_limit("nf", "max")
+    stretch = stamp.spec_limit("nf_stretch", "max")
 
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    colours = {}
     for corner, folder in folders.items():
         log = runs.read_log(folder)
         freq, figure_db = noise_curve(folder)
         line, = axes.plot(freq / 1e9, figure_db,
                           label=f"{corner}, code {log.integer('code')}")
         axes.plot(TARGET_GHZ, log.value("nf_db"), "o", color=line.get_color(), markersize=4)
+        colours[corner] = line.get_color()
 
+    mark_at_target(axes, limit, "max", f"limit {limit:g} dB at {TARGET_GHZ:g} GHz")
+    mark_at_target(axes, stretch, "max", f"stretch {stretch:g} dB at tt", colour=colours["tt"],
+                   style=":")
     axes.axvspan(*BAND_GHZ, color="0.9")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("noise figure (dB)")
     axes.set_title(f"Noise figure at the trimmed code, {kind}, rf testbench "
                    f"(dots: printed nf_db at {TARGET_GHZ:g} GHz)", fontsize=10)
     axes.legend(fontsize=8, loc="center left", bbox_to_anchor=(1.0, 0.5))
-    finish(figure, [axes], output, bench_folder, kind)
+    stamp.save(figure, [axes], output, bench_folder, kind)
 
 
 # ------------------------------------------------------------------------------
@@ -134,7 +159,7 @@ def trim_table(folder):
 
 
 def plot_trim(bench_folder, output):
-    folders = corner_folders(bench_folder)
+    folders = runs.corner_folders(bench_folder)
     kind = runs.common_source(folders.values())
 
     figure, (peak, step) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI,
@@ -160,7 +185,7 @@ def plot_trim(bench_folder, output):
     step.set_ylabel("step (MHz)")
     step.set_title("Step to the next code", fontsize=10)
     step.legend(fontsize=7)
-    finish(figure, (peak, step), output, bench_folder, kind)
+    stamp.save(figure, (peak, step), output, bench_folder, kind)
 
 
 # ------------------------------------------------------------------------------
@@ -211,7 +236,7 @@ def plot_iip3(folder, output):
     axes.set_title(f"Two-tone test at {folder.name}, code {code}, {kind}, iip3 testbench",
                    fontsize=10)
     axes.legend(fontsize=8, loc="lower right")
-    finish(figure, [axes], output, folder, kind)
+    stamp.save(figure, [axes], output, folder, kind)
 
 
 # ------------------------------------------------------------------------------
@@ -219,7 +244,7 @@ def plot_iip3(folder, output):
 # ------------------------------------------------------------------------------
 
 def plot_model(bench_folder, output):
-    folders = corner_folders(bench_folder)
+    folders = runs.corner_folders(bench_folder)
     kind = runs.common_source(folders.values())
     figure, (gain, error) = plt.subplots(1, 2, figsize=SIZE, dpi=DPI)
     for index, (corner, folder) in enumerate(folders.items()):
@@ -243,7 +268,7 @@ def plot_model(bench_folder, output):
     error.set_ylabel("model minus transistors (dB)")
     error.set_title("S21 error of the model", fontsize=10)
     error.legend(fontsize=7)
-    finish(figure, (gain, error), output, bench_folder, kind)
+    stamp.save(figure, (gain, error), output, bench_folder, f"model and {kind}")
 
 
 # ------------------------------------------------------------------------------
@@ -256,6 +281,10 @@ PLOTS = {
     "trim":        plot_trim,
     "iip3":        plot_iip3,
     "model":       plot_model,
+    "stability":   curves.plot_stability,
+    "delay":       curves.plot_delay,
+    "compression": curves.plot_compression,
+    "supply":      curves.plot_supply,
 }
 
 

@@ -30,6 +30,11 @@ def run_folder(bench_folder, corner):
     return folder
 
 
+def corner_folders(bench_folder, corners=CORNERS):
+    """{corner: run folder} of a testbench's folder, every corner required."""
+    return {corner: run_folder(bench_folder, corner) for corner in corners}
+
+
 def source(folder):
     """'extracted core' or 'schematic', as the run's cells.spice says."""
     path = Path(folder) / "cells.spice"
@@ -86,13 +91,13 @@ class RunLog:
         return int(value)
 
 
-def read_log(folder):
-    """Every 'name = number' line of a run's command.log.
+def read_log(folder, name="command.log"):
+    """Every 'name = number' line of a run's command.log, or of another log.
 
     A line that assigns something other than one finite number, or a name
     given twice, is refused with its line number.
     """
-    path = Path(folder) / "command.log"
+    path = Path(folder) / name
     values = {}
     for number, line in enumerate(_read_text(path).splitlines(), start=1):
         match = ASSIGNED.match(line)

@@ -53,3 +53,28 @@ def rf_bench(tmp_path):
             for sweep in ("corner_band", "corner_wide", "trim_band"):
                 shutil.copy(folder / f"{sweep}_0.s2p", folder / f"{sweep}_{code}.s2p")
     return bench
+
+
+@pytest.fixture
+def wide_bench(tmp_path):
+    """A bench folder of rf runs at every corner, each a copy of cases/run_wide.
+
+    Every code's Touchstone files are copies of code 0.
+    """
+    bench = tmp_path / "rf_wide"
+    for corner in CORNERS:
+        folder = bench / corner
+        shutil.copytree(CASES / "run_wide", folder)
+        for code in range(1, 8):
+            for sweep in ("corner_band", "corner_wide", "corner_lowdc_wide"):
+                shutil.copy(folder / f"{sweep}_0.s2p", folder / f"{sweep}_{code}.s2p")
+    return bench
+
+
+@pytest.fixture
+def stress_bench(tmp_path):
+    """A bench folder of stress runs at every corner, each a copy of cases/run_stress."""
+    bench = tmp_path / "stress"
+    for corner in CORNERS:
+        shutil.copytree(CASES / "run_stress", bench / corner)
+    return bench

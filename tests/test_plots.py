@@ -3,10 +3,14 @@
 # Tests of the datasheet figure generators
 # ==============================================================================
 
+import os
+import re
 import shutil
+import subprocess
 
 import matplotlib.image
 import numpy as np
+import PIL.Image
 import pytest
 
 from taigate.errors import MeasurementError
@@ -14,9 +18,18 @@ from tests.helpers import copy_run, replace_line
 from taigate.plots import main, noise_curve, trim_table, two_tone
 
 
+FIGURE_BYTES = 150_000
+
+
 def picture_size(path):
     height, width = matplotlib.image.imread(path).shape[:2]
     return width, height
+
+
+def only_git_on_path(folder, monkeypatch):
+    folder.mkdir()
+    os.symlink(shutil.which("git"), folder / "git")
+    monkeypatch.setenv("PATH", str(folder))
 
 
 # ------------------------------------------------------------------------------
@@ -88,16 +101,72 @@ def test_missing_noise_sweep_raises(cases, tmp_path):
 # Figures
 # ------------------------------------------------------------------------------
 
-def test_every_figure_is_drawn(cases, rf_bench, tmp_path):
+def test_every_figure_is_drawn(cases, rf_bench, wide_bench, stress_bench, tmp_path):
     outputs = {
         "sparameters": (rf_bench / "slow_hot", tmp_path / "sparameters.png"),
         "noise":       (rf_bench, tmp_path / "noise.png"),
         "trim":        (rf_bench, tmp_path / "trim.png"),
         "iip3":        (cases / "run_iip3", tmp_path / "iip3.png"),
+        "stability":   (wide_bench, tmp_path / "stability.png"),
+        "delay":       (wide_bench, tmp_path / "delay.png"),
+        "compression": (stress_bench, tmp_path / "compression.png"),
+        "supply":      (cases / "run_supply", tmp_path / "supply.png"),
     }
     for kind, (folder, output) in outputs.items():
         assert main([kind, str(folder), str(output)]) == 0
         assert picture_size(output) == (900, 360)
+        assert output.stat().st_size < FIGURE_BYTES
+
+
+def test_figure_names_its_run(rf_bench, tmp_path):
+    output = tmp_path / "noise.png"
+    assert main(["noise", str(rf_bench), str(output)]) == 0
+
+    text = PIL.Image.open(output).text
+    version = subprocess.run(["signoff", "--version"], capture_output=True, text=True,
+                             check=True).stdout.split()[1]
+    assert re.fullmatch(r"[0-9a-f]{4,40}(\+changes)?", text["Commit"])
+    assert text["Signoff"] == version
+    assert text["Netlist"] == "extracted core"
+    assert text["Source"] == f"extracted core, run folder {rf_bench}"
+
+
+def test_model_figure_names_the_model(cases, tmp_path):
+    bench = tmp_path / "model"
+    for corner in ("tt", "slow_hot", "slow_cold", "fast_cold"):
+        folder = bench / corner
+        folder.mkdir(parents=True)
+        shutil.copy(cases / "run_rf" / "cells.spice", folder)
+        shutil.copy(cases / "run_rf" / "command.log", folder)
+        for name in ("transistor_band.txt", "model_band.txt"):
+            shutil.copy(cases / "sparams_wrdata.txt", folder / name)
+
+    assert main(["model", str(bench), str(tmp_path / "model.png")]) == 0
+    assert PIL.Image.open(tmp_path / "model.png").text["Netlist"] == "model and extracted core"
+
+
+def test_figure_without_signoff_fails(rf_bench, tmp_path, monkeypatch, capsys):
+    only_git_on_path(tmp_path / "bin", monkeypatch)
+
+    assert main(["noise", str(rf_bench), str(tmp_path / "noise.png")]) == 1
+    assert "cannot run 'signoff --version'" in capsys.readouterr().err
+    assert not (tmp_path / "noise.png").exists()
+
+
+def test_figure_without_git_fails(rf_bench, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    assert main(["trim", str(rf_bench), str(tmp_path / "trim.png")]) == 1
+    assert "cannot run 'git rev-parse --short HEAD'" in capsys.readouterr().err
+    assert not (tmp_path / "trim.png").exists()
+
+
+def test_figure_of_a_broken_stress_run_fails(stress_bench, tmp_path, capsys):
+    replace_line(stress_bench / "fast_cold" / "command.log", "input_p1db_dbm = -12.50\n", "")
+
+    assert main(["compression", str(stress_bench), str(tmp_path / "c.png")]) == 1
+    assert "no line 'input_p1db_dbm = value'" in capsys.readouterr().err
+    assert not (tmp_path / "c.png").exists()
 
 
 def test_figure_of_a_missing_corner_fails(rf_bench, tmp_path, capsys):

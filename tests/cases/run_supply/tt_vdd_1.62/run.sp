@@ -1,0 +1,8 @@
+* run at tt, 1.62 V, 27 C
+* hand-made test input in the form of the deck that signoff writes
+.option seed=1
+.temp 27
+.param vdd=1.62
+.include cells.spice
+.param vdd=1.62
+.end

@@ -74,7 +74,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 
 ![S-parameters at tt](doc/figures/sparameters_tt.png)
 
-The figure shows S21 at every trim code and the other S-parameters at the chosen code at tt, drawn by `make figures` from the sign-off run.
+The figure shows S21 at every trim code and the other S-parameters at the chosen code at tt, with the specification's limits, drawn by `make figures` from the sign-off run. A line under every figure, repeated in the PNG's metadata, names the commit it was drawn at (with +changes when tracked files differed from it), the signoff version and whether the runs were of the extracted core, the schematic or the model. The figures cannot be drawn where git or signoff cannot be run.
 
 ## 4. Running
 
@@ -91,7 +91,9 @@ make check    # layout, model and unit tests, then signoff run on both configura
 | `make model` | build/model/taigate_lna.osdi from model/taigate_lna.va |
 | `make corners BENCH=rf` | one testbench at every corner and mismatch sample |
 | `make touchstone` | build/touchstone/taigate_CORNER_codeN.s2p at each corner's own supply and temperature, and taigate_CORNER_trim_codeN.s2p at the trim conditions (27 C, 1.8 V) with the corner's process, resistor and capacitor models, for every corner and code |
-| `make plots` | a whole sign-off run, then the datasheet's figures and model table |
+| `make supply` | the core_bias testbench of signoff/taigate_core.toml at every corner and at five supplies from 1.62 to 1.98 V, in build/signoff/taigate_core.sim.core_bias/spec/core_bias/CORNER_vdd_VALUE |
+| `make plots` | a whole sign-off run and the supply sweep, then the datasheet's figures and model table |
+| `make figures` | the figures and model table again from the runs already in build/ |
 | `make crossings` | each block's testbench at the crossings of the specification's ranges, outside CI |
 
 Every figure assumes the ngspice settings of the datasheet's section 10, which `spice/.spiceinit` holds for decks run directly with ngspice (the Makefile points `SPICE_USERINIT_DIR` at that folder). A deck run without them gives other figures.
