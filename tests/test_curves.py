@@ -187,7 +187,7 @@ def test_compression_without_rating(cases, tmp_path):
     ("rating_reached = 1", "rating_reached = 0", "rating_reached = 0, but the voltages reach"),
     ("rating_reached = 1", "rating_reached = 2", "neither 0 nor 1"),
     ("small_signal_gain_db = 16.000", "small_signal_gain_db = 16.100", "not the lowest level"),
-    ("level4_gain_db = 14.500", "level4_gain_db = 14,500", "command.log:21: cannot parse line"),
+    ("level4_gain_db = 14.500", "level4_gain_db = 14,500", "command.log:22: cannot parse line"),
     ("level3_pin_dbm = -15.0", "level3_pin_dbm = -36.0", "the levels must rise"),
     ("level0_max_device_v = 1.500", "level0_max_device_v = 2.000", "lowest level -35 already"),
     ("level0_pin_dbm = -35.0", "", "0 levels printed"),
