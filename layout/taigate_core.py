@@ -14,40 +14,50 @@ import klayout.db as db
 
 # nfet_01v8 at l = 0.15: finger width and fingers
 NFET = {
-    "m1":      (2.5,  64),
+    "m1":      (2.5,  44),
+    "replica": (2.5,  1),
     "m2":      (1.25, 64),
     "m3":      (2.5,  50),
     "m4":      (2.5,  50),
-    "replica": (2.5,  1),
+    "mid":     (2.5,  1),
+    "enable":  (1.0,  1),
+    "clamp":   (1.0,  1),
     "switch":  (3.0,  8),
 }
 
 # cap_mim_m3_1: w and l
 MIM = {
-    "cin":   (42,   42),
-    "cbcg":  (30,   30),
-    "cdec":  (30,   30),
-    "cc":    (22,   22),
-    "c1":    (13.5, 13.5),
-    "c2":    (16,   16),
-    "ctank": (6,    6),
-    "unit":  (4.25, 4.25),
+    "cin":      (42,   42),
+    "cbcg":     (30,   30),
+    "cdec":     (30,   30),
+    "ccasg_cg": (20,   20),
+    "cc":       (22,   22),
+    "ccasg_cs": (20,   20),
+    "c1":       (13.5, 13.5),
+    "c2":       (16,   16),
+    "ctank":    (6,    6),
+    "unit":     (4.25, 4.25),
 }
 
 # res_high_po: w, total l and straight segments in series
 RES = {
-    "r1":    (2.85, 5.5,  1),
-    "rdeg":  (1.41, 1.5,  1),
-    "rout":  (1.41, 7.47, 1),
-    "rsh":   (0.69, 10,   5),
-    "riscg": (0.69, 41,   5),
-    "riscs": (0.69, 41,   5),
-    "rmid":  (0.69, 19,   1),
-    "rtop":  (0.35, 2,    1),
-    "rbot":  (0.35, 100,  5),
-    "rgate": (0.35, 20,   1),
-    "rkeep": (0.35, 100,  5),
+    "r1":       (2.85, 5.5,  1),
+    "rdec":     (5.73, 0.5,  1),
+    "rcasg_cg": (0.69, 20,   2),
+    "rsh":      (0.69, 10,   5),
+    "riscg":    (0.69, 41,   4),
+    "riscs":    (0.69, 41,   5),
+    "rmid":     (0.35, 50,   5),
+    "ren":      (0.35, 100,  10),
+    "rcasg_cs": (0.69, 20,   2),
+    "rdeg":     (1.41, 1.5,  1),
+    "rout":     (1.41, 7.47, 1),
+    "rgate":    (0.35, 20,   1),
+    "rkeep":    (0.35, 100,  5),
 }
+
+# parallel copies
+COUNT = {"cin": 2, "cbcg": 2, "rdec": 2, "rdeg": 5}
 
 # trim bank units from the left, by bit
 BANK = [2, 1, 2, 0, 2, 1, 2]
@@ -76,6 +86,7 @@ LAYERS = {
     "nsdm":    (93, 44),
     "psdm":    (94, 20),
     "npc":     (95, 20),
+    "subcut":  (81, 53),
 }
 
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -144,50 +155,59 @@ def via_stack(cell, x1, y1, x2, y2, bottom="met1", top="met4"):
     return shape
 
 
-def stack_on(cell, shape, top):
-    """Stack from met1 on a resistor head, widened to hold the cuts."""
-    return via_stack(cell, shape.left - 0.05, shape.bottom, shape.right + 0.05,
-                     shape.top, "met1", top)
+def stack_box(cell, shape, bottom="met1", top="met4"):
+    return via_stack(cell, shape.left, shape.bottom, shape.right, shape.top,
+                     bottom, top)
 
 # ==============================================================================
 # nfet rows
 # ==============================================================================
 
-# Stripe offsets are measured from the diffusion edge, strap and ring offsets
-# outwards from its top or bottom edge.
-GATE        = 0.15
-STRIPE      = 0.29
-PITCH       = GATE + STRIPE
-CONTACT     = 0.17
-IMPLANT     = 0.125
-STRIPE_END  = 0.08
-LICON_END   = 0.16
-MCON_END    = 0.14
-VIA_END     = 0.165
-REACH       = 0.6
-STRAP       = (0.10, 0.45)
-STRAP_CUT   = (0.19, 0.36)
-STRAP_LI    = (0.11, 0.44)
-STRAP_MET1  = (0.13, 0.42)
-STRAP_NPC   = (0.09, 0.46)
-ENDCAP      = 0.13
-DUMMY_PAD   = 0.33
-TAP_WIDTH   = 0.29
-RING        = (0.65, 0.65 + TAP_WIDTH)
-COLUMN      = (0.30, 0.62)
-RING_WIDE   = 0.82
-RING_NARROW = 0.50
-BUS         = 2.0
-PAD         = 0.8
-PAD_GAP     = 0.45
+# Vertical offsets are measured outwards from the diffusion's top or bottom
+# edge, horizontal ones outwards from an island's end.
+GATE       = 0.15
+STRIPE     = 0.29
+PITCH      = GATE + STRIPE
+CONTACT    = 0.17
+IMPLANT    = 0.125
+STRIPE_END = 0.08
+LICON_END  = 0.16
+MCON_END   = 0.14
+VIA_END    = 0.165
+REACH      = 0.72
+STRAP      = (0.10, 0.45)
+STRAP_CUT  = (0.19, 0.36)
+STRAP_LI   = (0.11, 0.44)
+STRAP_MET1 = (0.13, 0.42)
+STRAP_NPC  = (0.09, 0.46)
+ENDCAP     = 0.13
+END_PAD    = 0.18
+TAP        = 0.29
+RING       = (0.65, 1.45)
+COLUMN     = (0.30, 1.30)
+NARROW     = (0.30, 0.62)
+SIDE       = (1.70, 2.70)
+BUS        = 1.5
 
 
-def island_width(nf):
-    return (nf + 2) * PITCH + STRIPE
+def fingers(source, gate, drain, count):
+    """Gate and right-hand stripe of each finger after a source stripe."""
+    return [(gate, source if k % 2 else drain) for k in range(count)]
 
 
-def gap(pitches):
-    return pitches * PITCH - STRIPE
+def dummies(net, count):
+    return [(net, net)] * count
+
+
+def device(x, source, gate, drain, count, ends=1, **options):
+    """An island of one device with `ends` dummies at each end."""
+    body = fingers(source, gate, drain, count)
+    pairs = dummies(source, ends) + body + dummies(body[-1][1], ends)
+    return dict(x=x, first=source, pairs=pairs, **options)
+
+
+def island_width(island):
+    return len(island["pairs"]) * PITCH + STRIPE
 
 
 def band(y_bottom, y_top, side, offsets):
@@ -211,175 +231,204 @@ def stripe(cell, x, y_bottom, y_top, vias):
         box(cell, "via", via_x, y, via_x + 0.15, y + 0.15)
 
 
-def ptap_ring(cell, ring):
-    x1, y1, x2, y2 = ring.left, ring.bottom, ring.right, ring.top
-    for side in [(x1, y1, x2, y1 + TAP_WIDTH), (x1, y2 - TAP_WIDTH, x2, y2),
-                 (x1, y1, x1 + TAP_WIDTH, y2), (x2 - TAP_WIDTH, y1, x2, y2)]:
-        box(cell, "tap", *side)
-        box(cell, "psdm", side[0] - IMPLANT, side[1] - IMPLANT,
-            side[2] + IMPLANT, side[3] + IMPLANT)
-        box(cell, "li", *side)
-        box(cell, "met1", *side)
+def tap_strip(cell, x1, y1, x2, y2, inset):
+    """Tap with its implant, li and contacts. Contacts keep `inset` from
+    the ends, so that crossing strips keep the licon and mcon spacings."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    box(cell, "li", x1, y1, x2, y2)
+    margin = (TAP - CONTACT) / 2
+    if x2 - x1 > y2 - y1:
+        area = (x1 + inset, y1 + margin, x2 - inset, y2 - margin)
+    else:
+        area = (x1 + margin, y1 + inset, x2 - margin, y2 - inset)
+    cuts(cell, "licon", *area)
+    cuts(cell, "mcon", *area)
 
-    # contacts
+
+def ptap_ring(cell, outer, inner, stacked=True):
+    """p-tap ring between two boxes. The taps lie along the inner edge, the
+    met1 fills the band, and each vertical side is stacked to met4 unless
+    told not to. Returns the two sides."""
+    x1, y1, x2, y2 = outer.left, outer.bottom, outer.right, outer.top
+    u1, v1, u2, v2 = inner.left, inner.bottom, inner.right, inner.top
+
+    # taps
     # Rows end 0.12 um inside the tap (licon.7), and the side columns stop
     # short of the rows to keep the licon and mcon spacings at the corners.
-    inset = (TAP_WIDTH - CONTACT) / 2
-    for row in [(x1 + 0.12, y1 + inset, x2 - 0.12, y1 + TAP_WIDTH - inset),
-                (x1 + 0.12, y2 - TAP_WIDTH + inset, x2 - 0.12, y2 - inset),
-                (x1 + inset, y1 + TAP_WIDTH + 0.19, x1 + TAP_WIDTH - inset,
-                 y2 - TAP_WIDTH - 0.19),
-                (x2 - TAP_WIDTH + inset, y1 + TAP_WIDTH + 0.19, x2 - inset,
-                 y2 - TAP_WIDTH - 0.19)]:
-        cuts(cell, "licon", *row)
-        cuts(cell, "mcon", *row)
+    tap_strip(cell, u1 - TAP, v1 - TAP, u2 + TAP, v1, 0.12)
+    tap_strip(cell, u1 - TAP, v2, u2 + TAP, v2 + TAP, 0.12)
+    tap_strip(cell, u1 - TAP, v1, u1, v2, 0.19)
+    tap_strip(cell, u2, v1, u2 + TAP, v2, 0.19)
+
+    # metal
+    box(cell, "met1", x1, y1, x2, v1)
+    box(cell, "met1", x1, v2, x2, y2)
+    sides = []
+    for a, b in ((x1, u1), (u2, x2)):
+        sides.append(box(cell, "met1", a, y1, b, y2))
+        if stacked:
+            sides[-1] = via_stack(cell, a, v1 + TAP, b, v2 - TAP)
+    return sides
 
 
-def island(cell, x, y, w, nf, side):
-    """Fingers with a dummy at each end and the gate column on the given
-    side. Returns the right diffusion edge and the column."""
+def island(cell, y, w, spec, down, row_top):
+    """Draws one island and returns its stripes, gate net and columns."""
+    x, first, pairs = spec["x"], spec["first"], spec["pairs"]
+    w = spec.get("w", w)
     top = y + w
-    right = x + island_width(nf)
-    gates = [x + STRIPE + j * PITCH for j in range(nf + 2)]
-    if side < 0:
-        column = (x - COLUMN[1], x - COLUMN[0])
-    else:
-        column = (right + COLUMN[0], right + COLUMN[1])
+    nets = [first] + [net for _, net in pairs]
+    gates = [net for net, _ in pairs]
+    xs = [x + k * PITCH for k in range(len(nets))]
+    gx = [x + STRIPE + k * PITCH for k in range(len(gates))]
+    right = xs[-1] + STRIPE
 
     # diffusion
     box(cell, "diff", x, y, right, top)
     box(cell, "nsdm", x - IMPLANT, y - IMPLANT, right + IMPLANT, top + IMPLANT)
 
-    # gates and straps
-    cut_left = gates[1] + GATE / 2 - CONTACT / 2
-    cut_right = gates[nf] + GATE / 2 + CONTACT / 2
-    for gx in gates[1:-1]:
-        box(cell, "poly", gx, y - STRAP[0], gx + GATE, top + STRAP[0])
-    for end in (-1, 1):
-        strap = band(y, top, end, STRAP)
-        cut = band(y, top, end, STRAP_CUT)
-        local = band(y, top, end, STRAP_LI)
-        metal = band(y, top, end, STRAP_MET1)
-        box(cell, "poly", cut_left - 0.05, strap[0], cut_right + 0.05, strap[1])
-        for gx in gates[1:-1]:
-            centre = gx + GATE / 2 - CONTACT / 2
-            box(cell, "licon", centre, cut[0], centre + CONTACT, cut[1])
-            box(cell, "mcon", centre, cut[0], centre + CONTACT, cut[1])
-        box(cell, "li", cut_left, local[0], cut_right, local[1])
-        bar = (column[0], cut_right + 0.06) if side < 0 else \
-            (cut_left - 0.06, column[1])
-        box(cell, "met1", bar[0], metal[0], bar[1], metal[1])
+    # stripes
+    # A stripe meets met2 only near its own bus, which keeps source and drain
+    # met2 from running side by side along the fingers.
+    for sx, net in zip(xs, nets):
+        if net in down:
+            stripe(cell, sx, y, top, (y + VIA_END, y + REACH - 0.085))
+            box(cell, "met2", sx, y - RING[1], sx + STRIPE, y + REACH)
+        else:
+            stripe(cell, sx, y, top, (top - REACH + 0.085, top - VIA_END))
+            box(cell, "met2", sx, top - REACH, sx + STRIPE, row_top + RING[1])
 
-    # dummy gates
-    # Each dummy sits on an extra stripe of its neighbour's net and its gate
-    # is tied to that stripe on li. LVS drops a dummy only when its gate,
-    # source and drain are one net, and keeps one whose gate is on VSS.
-    pads = [(gates[0] + GATE - DUMMY_PAD, gates[0] + GATE),
-            (gates[-1], gates[-1] + DUMMY_PAD)]
-    outer = [(x, gates[0]), (gates[-1] + GATE, right)]
+    # gates
+    # A gate on the net of a stripe beside it is tied to that stripe on li.
+    # LVS drops a dummy only when its gate, source and drain are one net.
+    tied = [gates[k] in (nets[k], nets[k + 1]) for k in range(len(gates))]
+    strapped = [k for k in range(len(gates)) if not tied[k]]
+    for k, gate_x in enumerate(gx):
+        if tied[k]:
+            box(cell, "poly", gate_x, y - STRAP[1], gate_x + GATE, top + ENDCAP)
+        else:
+            box(cell, "poly", gate_x, y - STRAP[0], gate_x + GATE,
+                top + STRAP[0])
+
+    # straps
+    columns = {}
+    gate_net = None
+    if strapped:
+        gate_net = gates[strapped[0]]
+        if any(gates[k] != gate_net for k in strapped) or \
+                strapped != list(range(strapped[0], strapped[-1] + 1)):
+            raise ValueError("an island takes one run of strapped gates")
+        cut_left = gx[strapped[0]] + GATE / 2 - CONTACT / 2
+        cut_right = gx[strapped[-1]] + GATE / 2 + CONTACT / 2
+        metal_bottom = band(y, top, -1, STRAP_MET1)[0]
+        metal_top = band(y, top, 1, STRAP_MET1)[1]
+        for side in spec.get("columns", ("west", "east")):
+            a, b = spec.get("column", COLUMN)
+            columns[side] = box(cell, "met1", *(
+                (x - b, metal_bottom, x - a, metal_top) if side == "west"
+                else (right + a, metal_bottom, right + b, metal_top)))
+        reach = (columns["west"].left if "west" in columns else cut_left - 0.06,
+                 columns["east"].right if "east" in columns else cut_right + 0.06)
+        for side in (-1, 1):
+            strap = band(y, top, side, STRAP)
+            cut = band(y, top, side, STRAP_CUT)
+            box(cell, "poly", cut_left - 0.05, strap[0], cut_right + 0.05,
+                strap[1])
+            for k in strapped:
+                centre = gx[k] + GATE / 2 - CONTACT / 2
+                box(cell, "licon", centre, cut[0], centre + CONTACT, cut[1])
+                box(cell, "mcon", centre, cut[0], centre + CONTACT, cut[1])
+            low, high = band(y, top, side, STRAP_LI)
+            box(cell, "li", cut_left, low, cut_right, high)
+            low, high = band(y, top, side, STRAP_MET1)
+            box(cell, "met1", reach[0], low, reach[1], high)
+        low, high = band(y, top, 1, STRAP_NPC)
+        box(cell, "npc", cut_left - 0.10, low, cut_right + 0.10, high)
+
+    # tied gates
+    # Each run of tied gates on one net shares a poly pad under the
+    # diffusion. Its contacts sit under the run's inner stripes, or under
+    # the end stripe where a lone dummy ends the island.
     strap = band(y, top, -1, STRAP)
     cut = band(y, top, -1, STRAP_CUT)
-    for gx, (pad_left, pad_right), (edge_left, edge_right) in zip(
-            (gates[0], gates[-1]), pads, outer):
-        box(cell, "poly", gx, strap[0], gx + GATE, top + ENDCAP)
-        box(cell, "poly", pad_left, strap[0], pad_right, strap[1])
-        centre = (pad_left + pad_right - CONTACT) / 2
-        box(cell, "licon", centre, cut[0], centre + CONTACT, cut[1])
-        local = (edge_left + (STRIPE - CONTACT) / 2,
-                 edge_right - (STRIPE - CONTACT) / 2)
-        box(cell, "li", min(pad_left, local[0]), cut[0],
-            max(pad_right, local[1]), cut[1])
-        box(cell, "li", local[0], cut[0], local[1], y + STRIPE_END)
+    local = band(y, top, -1, STRAP_LI)
+    k = 0
+    while k < len(gates):
+        if not tied[k]:
+            k += 1
+            continue
+        net, last = gates[k], k
+        while last + 1 < len(gates) and tied[last + 1] and \
+                gates[last + 1] == net:
+            last += 1
+        pad = [gx[k], gx[last] + GATE]
+        drops = [j for j in range(k + 1, last + 1) if nets[j] == net]
+        contacts = [xs[j] + (STRIPE - CONTACT) / 2 for j in drops]
+        for end, j in ((0, k), (1, last + 1)):
+            if j in (0, len(nets) - 1) and nets[j] == net:
+                drops.append(j)
+                if not contacts:
+                    if end == 0:
+                        pad[0] -= END_PAD
+                        contacts.append(pad[0] + 0.08)
+                    else:
+                        pad[1] += END_PAD
+                        contacts.append(pad[1] - 0.08 - CONTACT)
+        box(cell, "poly", pad[0], strap[0], pad[1], strap[1])
+        for cx in contacts:
+            box(cell, "licon", cx, cut[0], cx + CONTACT, cut[1])
+        lefts = [xs[j] + (STRIPE - CONTACT) / 2 for j in drops] + contacts
+        box(cell, "li", min(lefts), local[0], max(lefts) + CONTACT, local[1])
+        for j in drops:
+            centre = xs[j] + (STRIPE - CONTACT) / 2
+            box(cell, "li", centre, local[0], centre + CONTACT, y + STRIPE_END)
+        k = last + 1
+    low, high = band(y, top, -1, STRAP_NPC)
+    box(cell, "npc", x - 0.02, low, right + 0.02, high)
+    return dict(xs=xs, nets=nets, right=right, gate=gate_net,
+                columns=columns)
 
-    # nitride poly cut
-    npc = band(y, top, -1, STRAP_NPC)
-    box(cell, "npc", pads[0][0] - 0.02, npc[0], pads[1][1] + 0.02, npc[1])
-    npc = band(y, top, 1, STRAP_NPC)
-    box(cell, "npc", cut_left - 0.10, npc[0], cut_right + 0.10, npc[1])
 
-    # gate column
-    metal = (band(y, top, -1, STRAP_MET1)[0], band(y, top, 1, STRAP_MET1)[1])
-    box(cell, "met1", column[0], metal[0], column[1], metal[1])
-    cuts(cell, "via", column[0] + 0.085, metal[0] + 0.085, column[1] - 0.085,
-         metal[1] - 0.085)
-    return right, column
-
-
-def nfet_row(cell, y, w, islands):
-    """Islands on one poly pitch in one p-tap ring, sources down and drains
-    up onto met2 and met3 buses. Each island is a dict of x (left diffusion
-    edge) and nf, with the options column=1 (gate column on the right), pad=1
-    (gate pad above the drain bus), vss (source bus on the ring), diode (gate
-    on the drain bus) and source_span or drain_span for a bus that another
-    row shares. Returns the source bus, drain bus and gate pad of each island
-    and the outer ring box."""
+def nfet_row(cell, y, w, islands, down, spans=None, extent=None, side=SIDE,
+             stacked=True, ties=()):
+    """Islands on one poly pitch in one p-tap ring. Stripes on the nets in
+    `down` drop to the bottom bus, the others rise to the top bus, each bus
+    cut into one met2 and met3 segment a net. `spans` widens a segment that
+    another row shares, `extent` widens the ring, and the bottom segments
+    of the nets in `ties` are joined to the ring. Returns the buses by net,
+    the islands, the ring box and its two side stacks."""
     top = y + w
-    ring = (band(y, top, -1, RING), band(y, top, 1, RING))
-    source_bus = (ring[0][0] - BUS, ring[0][0])
-    drain_bus = (ring[1][1], ring[1][1] + BUS)
-    strap_bottom = band(y, top, -1, STRAP_MET1)[0]
-    strap_top = band(y, top, 1, STRAP_MET1)[1]
-    ports = []
+    drawn = [island(cell, y, w, spec, down, top) for spec in islands]
 
-    for device in islands:
-        x, nf = device["x"], device["nf"]
-        side = device.get("column", -1)
-        right, column = island(cell, x, y, w, nf, side)
-
-        # stripes
-        # The extra stripe at each end takes its neighbour's net. A stripe
-        # meets met2 only near its own bus, which keeps source and drain met2
-        # from running side by side along the fingers.
-        for k in range(nf + 3):
-            sx = x + k * PITCH
-            if min(max(k, 1), nf + 1) % 2:
-                stripe(cell, sx, y, top, (y + VIA_END, y + REACH - 0.085))
-                box(cell, "met2", sx, source_bus[1], sx + STRIPE, y + REACH)
-            else:
-                stripe(cell, sx, y, top, (top - REACH + 0.085, top - VIA_END))
-                box(cell, "met2", sx, top - REACH, sx + STRIPE, drain_bus[0])
-
-        # buses
-        # Buses shared with an offset row take one span, so that their cuts
-        # coincide.
-        span = device.get("source_span", (x, right))
-        source = via_stack(cell, span[0], source_bus[0], span[1], source_bus[1],
-                           "met2", "met3")
-        span = device.get("drain_span", (x, right))
-        drain = via_stack(cell, span[0], drain_bus[0], span[1], drain_bus[1],
-                          "met2", "met3")
-
-        # gate pad
-        centre = (column[0] + column[1]) / 2
-        if device.get("pad", -1) < 0:
-            pad = (source_bus[0] - PAD_GAP - PAD, source_bus[0] - PAD_GAP)
-            box(cell, "met2", column[0], pad[1], column[1], strap_top)
-        else:
-            pad = (drain_bus[1] + PAD_GAP, drain_bus[1] + PAD_GAP + PAD)
-            box(cell, "met2", column[0], strap_bottom, column[1], pad[0])
-        gate = via_stack(cell, centre - PAD / 2, pad[0], centre + PAD / 2,
-                         pad[1], "met2", "met4")
-
-        # ties
-        if device.get("vss"):
-            box(cell, "met2", x, ring[0][0], right, ring[0][1])
-            cuts(cell, "via", x + 0.085, ring[0][0] + 0.07, right - 0.085,
-                 ring[0][1] - 0.07)
-        if device.get("diode"):
-            box(cell, "met2", column[0], strap_bottom, column[1], drain_bus[1])
-            joint = (column[1], x) if side < 0 else (right, column[0])
-            box(cell, "met2", joint[0], drain_bus[0], joint[1], drain_bus[1])
-        ports.append((source, drain, gate))
+    # buses
+    reach = {}
+    for index, item in enumerate(drawn):
+        for sx, net in zip(item["xs"], item["nets"]):
+            left, right = reach.get((index, net), (sx, sx + STRIPE))
+            reach[index, net] = (min(left, sx), max(right, sx + STRIPE))
+    buses = {}
+    for (_, net), (left, right) in reach.items():
+        left, right = (spans or {}).get(net, (left, right))
+        level = band(y, top, -1 if net in down else 1, (RING[1], RING[1] + BUS))
+        buses[net] = via_stack(cell, left, level[0], right, level[1], "met2",
+                               "met3")
+        if net in ties:
+            box(cell, "met2", left, y - RING[1], right, y - RING[0])
+            cuts(cell, "via", left + 0.085, y - RING[1] + 0.085, right - 0.085,
+                 y - RING[0] - 0.085)
 
     # substrate ring
-    first, last = islands[0], islands[-1]
-    left = first["x"] - TAP_WIDTH - (
-        RING_WIDE if first.get("column", -1) < 0 else RING_NARROW)
-    right = last["x"] + island_width(last["nf"]) + TAP_WIDTH + (
-        RING_WIDE if last.get("column", -1) > 0 else RING_NARROW)
-    outer = db.DBox(snap(left), snap(ring[0][0]), snap(right), snap(ring[1][1]))
-    ptap_ring(cell, outer)
-    return ports, outer
+    west = islands[0]["x"] - side[1]
+    east = drawn[-1]["right"] + side[1]
+    if extent:
+        west, east = min(west, extent[0]), max(east, extent[1])
+    outer = db.DBox(snap(west), snap(y - RING[1]), snap(east),
+                    snap(top + RING[1]))
+    inner = db.DBox(snap(west + side[1] - side[0]), snap(y - RING[0]),
+                    snap(east - side[1] + side[0]), snap(top + RING[0]))
+    sides = ptap_ring(cell, outer, inner, stacked)
+    return dict(buses=buses, islands=drawn, ring=outer, sides=sides)
+
 
 # ==============================================================================
 # MIM capacitors
@@ -388,34 +437,60 @@ def nfet_row(cell, y, w, islands):
 # Magic keeps every met3 that is not a MIM's own bottom plate 1.34 um from
 # its capm (capm.11), which sets the gaps around the MIMs below.
 MIM_ENCLOSURE = 0.2
-MIM_STRIP     = 1.0
-TAB           = 1.1
+STRIP_GAP     = 0.4
+STRIP         = 0.6
+CAPM_CLEAR    = 1.4
+PAIR_GAP      = 1.0
 
 
-def mim_cap(cell, x, y, w, l, side="right"):
-    """capm corner at (x, y) with the bottom-plate strip on the given side.
-    Returns the top-plate and strip met4 boxes."""
+def mim_cap(cell, x, y, name, strips):
+    """capm corner at (x, y) and a bottom-plate strip on each side named in
+    `strips` (left, right, bottom, top) with its width. Returns the top-plate
+    met4 and the strips by side."""
+    w, l = MIM[name]
     box(cell, "capm", x, y, x + w, y + l)
-    grow = dict(left=MIM_ENCLOSURE, bottom=MIM_ENCLOSURE, right=MIM_ENCLOSURE,
-                top=MIM_ENCLOSURE)
-    grow[side] = MIM_STRIP
+    grow = {side: strips.get(side, MIM_ENCLOSURE - STRIP_GAP) + STRIP_GAP
+            for side in ("left", "bottom", "right", "top")}
     box(cell, "met3", x - grow["left"], y - grow["bottom"],
         x + w + grow["right"], y + l + grow["top"])
     cuts(cell, "via3", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
-    top = box(cell, "met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
+    plate = box(cell, "met4", x + 0.1, y + 0.1, x + w - 0.1, y + l - 0.1)
 
-    # bottom-plate strip
-    # Its met4 stays 0.5 um off the top plate's, which is wide and so needs
-    # 0.4 um (m4.5ab).
-    strip = {
-        "right":  (x + w + 0.4, y - 0.1, x + w + 1.0, y + l + 0.1),
-        "left":   (x - 1.0, y - 0.1, x - 0.4, y + l + 0.1),
-        "top":    (x - 0.1, y + l + 0.4, x + w + 0.1, y + l + 1.0),
-        "bottom": (x - 0.1, y - 1.0, x + w + 0.1, y - 0.4),
-    }[side]
-    cuts(cell, "via3", strip[0] + 0.1, strip[1] + 0.1, strip[2] - 0.1,
-         strip[3] - 0.1)
-    return top, box(cell, "met4", *strip)
+    # strips
+    # A strip's met4 stays 0.5 um off the top plate's, which is wide and so
+    # needs 0.4 um (m4.5ab).
+    found = {}
+    for side, width in strips.items():
+        near, far = STRIP_GAP, STRIP_GAP + width
+        area = {
+            "left":   (x - far, y - 0.1, x - near, y + l + 0.1),
+            "right":  (x + w + near, y - 0.1, x + w + far, y + l + 0.1),
+            "bottom": (x - 0.1, y - far, x + w + 0.1, y - near),
+            "top":    (x - 0.1, y + l + near, x + w + 0.1, y + l + far),
+        }[side]
+        cuts(cell, "via3", area[0] + 0.1, area[1] + 0.1, area[2] - 0.1,
+             area[3] - 0.1)
+        found[side] = box(cell, "met4", *area)
+    return plate, found
+
+
+def mim_pair(cell, x, y, name, strips):
+    """Two MIMs one above the other with both plates joined. Returns the
+    joined top plate and strips."""
+    w, l = MIM[name]
+    upper = y + l + PAIR_GAP
+    lower_plate, lower = mim_cap(cell, x, y, name, strips)
+    upper_plate, higher = mim_cap(cell, x, upper, name, strips)
+    box(cell, "met3", x - MIM_ENCLOSURE, y + l, x + w + MIM_ENCLOSURE, upper)
+    plate = box(cell, "met4", lower_plate.left, lower_plate.bottom,
+                upper_plate.right, upper_plate.top)
+    joined = {}
+    for side in strips:
+        a, b = lower[side], higher[side]
+        joined[side] = box(cell, "met4", min(a.left, b.left),
+                           min(a.bottom, b.bottom), max(a.right, b.right),
+                           max(a.top, b.top))
+    return plate, joined
 
 # ==============================================================================
 # Poly resistors
@@ -426,6 +501,8 @@ RES_SLOT       = 2.0
 RES_SLOT_WIDTH = 0.19
 RES_SLOT_PITCH = 0.71
 RES_GAP        = 0.5
+RES_SPACE      = 0.8
+RES_BAND       = 1.3
 
 
 def res_width(name):
@@ -435,6 +512,10 @@ def res_width(name):
 
 def res_length(name):
     return RES[name][1] / RES[name][2]
+
+
+def res_height(name):
+    return res_length(name) + 2 * RES_HEAD
 
 
 def res_implants(cell, x1, y1, x2, y2):
@@ -474,21 +555,22 @@ def res_head(cell, x, y, w, direction):
                ys[-1] + size + 0.06)
 
 
-def resistor(cell, x, y, name, start="bottom", implants=False):
-    """RES[name] as straight segments side by side, bodies from y upwards,
-    joined head to head on met1. The chain starts at the bottom or top head
-    of the left segment. Returns the met1 heads of both ends."""
+def resistor(cell, x, y, name, start="bottom"):
+    """RES[name] as straight segments side by side, the lower head's outer
+    edge at y, joined head to head on met1. The chain starts at the bottom
+    or top head of the left segment. Returns the met1 heads of both ends."""
     w, l, segments = RES[name]
     length = snap(l / segments)
     if abs(length * segments - l) > 1e-6:
         raise ValueError(f"{name}: {l} um does not split into {segments}")
+    body = y + RES_HEAD
     heads = []
     for i in range(segments):
         sx = x + i * (w + RES_GAP)
-        box(cell, "poly", sx, y, sx + w, y + length)
-        box(cell, "poly_rs", sx, y, sx + w, y + length)
-        heads.append((res_head(cell, sx, y, w, -1),
-                      res_head(cell, sx, y + length, w, 1)))
+        box(cell, "poly", sx, body, sx + w, body + length)
+        box(cell, "poly_rs", sx, body, sx + w, body + length)
+        heads.append((res_head(cell, sx, body, w, -1),
+                      res_head(cell, sx, body + length, w, 1)))
 
     # joins
     first = 0 if start == "bottom" else 1
@@ -496,269 +578,563 @@ def resistor(cell, x, y, name, start="bottom", implants=False):
         end = 1 - first if i % 2 == 0 else first
         a, b = heads[i][end], heads[i + 1][end]
         box(cell, "met1", a.left, a.bottom, b.right, a.top)
-    if implants:
-        res_implants(cell, x, y - RES_HEAD, x + res_width(name),
-                     y + length + RES_HEAD)
     return heads[0][first], heads[-1][first if segments % 2 == 0 else 1 - first]
+
+
+def resistor_row(cell, x, y, names):
+    """Resistors side by side under one set of implants, lower heads at y.
+    Returns the two ends of each and the right edge."""
+    ends = []
+    left = x
+    for name in names:
+        start = "top" if isinstance(name, tuple) else "bottom"
+        name = name[0] if isinstance(name, tuple) else name
+        ends.append(resistor(cell, x, y, name, start))
+        x += res_width(name) + RES_SPACE
+    right = x - RES_SPACE
+    height = max(res_height(name[0] if isinstance(name, tuple) else name)
+                 for name in names)
+    res_implants(cell, left, y, right, y + height)
+    return ends, right
+
+
+def head_stack(cell, head, top, width=None):
+    """Stack from met1 on a resistor head, widened to hold the cuts."""
+    grow = 0.05 if width is None else (width - head.width()) / 2
+    return via_stack(cell, head.left - grow, head.bottom, head.right + grow,
+                     head.top, "met1", top)
 
 # ==============================================================================
 # Core
 # ==============================================================================
 
-def draw_core(layout):
-    cell = layout.create_cell("taigate_core")
+# The stages stand side by side, each a column: the input capacitors at the
+# west edge, the CG rows over their gate bypass, the bias tree, the CS rows
+# and the trim bank with the output at the east edge. Pins sit on the edges
+# in the package's bond order.
+VSS_BUS    = 4.0
+EDGE_GAP   = 1.5
+RF_STRIP   = 3.0
+BUNDLE     = 3.0
+COLUMN_GAP = 1.5
+MIM_GAP    = 1.6
+FEED       = 1.2
+BYPASS     = 1.5
+TRUNK      = 3.0
+LINE       = 0.6
+LINE_PITCH = 1.0
+
+
+def replica_pairs():
+    """M1's fingers with the replica at the east end of the same diffusion,
+    two dummies on each side of it."""
+    _, nf1 = NFET["m1"]
+    return (dummies("SOURCE", 2) + fingers("SOURCE", "BIAS_CG", "CASC", nf1) +
+            dummies("SOURCE", 2) + [("TOP", "TOP")] + dummies("TOP", 2))
+
+
+def draw_rows(cell, at):
+    w1, _ = NFET["m1"]
+    w2, nf2 = NFET["m2"]
+    w3, nf3 = NFET["m3"]
+    w4, nf4 = NFET["m4"]
+    if NFET["replica"] != (w1, 1):
+        raise ValueError("the replica is one finger of M1")
+    cbcg_w, cbcg_l = MIM["cbcg"]
 
     # --------------------------------------------------------------------------
-    # Input block
+    # CG rows
     # --------------------------------------------------------------------------
 
-    # The two input MIMs share both plates, with RFIN on the left strips.
+    # M2 is the wider row, so it overhangs M1 to the west, clear of the
+    # replica's drain segment at the east end of their shared bus.
+    west = STRIP_GAP + RF_STRIP + MIM["cin"][0] + MIM_ENCLOSURE + COLUMN_GAP
+    m1 = dict(x=0, first="SOURCE", pairs=replica_pairs())
+    m2 = device(west + SIDE[1], "CASC", "CASG_CG", "INTERSTAGE", nf2,
+                columns=("west",))
+    m2_right = m2["x"] + island_width(m2)
+    m1["x"] = m2_right + 0.3 + 3 * PITCH - island_width(m1)
+    m1_right = m1["x"] + island_width(m1)
+    if m1["x"] < m2["x"]:
+        raise ValueError("M2 must be wider than M1")
+
+    # The bypass sits under M1 with both gate feeds landing on its plate
+    # and its strips under the ring's ends.
+    bypass_x = m1["x"] - COLUMN[1] - FEED
+    east = bypass_x + cbcg_w + STRIP_GAP + BYPASS
+    cdec_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
+    bypass_y = cdec_y + MIM["cdec"][1] + MIM_GAP
+    y1 = bypass_y + 2 * cbcg_l + PAIR_GAP + CAPM_CLEAR + BUS + RING[1]
+    y2 = y1 + w1 + 2 * RING[1] + BUS
+    span = {"CASC": (m2["x"], m2_right)}
+    row1 = nfet_row(cell, y1, w1, [m1], {"SOURCE"}, span, (west, east))
+    row2 = nfet_row(cell, y2, w2, [m2], {"CASC"}, span, (west, east))
+    height = y2 + w2 + RING[1] + BUS + BUNDLE
+
+    # ring ends
+    for lower, upper in zip(row1["sides"], row2["sides"]):
+        box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
+
+    # --------------------------------------------------------------------------
+    # CS rows
+    # --------------------------------------------------------------------------
+
+    # M4's gate column drops through M3's row where M3 has none, and M3's
+    # rises through M4's.
+    cs_west = east + COLUMN_GAP + bias_width() + COLUMN_GAP
+    x = cs_west + SIDE[1]
+    y4 = y2 + w2 - w4
+    y3 = y4 - 2 * RING[1] - BUS - w3
+    m3 = device(x, "DEGEN", "BIAS_CS", "CASC_CS", nf3, columns=("west",))
+    m4 = device(x, "CASC_CS", "CASG_CS", "TANK", nf4, columns=("east",))
+    span = {"CASC_CS": (x, x + island_width(m3))}
+    row3 = nfet_row(cell, y3, w3, [m3], {"DEGEN"}, span)
+    row4 = nfet_row(cell, y4, w4, [m4], {"CASC_CS"}, span)
+    for lower, upper in zip(row3["sides"], row4["sides"]):
+        box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
+
+    at.update(row1=row1, row2=row2, row3=row3, row4=row4, height=height,
+              cg_west=west, cg_east=east, bypass_x=bypass_x,
+              bypass_y=bypass_y, cdec_y=cdec_y, cs_west=cs_west,
+              cs_east=row3["ring"].right)
+
+
+def draw_input(cell, at):
     cin_w, cin_l = MIM["cin"]
-    cin_x, cin_y = MIM_STRIP, MIM_ENCLOSURE
-    upper_y = cin_y + cin_l + 1.0
-    source_plate, rfin = mim_cap(cell, cin_x, cin_y, cin_w, cin_l, "left")
-    upper_plate, upper_strip = mim_cap(cell, cin_x, upper_y, cin_w, cin_l,
-                                       "left")
-    box(cell, "met3", 0, cin_y + cin_l, cin_x + cin_w + MIM_ENCLOSURE, upper_y)
-    box(cell, "met4", source_plate.left, source_plate.top, source_plate.right,
-        upper_plate.bottom)
-    box(cell, "met4", rfin.left, rfin.top, rfin.right, upper_strip.bottom)
+    cbcg_w, cbcg_l = MIM["cbcg"]
+    row1 = at["row1"]
+    west, east = at["cg_west"], at["cg_east"]
+
+    # --------------------------------------------------------------------------
+    # Input capacitors
+    # --------------------------------------------------------------------------
+
+    # The bottom plates face RFIN, whose strip runs along the west edge.
+    cin_x, cin_y = STRIP_GAP + RF_STRIP, VSS_BUS + EDGE_GAP
+    source_plate, cin_strips = mim_pair(cell, cin_x, cin_y, "cin",
+                                        {"left": RF_STRIP})
+
+    # M1's source bus runs west on met2 and met3, under the ring's end and
+    # the gate feed, and drops onto the capacitors' plate.
+    bus = row1["buses"]["SOURCE"]
+    drop = source_plate.right - TRUNK - 1.0
+    box(cell, "met2", drop, bus.bottom, bus.left + 1.0, bus.top)
+    box(cell, "met3", drop, bus.bottom, bus.left + 1.0, bus.top)
+    via_stack(cell, drop, bus.bottom, drop + TRUNK, bus.top, "met3", "met4")
+    box(cell, "met4", drop, source_plate.top - 1.0, drop + TRUNK, bus.top)
 
     # --------------------------------------------------------------------------
     # Gate bypass
     # --------------------------------------------------------------------------
 
-    # The bypass MIMs share their plates too, and the right strip takes VSS.
-    cbcg_w, cbcg_l = MIM["cbcg"]
-    cbcg_x = cin_x + cin_w + 3.5
-    second_x = cbcg_x + cbcg_w + 1.0
-    bias_cg_plate, _ = mim_cap(cell, cbcg_x, MIM_ENCLOSURE, cbcg_w, cbcg_l,
-                               "left")
-    second_plate, vss_strip = mim_cap(cell, second_x, MIM_ENCLOSURE, cbcg_w,
-                                      cbcg_l, "right")
-    box(cell, "met3", cbcg_x + cbcg_w, 0, second_x, 2 * MIM_ENCLOSURE + cbcg_l)
-    box(cell, "met4", bias_cg_plate.right, bias_cg_plate.bottom,
-        second_plate.left, bias_cg_plate.top)
-    cbcg_top = MIM_ENCLOSURE + cbcg_l
+    # Both of M1's gate columns stack to met4 and widen onto the bypass
+    # plate below.
+    x, y = at["bypass_x"], at["bypass_y"]
+    bias_plate, strips = mim_pair(cell, x, y, "cbcg", {
+        "left": x - STRIP_GAP - west, "right": east - x - cbcg_w - STRIP_GAP})
+    columns = row1["islands"][0]["columns"]
+    for side, grow in (("west", -1), ("east", 1)):
+        column = columns[side]
+        stack_box(cell, column)
+        outer = max(column.left - 2.0, strips["left"].right + 0.5) \
+            if grow < 0 else min(column.right + 2.0, strips["right"].left - 0.5)
+        box(cell, "met4", min(outer, column.left), bias_plate.top - 1.0,
+            max(outer, column.right), column.bottom + 0.5)
+
+    # ring ends
+    # Each end of the CG rings drops to its bypass strip, and the west one
+    # goes on down to the ground bus.
+    for side, strip in zip(row1["sides"], (strips["left"], strips["right"])):
+        box(cell, "met4", side.left, strip.top - 1.0, side.right, side.bottom)
+    left = strips["left"]
+    box(cell, "met4", left.left, 0, left.left + TRUNK, left.bottom)
+
+    at.update(source_plate=source_plate, rfin=cin_strips["left"],
+              bias_plate=bias_plate, bypass_strips=strips)
+
+
+
+
+# ------------------------------------------------------------------------------
+# Bias tree
+# ------------------------------------------------------------------------------
+
+# The bias column's nets run on met4 tracks over its devices. Each device
+# terminal reaches its track on a met3 stub or level, or on met2 where a
+# met3 stub from the same resistor's other end passes over it.
+ISLAND_GAP = 1.2
+BIAS_SIDE  = (NARROW[1] + 0.4, NARROW[1] + 0.9)
+VDD_TRUNK  = 2.0
+TRACK      = 0.8
+TRACK_GAP  = 0.5
+INTER      = 2.0
+R1_SLOT    = RES["r1"][0] + 1.5
+TRACKS     = ("TOP", "ENB", "IREF", "EN", "MID")
+ABOVE      = ("TOP", "ENB", "EN", "IREF", "VDD")
+BIAS_RES   = ("riscg", "riscs", "rsh", "rmid", "ren")
+
+
+def bias_islands(x):
+    """The enable inverter, the clamp and the MID follower, west to east."""
+    specs = []
+    for name, source, gate, drain in (
+            ("enable", "VSS1", "EN", "ENB"),
+            ("clamp", "VSS1", "ENB", "TOP"),
+            ("mid", "MID", "IREF", "VDD")):
+        w, nf = NFET[name]
+        specs.append(device(x, source, gate, drain, nf, columns=("west",),
+                            column=NARROW, w=w))
+        x += island_width(specs[-1]) + ISLAND_GAP
+    return specs
+
+
+def bias_width():
+    islands = bias_islands(BIAS_SIDE[1])
+    row = islands[-1]["x"] + island_width(islands[-1]) + BIAS_SIDE[1]
+    tracks = len(TRACKS) * (TRACK + TRACK_GAP)
+    devices = max(row, tracks, *(res_width(name) for name in BIAS_RES))
+    rdec = COUNT["rdec"] * (RES["rdec"][0] + RES_SPACE)
+    return max(R1_SLOT + devices + TRACK_GAP + INTER, rdec)
+
+
+def north_lines(at):
+    """Heights of the IREF and EN lines over the CG rows."""
+    top = at["row2"]["buses"]["INTERSTAGE"].top
+    return {net: top + 0.5 + k * (LINE + 0.5)
+            for k, net in enumerate(("IREF", "EN"))}
+
+
+def draw_bias(cell, at):
+    row1, row2 = at["row1"], at["row2"]
+    west = at["cg_east"] + COLUMN_GAP
+    devices = west + R1_SLOT
+    inter = west + bias_width() - INTER
+    shared = row1["buses"]["TOP"]
+    interstage = row2["buses"]["INTERSTAGE"]
+    track = {net: devices + TRACK_GAP + k * (TRACK + TRACK_GAP)
+             for k, net in enumerate(TRACKS)}
+    spans = {}
+
+    def join(net, y, x=None, metal="met3"):
+        """A stub or level at y from x to the net's track, cut down to it."""
+        left = track[net]
+        if x is not None:
+            box(cell, metal, min(x, left), y, max(x, left + TRACK), y + LINE)
+        via_stack(cell, left, y, left + TRACK, y + LINE, metal, "met4")
+        low, high = spans.get(net, (y, y + LINE))
+        spans[net] = (min(low, y), max(high, y + LINE))
+
+    def head(end, net, metal="met3"):
+        stack = head_stack(cell, end, metal)
+        join(net, stack.center().y - LINE / 2, stack.center().x, metal)
 
     # --------------------------------------------------------------------------
-    # Transistors
+    # Interstage damping
     # --------------------------------------------------------------------------
 
-    # One row holds M1, the replica and M3 on one poly pitch, each island with
-    # its dummies. M1's gate column is on its right, so that the M1 and
-    # replica gates leave side by side between them.
-    finger, nf1 = NFET["m1"]
-    nf3 = NFET["m3"][1]
-    if {NFET[name][0] for name in ("m1", "replica", "m3")} != {finger}:
-        raise ValueError("M1, the replica and M3 must share one finger width")
-    w2, nf2 = NFET["m2"]
-    w4, nf4 = NFET["m4"]
-    band_bottom = cbcg_top + 2.0
-    band_top = band_bottom + res_length("riscg") + 2 * RES_HEAD
-    y1 = band_top + 0.5 + RING[1] + BUS + PAD_GAP + PAD
-    m1_x = cin_x + cin_w + 3.5
-    rep_x = m1_x + island_width(nf1) + gap(6)
-    m3_x = rep_x + island_width(NFET["replica"][1]) + gap(3)
-    m4_x = m3_x + 4 * PITCH
-    shared = (m3_x, m4_x + island_width(nf4))
-    row, ring1 = nfet_row(cell, y1, finger, [
-        dict(x=m1_x, nf=nf1, column=1),
-        dict(x=rep_x, nf=NFET["replica"][1], vss=True, diode=True),
-        dict(x=m3_x, nf=nf3, drain_span=shared),
-    ])
-    (source_bus, _, bias_cg_pad), (_, _, top_pad), \
-        (degen_bus, _, bias_cs_pad) = row
-
-    # The cascodes sit above, their source buses on the row's drain buses.
-    # M4 starts four pitches right of M3 to leave the BIAS_CS line room.
-    y2 = y1 + finger + 2 * RING[1] + BUS
-    ((_, interstage_bus, m2_gate),), ring2 = nfet_row(
-        cell, y2, w2, [dict(x=m1_x, nf=nf2, pad=1)])
-    ((_, tank_bus, m4_gate),), ring4 = nfet_row(
-        cell, y2, w4, [dict(x=m4_x, nf=nf4, pad=1, source_span=shared)])
-
-    # ring ties
-    box(cell, "met1", ring2.left, ring1.top - TAP_WIDTH,
-        ring1.left + TAP_WIDTH, ring2.bottom + TAP_WIDTH)
-    box(cell, "met1", ring1.right - TAP_WIDTH, ring1.top - TAP_WIDTH,
-        ring4.right, ring4.bottom + TAP_WIDTH)
-
-    # SOURCE
-    via_stack(cell, source_bus.left, source_bus.bottom, source_bus.right,
-              source_bus.top, "met3", "met4")
-    source = box(cell, "met4", source_plate.right - 0.5, band_top + 1.0,
-                 bias_cg_pad.left - 0.5, source_bus.top)
-    box(cell, "met4", source_plate.right - 0.5, source_bus.top - 5.0,
-        bias_cg_pad.left - 7.0, source_bus.top)
+    # R1 hangs from the INTERSTAGE level under the VDD trunk, which takes its
+    # lower head directly. The level runs on across the column on met3 to
+    # the INTERSTAGE drop at the east edge.
+    r1_y = interstage.top - res_height("r1")
+    r1_vdd, r1_inter = resistor(cell, west + 0.2, r1_y, "r1")
+    res_implants(cell, west + 0.2, r1_y, west + 0.2 + RES["r1"][0],
+                 interstage.top)
+    head_stack(cell, r1_vdd, "met4")
+    head_stack(cell, r1_inter, "met3")
+    box(cell, "met3", interstage.right - 1.0, interstage.bottom, inter + INTER,
+        interstage.top)
+    via_stack(cell, inter, interstage.bottom, inter + INTER, interstage.top,
+              "met3", "met4")
 
     # --------------------------------------------------------------------------
-    # Bias tree
+    # Gate bias of M1
     # --------------------------------------------------------------------------
 
-    # BIAS_CG runs straight down to the bypass plates.
-    box(cell, "met4", bias_cg_pad.left, cbcg_top - 0.5, bias_cg_pad.right,
-        bias_cg_pad.top)
+    # TOP arrives on met2 from the replica's segment, BIAS_CG on met3 from
+    # M1's east gate column, one above the other in the shared bus level.
+    column = row1["islands"][0]["columns"]["east"]
+    box(cell, "met3", column.left, column.top, column.right, shared.top)
+    riscg_y = shared.bottom - 0.8 - res_height("riscg")
+    top_head, bias_head = resistor(cell, devices, riscg_y, "riscg", "top")
+    top_line = box(cell, "met2", shared.right - 0.5, shared.bottom,
+                   top_head.right, shared.bottom + LINE)
+    bias_line = box(cell, "met3", column.left, shared.top - LINE,
+                    bias_head.right, shared.top)
+    stack = head_stack(cell, top_head, "met2")
+    box(cell, "met2", stack.left, stack.bottom, stack.right, top_line.top)
+    stack = head_stack(cell, bias_head, "met3")
+    box(cell, "met3", stack.left, stack.bottom, stack.right, bias_line.top)
+    join("TOP", top_line.bottom, metal="met2")
 
-    riscg_x = bias_cg_pad.left - 0.95 - res_width("riscg")
-    rsh_x = top_pad.left + 0.08
-    riscs_x = rsh_x + res_width("rsh") + 1.2
-    riscg_cg, riscg_top = resistor(cell, riscg_x, band_bottom + RES_HEAD,
-                                   "riscg")
-    rsh_top, rsh_iref = resistor(cell, rsh_x, band_top - RES_HEAD -
-                                 res_length("rsh"), "rsh", start="top")
-    riscs_iref, riscs_cs = resistor(cell, riscs_x, band_bottom + RES_HEAD,
-                                    "riscs")
-    res_implants(cell, riscg_x, band_bottom, riscs_x + res_width("riscs"),
-                 band_top)
-
-    # BIAS_CG end
-    stack = stack_on(cell, riscg_cg, "met4")
-    box(cell, "met4", stack.left, cbcg_top - 0.5, stack.right, stack.top)
-
-    # TOP
-    stack_on(cell, riscg_top, "met2")
-    stack_on(cell, rsh_top, "met2")
-    box(cell, "met2", riscg_top.left - 0.05, riscg_top.bottom, top_pad.right,
-        riscg_top.bottom + 0.6)
-    box(cell, "met2", top_pad.left, riscg_top.bottom, top_pad.right,
-        top_pad.bottom)
-
-    # BIAS_CS end
-    stack_on(cell, riscs_cs, "met2")
-    box(cell, "met2", bias_cs_pad.left, riscs_cs.bottom, riscs_cs.right + 0.05,
-        riscs_cs.bottom + 0.6)
-    box(cell, "met2", bias_cs_pad.left, riscs_cs.bottom, bias_cs_pad.right,
-        bias_cs_pad.bottom)
-
-    # IREF
-    stack_on(cell, rsh_iref, "met2")
-    stack_on(cell, riscs_iref, "met2")
-    iref = box(cell, "met2", rsh_iref.left - 0.05, riscs_iref.bottom,
-               rsh_iref.right + 0.05, rsh_iref.top)
-    box(cell, "met2", rsh_iref.left - 0.05, riscs_iref.bottom,
-        riscs_iref.right + 0.05, riscs_iref.bottom + 0.6)
+    # isolation to M3 and level shift
+    riscs_y = riscg_y - RES_BAND - res_height("riscs")
+    iref_head, bias_cs = resistor(cell, devices, riscs_y, "riscs", "top")
+    head(iref_head, "IREF")
+    rsh_y = riscs_y - RES_BAND - res_height("rsh")
+    rsh_top, rsh_iref = resistor(cell, devices, rsh_y, "rsh", "top")
+    head(rsh_top, "TOP")
+    head(rsh_iref, "IREF")
+    res_implants(cell, devices, rsh_y, devices + max(
+        res_width(name) for name in ("riscg", "riscs", "rsh")),
+        riscg_y + res_height("riscg"))
 
     # --------------------------------------------------------------------------
-    # Degeneration and ground
+    # Enable, clamp and MID follower
     # --------------------------------------------------------------------------
 
-    rdeg_w, rdeg_l, _ = RES["rdeg"]
-    rdeg_pitch = rdeg_w + 0.6
-    rdeg_x = degen_bus.right - 0.5 - 5 * rdeg_pitch
-    rdeg_y = degen_bus.bottom - 0.5 - RES_HEAD - rdeg_l
-    grounded = []
-    for index in range(5):
-        low, high = resistor(cell, rdeg_x + index * rdeg_pitch, rdeg_y, "rdeg")
-        stack_on(cell, high, "met2")
-        box(cell, "met2", high.left, high.top, high.right, degen_bus.bottom)
-        grounded.append(low)
-    res_implants(cell, rdeg_x, rdeg_y - RES_HEAD,
-                 rdeg_x + 4 * rdeg_pitch + rdeg_w, rdeg_y + rdeg_l + RES_HEAD)
+    # Each net above the row has a met3 level, reached by met2 risers from
+    # the drains and gate columns; MID's level lies below the row.
+    levels = {net: rsh_y - RES_BAND - (k + 1) * LINE_PITCH
+              for k, net in enumerate(reversed(ABOVE))}
+    w_row = max(NFET[name][0] for name in ("enable", "clamp", "mid"))
+    y_row = levels[ABOVE[0]] - 0.5 - BUS - RING[1] - w_row
+    row = nfet_row(cell, y_row, w_row, bias_islands(devices + BIAS_SIDE[1]),
+                   {"VSS1", "MID"}, side=BIAS_SIDE, stacked=False,
+                   ties=("VSS1",))
+    buses = row["buses"]
 
-    # The bypass strip rises as a 5 um met4 column that takes the
-    # degeneration current and the row ring.
-    vss_x = ring1.right + 0.6
-    vss = box(cell, "met4", vss_x, cbcg_top + 0.3, vss_x + 5.0, y1 + 1.5)
-    box(cell, "met4", vss_strip.left, vss_strip.top - 5.0, vss_x + 5.0,
-        cbcg_top + 0.3)
-    heads = grounded[0]
-    via_stack(cell, heads.left, heads.bottom, vss_x, heads.top, "met1", "met2")
-    via_stack(cell, vss_x, heads.bottom, vss_x + 2.0, heads.top)
-    box(cell, "met1", ring1.right - TAP_WIDTH, y1 - 0.5, vss_x + 2.0, y1 + 1.5)
-    via_stack(cell, vss_x, y1 - 0.5, vss_x + 2.0, y1 + 1.5)
+    def rise(x, bottom, net):
+        box(cell, "met2", x - LINE / 2, bottom, x + LINE / 2,
+            levels[net] + LINE)
+        via_stack(cell, x - LINE / 2, levels[net], x + LINE / 2,
+                  levels[net] + LINE, "met2", "met3")
+        return x
+
+    risers = {net: [] for net in ABOVE}
+    for item in row["islands"]:
+        column = item["columns"]["west"]
+        cuts(cell, "via", column.left + 0.085, column.bottom + 0.1,
+             column.right - 0.085, column.top - 0.1)
+        box(cell, "met2", column.left, column.bottom, column.right,
+            levels[item["gate"]] + LINE)
+        via_stack(cell, column.left, levels[item["gate"]], column.right,
+                  levels[item["gate"]] + LINE, "met2", "met3")
+        risers[item["gate"]].append(column.center().x)
+    for net in ("ENB", "TOP", "VDD"):
+        bus = buses[net]
+        risers[net].append(rise(bus.center().x, bus.top - 0.5, net))
+    for net in ("TOP", "ENB", "EN", "IREF"):
+        join(net, levels[net], min(risers[net]) - LINE / 2)
+        box(cell, "met3", min(risers[net]) - LINE / 2, levels[net],
+            max(risers[net]) + LINE / 2, levels[net] + LINE)
+    box(cell, "met3", west, levels["VDD"], max(risers["VDD"]) + LINE / 2,
+        levels["VDD"] + LINE)
+    via_stack(cell, west, levels["VDD"], west + VDD_TRUNK,
+              levels["VDD"] + LINE, "met3", "met4")
+
+    # MID and ground below the row
+    mid = buses["MID"]
+    mid_level = row["ring"].bottom - BUS - 0.5 - LINE
+    box(cell, "met2", mid.center().x - LINE / 2, mid_level,
+        mid.center().x + LINE / 2, mid.top)
+    via_stack(cell, mid.center().x - LINE / 2, mid_level,
+              mid.center().x + LINE / 2, mid_level + LINE, "met2", "met3")
+    join("MID", mid_level, mid.center().x + LINE / 2)
+    ground = row["sides"][0]
+    via_stack(cell, ground.left, ground.bottom, ground.right, ground.top,
+              "met1", "met3")
+    # Ground joins the bypass capacitors' bottom plate on met3.
+    strip = at["bypass_strips"]["right"]
+    box(cell, "met3", strip.left + 0.2, ground.bottom, ground.right,
+        ground.bottom + 1.0)
 
     # --------------------------------------------------------------------------
-    # Interstage
+    # MID pull-down and enable resistor
     # --------------------------------------------------------------------------
 
-    # The coupling MIM sits over M2, its BIAS_CS strip on the line that rises
-    # from the M3 gate between the cascode rows.
+    rmid_y = mid_level - RES_BAND - res_height("rmid")
+    mid_head, mid_ground = resistor(cell, devices, rmid_y, "rmid", "top")
+    head(mid_head, "MID")
+    stack = head_stack(cell, mid_ground, "met3")
+    box(cell, "met3", strip.left + 0.2, stack.bottom, stack.right,
+        stack.bottom + LINE)
+    ren_y = rmid_y - RES_BAND - res_height("ren")
+    ren_vdd, ren_enb = resistor(cell, devices, ren_y, "ren", "top")
+    stack = head_stack(cell, ren_vdd, "met2")
+    box(cell, "met2", west, stack.top - LINE, stack.right, stack.top)
+    via_stack(cell, west, stack.top - LINE, west + VDD_TRUNK, stack.top,
+              "met2", "met4")
+    head(ren_enb, "ENB")
+    res_implants(cell, devices, ren_y, devices + max(
+        res_width(name) for name in ("rmid", "ren")),
+        rmid_y + res_height("rmid"))
+
+    # tracks
+    # IREF and EN come down from their north lines, and MID goes up to the
+    # IREF line's height on its way to the bank.
+    lines = north_lines(at)
+    join("IREF", lines["IREF"])
+    join("EN", lines["EN"])
+    join("MID", lines["IREF"])
+    vdd = box(cell, "met4", west, ren_y, west + VDD_TRUNK, at["height"])
+    at.update(vdd_trunk=vdd, track=track, inter=inter, bias_cs=bias_cs,
+              track_spans=spans,
+              bias_east=west + bias_width(), bias_west=west,
+              bias_floor=ren_y, join=join)
+
+# ------------------------------------------------------------------------------
+# CS stage passives and supply decoupling
+# ------------------------------------------------------------------------------
+
+def draw_cs_passives(cell, at):
+    row3, row4 = at["row3"], at["row4"]
+    west, east = at["cs_west"], at["cs_east"]
+    degen = row3["buses"]["DEGEN"]
+    m3_column = row3["islands"][0]["columns"]["west"]
+    m4_column = row4["islands"][0]["columns"]["east"]
+
+    # degeneration
+    # Five units hang from the DEGEN bus, their lower heads on one VSS2 bar
+    # that both ring ends reach.
+    rdeg_w = RES["rdeg"][0]
+    count = COUNT["rdeg"]
+    width = count * rdeg_w + (count - 1) * RES_SPACE
+    x0 = (degen.left + degen.right - width) / 2
+    y0 = degen.bottom - 1.0 - res_height("rdeg")
+    lows = []
+    for k in range(count):
+        low, high = resistor(cell, x0 + k * (rdeg_w + RES_SPACE), y0, "rdeg")
+        stack = head_stack(cell, high, "met2")
+        box(cell, "met2", stack.left, stack.bottom, stack.right, degen.bottom)
+        lows.append(low)
+    res_implants(cell, x0, y0, x0 + width, y0 + res_height("rdeg"))
+    bar = box(cell, "met1", west, lows[0].bottom, east, lows[0].top)
+    for side in row3["sides"]:
+        via_stack(cell, side.left, bar.bottom, side.right, bar.top)
+        box(cell, "met4", side.left, bar.bottom, side.right, side.bottom)
+
+    # coupling capacitor
+    # Both ring ends drop to the ground bus, so INTERSTAGE passes under the
+    # west one on met3. M3's west gate column and the BIAS_CS line from the
+    # bias column both join the bottom plate on met3.
     cc_w, cc_l = MIM["cc"]
-    cc_x = bias_cs_pad.left - 0.4 - cc_w
-    cc_y = interstage_bus.top + 1.7
-    mim_cap(cell, cc_x, cc_y, cc_w, cc_l, "right")
-    box(cell, "met4", bias_cs_pad.left, bias_cs_pad.bottom, bias_cs_pad.right,
-        cc_y + 1.0)
-    via_stack(cell, interstage_bus.left, interstage_bus.bottom,
-              interstage_bus.right, interstage_bus.top, "met3", "met4")
-    interstage = box(cell, "met4", cc_x + 0.5, interstage_bus.bottom,
-                     interstage_bus.right, cc_y + 1.0)
+    west_trunk = row3["sides"][0]
+    cc_x = west_trunk.right + 0.5 + LINE + CAPM_CLEAR + MIM_ENCLOSURE
+    cc_y = bar.bottom - CAPM_CLEAR - cc_l
+    plate, _ = mim_cap(cell, cc_x, cc_y, "cc", {})
+    box(cell, "met4", west_trunk.left, 0, west_trunk.right, bar.top)
+    stack_box(cell, m3_column, "met1", "met3")
+    jog = cc_y + cc_l + CAPM_CLEAR
+    box(cell, "met3", m3_column.left, jog, m3_column.right, m3_column.bottom)
+    box(cell, "met3", m3_column.left, jog, cc_x + 1.0, jog + LINE)
+    box(cell, "met3", cc_x + 0.4, cc_y + cc_l, cc_x + 1.0, jog + LINE)
+    bias_cs = head_stack(cell, at["bias_cs"], "met3")
+    box(cell, "met3", bias_cs.left, bias_cs.bottom, cc_x, bias_cs.top)
+    inter = at["inter"]
+    turn = plate.top - 1.0 - 2 * INTER
+    box(cell, "met4", inter, turn, inter + INTER, at["row2"]["buses"][
+        "INTERSTAGE"].top)
+    under = (west_trunk.left - 0.5 - INTER, west_trunk.right + 0.5 + LINE)
+    box(cell, "met4", inter, turn, under[0] + INTER, turn + 2 * INTER)
+    via_stack(cell, under[0], turn, under[0] + INTER, turn + 2 * INTER,
+              "met3", "met4")
+    box(cell, "met3", under[0], turn, under[1], turn + 2 * INTER)
+    via_stack(cell, under[1] - LINE, turn, under[1], turn + 2 * INTER, "met3",
+              "met4")
+    box(cell, "met4", under[1] - LINE, turn, plate.left + 1.0,
+        turn + 2 * INTER)
 
-    # damping
-    r1_low, r1_high = resistor(cell, m1_x + 1.5, interstage_bus.top + 0.5 +
-                               RES_HEAD, "r1", implants=True)
-    stack_on(cell, r1_low, "met2")
-    box(cell, "met2", r1_low.left, interstage_bus.top - 0.5, r1_low.right,
-        r1_low.top)
-    r1_vdd = stack_on(cell, r1_high, "met4")
+    # cascode gate filter
+    # M4's east gate column drops through M3's row, where M3 has none, onto
+    # the capacitor's plate. The resistor from EN hangs under the plate.
+    cap_w, cap_l = MIM["ccasg_cs"]
+    right = m4_column.right
+    cap_x, cap_y = right - cap_w, cc_y - MIM_ENCLOSURE - CAPM_CLEAR - cap_l
+    cap_plate, strips = mim_cap(cell, cap_x, cap_y, "ccasg_cs",
+                                {"left": STRIP})
+    stack_box(cell, m4_column)
+    box(cell, "met4", m4_column.left, cap_plate.top - 1.0, m4_column.right,
+        m4_column.bottom)
+    res_x = cap_x + 1.0
+    res_y = cap_y - MIM_ENCLOSURE - CAPM_CLEAR - res_height("rcasg_cs")
+    en_head, gate_head = resistor(cell, res_x, res_y, "rcasg_cs", "top")
+    res_implants(cell, res_x, res_y, res_x + res_width("rcasg_cs"),
+                 res_y + res_height("rcasg_cs"))
+    stack = head_stack(cell, gate_head, "met4")
+    box(cell, "met4", stack.left, stack.bottom, stack.right,
+        cap_plate.bottom + 1.0)
+    stack = head_stack(cell, en_head, "met3")
+    at["join"]("EN", stack.center().y - LINE / 2, stack.right, "met3")
+    strip = strips["left"]
+    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
 
-    # --------------------------------------------------------------------------
-    # Supply decoupling
-    # --------------------------------------------------------------------------
+    # ground
+    # The east ring end steps out beside the capacitors and runs on down to
+    # the ground bus.
+    side = row3["sides"][1]
+    trunk = side.left
+    box(cell, "met4", trunk, 0, east + 1.5, bar.top)
+    at.update(cs_trunk=(trunk, east + 1.5), cs_floor=res_y)
 
+
+def draw_supply(cell, at):
+    """The supply decoupling capacitor under the CG stage, its damping
+    resistors under the bias column and the VDD trunk's tab onto it."""
     cdec_w, cdec_l = MIM["cdec"]
-    cdec_y = cc_y + cc_l + MIM_ENCLOSURE + 1.6
-    vdd, cdec_vss = mim_cap(cell, m1_x, cdec_y, cdec_w, cdec_l, "top")
-    box(cell, "met4", m2_gate.left, m2_gate.bottom, m2_gate.right, cdec_y + 2.0)
-    box(cell, "met4", m2_gate.left, cdec_y + 0.1, vdd.left + 1.0, cdec_y + 2.0)
-    box(cell, "met4", m2_gate.left, r1_vdd.bottom, r1_vdd.right, r1_vdd.top)
-    box(cell, "met4", m4_gate.left, m4_gate.bottom, m4_gate.right, cdec_y + 2.0)
-    box(cell, "met4", vdd.right - 1.0, cdec_y + 0.1, m4_gate.right,
-        cdec_y + 2.0)
+    x, y = at["bypass_x"], at["cdec_y"]
+    plate, strips = mim_cap(cell, x, y, "cdec", {"bottom": STRIP})
+    vdd = at["vdd_trunk"]
+    box(cell, "met4", plate.right - 1.0, y + cdec_l / 2 - 2.0, vdd.right,
+        y + cdec_l / 2 + 2.0)
+    box(cell, "met4", vdd.left, y + cdec_l / 2 - 2.0, vdd.right, vdd.bottom)
 
-    # --------------------------------------------------------------------------
-    # Output
-    # --------------------------------------------------------------------------
+    # damping resistors
+    # DECAY runs east from the strip onto both lower heads; the upper heads
+    # share a met2 bar that drops to the ground bus east of them.
+    rdec_w = RES["rdec"][0]
+    x0 = at["bias_west"]
+    y0 = strips["bottom"].top + 0.5
+    decay = strips["bottom"]
+    uppers = []
+    for k in range(COUNT["rdec"]):
+        low, high = resistor(cell, x0 + k * (rdec_w + RES_SPACE), y0, "rdec")
+        stack = head_stack(cell, low, "met4")
+        box(cell, "met4", decay.left, decay.bottom, stack.right, decay.top)
+        box(cell, "met4", stack.left, decay.bottom, stack.right, stack.top)
+        uppers.append(head_stack(cell, high, "met2"))
+    drop = uppers[-1].right + 0.5
+    box(cell, "met2", uppers[0].left, uppers[0].bottom, drop + LINE,
+        uppers[0].top)
+    box(cell, "met2", drop, 0.5, drop + LINE, uppers[0].top)
+    via_stack(cell, drop, 0.5, drop + LINE, VSS_BUS - 0.5, "met2", "met4")
+    res_implants(cell, x0, y0, x0 + COUNT["rdec"] * (rdec_w + RES_SPACE) -
+                 RES_SPACE, y0 + res_height("rdec"))
+    at.update(vdd=vdd)
 
-    c1_w, c1_l = MIM["c1"]
-    c2_w, c2_l = MIM["c2"]
-    ct_w, ct_l = MIM["ctank"]
-    c1_x = vss_x + 6.5
-    c1_y = tank_bus.top + 0.5 - c1_l
-    ct_x = c1_x + c1_w + 1.6
-    c2_y = c1_y - MIM_STRIP - 1.5 - c2_l
-    _, rfout_strip = mim_cap(cell, c1_x, c1_y, c1_w, c1_l, "bottom")
-    tank_plate, ctank_vss = mim_cap(cell, ct_x, tank_bus.top + 0.5 - ct_l,
-                                    ct_w, ct_l, "right")
-    rfout, c2_vss = mim_cap(cell, c1_x, c2_y, c2_w, c2_l, "bottom")
-    via_stack(cell, tank_bus.left, tank_bus.bottom, tank_bus.right,
-              tank_bus.top, "met3", "met4")
-    tank = box(cell, "met4", m4_gate.right + 0.5, tank_bus.bottom,
-               tank_plate.right, tank_bus.top + 1.5)
-    box(cell, "met4", c1_x + 2.0, rfout.top - 1.0, c1_x + c1_w - 2.0,
-        rfout_strip.top)
+# ------------------------------------------------------------------------------
+# Trim bank
+# ------------------------------------------------------------------------------
 
-    # damping
-    rout_low, rout_high = resistor(cell, c1_x + c2_w + 2.0, rfout.top -
-                                   RES_HEAD - RES["rout"][1], "rout",
-                                   implants=True)
-    high = stack_on(cell, rout_high, "met4")
-    box(cell, "met4", rfout.right - 1.0, high.bottom, high.right, high.top)
-    low = stack_on(cell, rout_low, "met4")
-    box(cell, "met4", low.left, c2_vss.bottom, low.right, low.top)
-    box(cell, "met4", c2_vss.right - 1.0, c2_vss.bottom, low.right, c2_vss.top)
-    box(cell, "met4", vss_strip.left, c2_vss.bottom, c2_vss.left + 1.0,
-        c2_vss.top)
+# One unit cell fills a 3 x 9 array. The units take the middle row in the
+# order of BANK, dummies with both plates on VSS2 ring them, and each unit's
+# switch and resistors stand in the column above it.
+TAB       = 1.1
+UNIT_GAP  = (1.6, 2.5)
+PAD       = 0.8
+PAD_GAP   = 0.45
+TANK_LINE = 2.0
+EXIT      = 1
 
-    # Ctank's strip reaches the damping resistor below and the bank's dummy
-    # ring above.
-    box(cell, "met4", ctank_vss.left, low.bottom, ctank_vss.right,
-        ctank_vss.bottom)
-    box(cell, "met4", low.left, low.bottom, ctank_vss.right, low.bottom + 1.0)
 
-    # --------------------------------------------------------------------------
-    # Trim bank
-    # --------------------------------------------------------------------------
-
-    # One unit cell fills a 3 x 9 array. The units take the middle row in the
-    # order of BANK, dummies with both plates on VSS ring them, and each
-    # unit's switch and resistors stand in the column above it.
+def draw_bank(cell, at):
+    layout = cell.layout()
+    row4 = at["row4"]
     unit_w, unit_l = MIM["unit"]
-    pitch_x, pitch_y = unit_w + 1.6, unit_l + 2.5
+    pitch_x, pitch_y = unit_w + UNIT_GAP[0], unit_l + UNIT_GAP[1]
     columns = len(BANK) + 2
-    ax = m4_gate.right + 1.5
-    ay = tank_bus.top + 2.8
+    tank_x = at["cs_trunk"][1] + 0.5
+    ax = tank_x + TANK_LINE + 1.5
+
+    # Top-down from the north edge: trim pins, lines, resistors, switches
+    # and the array.
+    lines_y = at["height"] - 1.5 - 4 * LINE_PITCH
+    band_y = lines_y - 0.9 - res_height("rkeep")
+    pad_y = band_y - 0.9 - PAD
+    switch_w, switch_nf = NFET["switch"]
+    row_height = switch_w + 2 * (RING[1] + BUS)
+    drain_bottom = pad_y - PAD_GAP - row_height
+    ay = drain_bottom - 0.5 - TAB - 2 * pitch_y - unit_l
+
     unit = layout.create_cell("trim_unit")
     box(unit, "capm", 0, 0, unit_w, unit_l)
     box(unit, "met3", -MIM_ENCLOSURE, -MIM_ENCLOSURE, unit_w + MIM_ENCLOSURE,
@@ -781,53 +1157,70 @@ def draw_core(layout):
                    ux + unit_w - 1.0, vy + 0.1)
 
     # dummies
-    # The ring of straps is left open where TANK leaves downwards.
-    exit_column = 1
+    # The ring of straps is left open where TANK enters from below.
     ring = [(c, 0) for c in range(columns)] + [(columns - 1, 1)] + \
         [(c, 2) for c in reversed(range(columns))] + [(0, 1), (0, 0)]
     for a, b in zip(ring, ring[1:]):
-        if {a, b} != {(exit_column, 0), (exit_column + 1, 0)}:
+        if {a, b} != {(EXIT, 0), (EXIT + 1, 0)}:
             strap(*sorted([a, b]))
     for ux, uy in (origin(c, r) for c, r in ring[:-1]):
         cuts(cell, "via3", ux + 0.5, uy + unit_l + 0.7, ux + unit_w - 0.5,
              uy + unit_l + 0.9)
         box(cell, "met4", ux + 0.1, uy + unit_l - 1.0, ux + unit_w - 0.1,
             uy + unit_l + 1.0)
-    corner = origin(columns - 1, 0)
-    box(cell, "met4", ctank_vss.left, ctank_vss.top - 1.0, ctank_vss.right,
-        corner[1] + 2.0)
-    box(cell, "met4", corner[0] + 2.0, corner[1] + 0.5, ctank_vss.right,
-        corner[1] + 2.0)
 
     # tank
+    # TANK leaves M4's drain bus eastwards, drops between the CS stage and
+    # the bank, and rises into the middle row between two bottom dummies.
     for column in range(1, len(BANK)):
         strap((column, 1), (column + 1, 1))
-    ux, uy = origin(exit_column, 1)
-    box(cell, "met4", ux + unit_w + 0.4, tank.bottom, ux + unit_w + 1.2,
+    bus = row4["buses"]["TANK"]
+    via_stack(cell, bus.right - 2.0, bus.bottom, bus.right, bus.top, "met3",
+              "met4")
+    box(cell, "met4", bus.right - 2.0, bus.bottom, tank_x + TANK_LINE,
+        bus.top)
+    below = ay - MIM_ENCLOSURE - 0.5
+    descent = box(cell, "met4", tank_x, below - TANK_LINE, tank_x + TANK_LINE,
+                  bus.top)
+    ux, uy = origin(EXIT, 1)
+    box(cell, "met4", tank_x, below - TANK_LINE, ux + unit_w + 1.2, below)
+    box(cell, "met4", ux + unit_w + 0.4, below - TANK_LINE, ux + unit_w + 1.2,
         uy + 1.0)
 
     # switches
     # The row is drawn upright in its own cell and placed mirrored, so that
-    # its drain buses face the array.
+    # its drain buses face the array and its gate pads the resistors.
     switch_cell = layout.create_cell("trim_switches")
-    switch_w, switch_nf = NFET["switch"]
-    ports, switch_ring = nfet_row(switch_cell, 0, switch_w, [
-        dict(x=origin(c, 1)[0] + 0.2, nf=switch_nf, vss=True)
-        for c in range(1, len(BANK) + 1)])
-    drain_bottom = origin(0, 2)[1] + unit_l + TAB + 0.5
+    islands = [device(origin(c, 1)[0] + 0.2, "VSS2", f"GATEF{c}", f"SW{c}",
+                      switch_nf, columns=("west",), column=NARROW)
+               for c in range(1, len(BANK) + 1)]
+    row = nfet_row(switch_cell, 0, switch_w, islands,
+                   {"VSS2"}, side=BIAS_SIDE, ties=("VSS2",))
+    pads = []
+    for item in row["islands"]:
+        column = item["columns"]["west"]
+        cuts(switch_cell, "via", column.left + 0.085, column.bottom + 0.1,
+             column.right - 0.085, column.top - 0.1)
+        top = -RING[1] - BUS - PAD_GAP
+        box(switch_cell, "met2", column.left, top, column.right, column.top)
+        centre = column.center().x
+        pads.append(box(switch_cell, "met2", centre - PAD / 2, top - PAD,
+                        centre + PAD / 2, top))
     flip = db.DTrans(db.DTrans.M0, db.DVector(
         0, drain_bottom + switch_w + RING[1] + BUS))
     cell.insert(db.DCellInstArray(switch_cell.cell_index(), flip))
-    switch_ring = flip * switch_ring
-    switches = [[flip * shape for shape in port] for port in ports]
+    switch_ring = flip * row["ring"]
+    drains = [flip * row["buses"][f"SW{c}"] for c in range(1, len(BANK) + 1)]
+    pads = [flip * pad for pad in pads]
 
     # units
-    band_y = max(gate.top for _, _, gate in switches) + 0.9 + RES_HEAD
+    levels = {net: lines_y + k * LINE_PITCH
+              for k, net in enumerate(("MID", "TRIM0", "TRIM1", "TRIM2"))}
     risers = []
     for index, bit in enumerate(BANK):
         ux, uy = origin(index + 1, 1)
         tab = uy + unit_l
-        _, drain, pad = switches[index]
+        drain, pad = drains[index], pads[index]
 
         # bottom plate to switch drain
         line = (ux + 1.2, ux + 2.0)
@@ -837,100 +1230,275 @@ def draw_core(layout):
         # gate feed
         feed, feed_end = resistor(cell, pad.center().x - RES["rgate"][0] / 2,
                                   band_y, "rgate")
-        stack_on(cell, feed, "met2")
+        head_stack(cell, feed, "met2")
         box(cell, "met2", pad.left, pad.top - 0.5, pad.right, feed.top)
-        risers.append((f"GATE{bit}", feed_end))
+        risers.append((f"TRIM{bit}", feed_end))
 
         # drain keeper
         keep, keep_end = resistor(cell, ux + 0.6, band_y, "rkeep")
-        stack_on(cell, keep, "met4")
+        head_stack(cell, keep, "met4")
         via_stack(cell, ux + 0.5, drain.bottom, ux + 1.2, drain.top, "met3",
                   "met4")
         box(cell, "met4", ux + 0.5, drain.bottom, ux + 1.2, keep.top)
         risers.append(("MID", keep_end))
-
-    # mid-supply
-    ux = origin(0, 1)[0]
-    vdd_end, mid_high = resistor(cell, ux + 0.5, band_y, "rmid")
-    vss_end, mid_low = resistor(cell, ux + 1.1 + RES["rmid"][0], band_y,
-                                "rmid")
-    risers += [("MID", mid_high), ("MID", mid_low)]
-    stack = stack_on(cell, vdd_end, "met4")
-    box(cell, "met4", vdd.right - 1.0, stack.bottom, stack.right, stack.top)
-
-    # Bank ground runs up beside the mid-supply resistors, from the corner
-    # dummy past the switch ring to the decoupling strip.
-    ground = (ux + 3.2, ux + 4.2)
-    box(cell, "met4", ground[0], origin(0, 2)[1] + unit_l, ground[1],
-        cdec_vss.top)
-    box(cell, "met4", cdec_vss.right - 1.0, cdec_vss.bottom, ground[1],
-        cdec_vss.top)
-    stack = stack_on(cell, vss_end, "met4")
-    box(cell, "met4", stack.left, stack.bottom, ground[1], stack.top)
-    middle = switch_ring.center().y
-    box(cell, "met1", ground[0], middle - 1.0, switch_ring.left + TAP_WIDTH,
-        middle + 1.0)
-    via_stack(cell, ground[0], middle - 1.0, ground[1], middle + 1.0)
-
-    # gate dividers
-    # Only the first head of each divider may take the VSS bar, so the bar
-    # runs on met2 over the other heads.
-    bot_x = origin(columns - 1, 1)[0] + 0.2
-    bot_pitch = res_width("rbot") + 0.6
-    for bit in range(3):
-        low, high = resistor(cell, bot_x + bit * bot_pitch, band_y, "rbot")
-        cuts(cell, "via", low.left, low.bottom + 0.1, low.right,
-             low.bottom + 0.5)
-        risers.append((f"GATE{bit}", high))
-    box(cell, "met2", switch_ring.right - TAP_WIDTH, low.bottom, low.right,
-        low.bottom + 0.6)
-    box(cell, "met1", switch_ring.right - TAP_WIDTH, switch_ring.top - 1.0,
-        switch_ring.right, low.bottom + 0.6)
-    cuts(cell, "via", switch_ring.right - TAP_WIDTH, low.bottom + 0.1,
-         switch_ring.right, low.bottom + 0.5)
-    band_height = res_length("rkeep") + 2 * RES_HEAD
-    res_implants(cell, ux + 0.5, band_y - RES_HEAD,
-                 bot_x + 2 * bot_pitch + res_width("rbot"),
-                 band_y - RES_HEAD + band_height)
-
-    # trim inputs
-    line_y = band_y - RES_HEAD + band_height + 0.9
-    levels = {"MID": line_y, "GATE0": line_y + 1.0, "GATE1": line_y + 2.0,
-              "GATE2": line_y + 3.0}
-    top_y = line_y + 4.0 + RES_HEAD
-    trims = []
-    for bit in range(3):
-        low, high = resistor(cell, bot_x + 1.0 + bit * 1.5, top_y, "rtop")
-        risers.append((f"GATE{bit}", low))
-        trims.append(high)
-    res_implants(cell, bot_x + 1.0, top_y - RES_HEAD, high.right + 0.03,
-                 top_y + res_length("rtop") + RES_HEAD)
+    left = min(pad.center().x for pad in pads) - RES["rgate"][0] / 2
+    res_implants(cell, left, band_y, origin(len(BANK), 1)[0] + 0.6 +
+                 res_width("rkeep"), band_y + res_height("rkeep"))
 
     # lines
     for net, head in risers:
         y = levels[net]
-        riser = stack_on(cell, head, "met2")
+        riser = head_stack(cell, head, "met2")
         box(cell, "met2", riser.left, min(riser.bottom, y), riser.right,
             max(riser.top, y + 0.5))
         cuts(cell, "via2", riser.left + 0.085, y + 0.05, riser.right - 0.085,
              y + 0.45)
+    ends = {}
     for net, y in levels.items():
         xs = [x for name, head in risers if name == net
               for x in (head.left, head.right)]
-        box(cell, "met3", min(xs) - 0.3, y, max(xs) + 0.3, y + 0.5)
+        ends[net] = box(cell, "met3", min(xs) - 0.3, y, max(xs) + 0.3,
+                        y + 0.5)
 
-    # --------------------------------------------------------------------------
-    # Ports
-    # --------------------------------------------------------------------------
+    at.update(bank_east=origin(columns - 1, 0)[0] + unit_w, array_y=ay,
+              tank_descent=descent, tank_below=below - TANK_LINE,
+              switch_ring=switch_ring, bank_lines=ends,
+              corner=origin(columns - 1, 0), bank_origin=origin(0, 0),
+              unit_pitch=(pitch_x, pitch_y))
 
-    for metal, shape, name in [
-            ("met4", rfin, "RFIN"), ("met4", source, "SOURCE"),
-            ("met4", interstage, "INTERSTAGE"), ("met4", tank, "TANK"),
-            ("met4", rfout, "RFOUT"), ("met2", iref, "IREF"),
-            ("met1", trims[0], "TRIM0"), ("met1", trims[1], "TRIM1"),
-            ("met1", trims[2], "TRIM2"), ("met4", vdd, "VDD"),
-            ("met4", vss, "VSS")]:
-        label(cell, metal, shape, name)
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+EAST_STRAP = 2.0
+
+
+def draw_output(cell, at):
+    """The output divider, its damping resistor and the fixed tank
+    capacitor under the bank, and the bank's ground on the east edge."""
+    descent = at["tank_descent"]
+    east = at["bank_east"] + 0.5 + EAST_STRAP
+    c1_w, c1_l = MIM["c1"]
+    c2_w, c2_l = MIM["c2"]
+    ct_w, ct_l = MIM["ctank"]
+
+    # divider
+    # C2 sits on the ground bus at the east edge, its top plate the RFOUT
+    # pin. C1 hangs under the TANK line and passes RFOUT east on its strip.
+    c2_x = east - 1.0 - c2_w
+    c2_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
+    rfout, strips = mim_cap(cell, c2_x, c2_y, "c2", {"bottom": STRIP})
+    strip = strips["bottom"]
+    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
+    c1_x = descent.right + STRIP_GAP + 0.1
+    c1_y = at["tank_below"] - 0.5 - c1_l
+    tank, strips = mim_cap(cell, c1_x, c1_y, "c1", {"right": STRIP})
+    strip = strips["right"]
+    box(cell, "met4", strip.left, rfout.top - 1.0, strip.right, strip.top)
+    box(cell, "met4", strip.left, rfout.top - 1.0, rfout.right,
+        rfout.top - 0.1)
+    box(cell, "met4", descent.left, tank.top - 2.0, tank.left + 1.0,
+        tank.top)
+    rfout_pin = box(cell, "met4", rfout.right - 1.0, rfout.center().y - 2.0,
+                    east, rfout.center().y + 2.0)
+
+    # fixed tank capacitor
+    ct_x = descent.right + STRIP_GAP + 0.1
+    ct_y = c1_y - MIM_ENCLOSURE - CAPM_CLEAR - STRIP_GAP - STRIP - ct_l
+    ct_plate, strips = mim_cap(cell, ct_x, ct_y, "ctank", {"bottom": STRIP})
+    strip = strips["bottom"]
+    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
+    box(cell, "met4", descent.left, ct_plate.top - 2.0, descent.right,
+        descent.bottom)
+    box(cell, "met4", descent.left, ct_plate.top - 2.0, ct_plate.left + 1.0,
+        ct_plate.top)
+
+    # damping
+    # Rout stands west of C2, RFOUT on its upper head and VSS2 below.
+    r_x = c2_x - MIM_ENCLOSURE - CAPM_CLEAR - RES["rout"][0]
+    r_y = c2_y + c2_l - res_height("rout")
+    low, high = resistor(cell, r_x, r_y, "rout")
+    res_implants(cell, r_x, r_y, r_x + RES["rout"][0], r_y + res_height("rout"))
+    stack = head_stack(cell, high, "met4")
+    box(cell, "met4", stack.left, stack.bottom, rfout.left + 1.0, stack.top)
+    stack = head_stack(cell, low, "met4")
+    box(cell, "met4", stack.left, 0, stack.right, stack.top)
+
+    # bank ground
+    # A strap on the east edge takes the dummy ring and the switch ring's
+    # east end, and the switch ring's west end reaches the CS stage's
+    # ground trunk on met3 under the TANK line.
+    corner_x, corner_y = at["corner"]
+    pitch_x, pitch_y = at["unit_pitch"]
+    strap = box(cell, "met4", east - EAST_STRAP, rfout.top + 0.6, east,
+                at["switch_ring"].top)
+    unit_w, unit_l = MIM["unit"]
+    for row in range(3):
+        y = corner_y + row * pitch_y
+        box(cell, "met4", corner_x + unit_w - 1.0, y + 1.0, strap.left,
+            y + unit_l - 1.0)
+    ring = at["switch_ring"]
+    middle = ring.center().y
+    box(cell, "met1", ring.right - 0.5, middle - 1.0, strap.right,
+        middle + 1.0)
+    via_stack(cell, strap.left, middle - 1.0, strap.right, middle + 1.0)
+    trunk = at["cs_trunk"]
+    box(cell, "met1", trunk[0], middle - 1.0, ring.left + 0.5, middle + 1.0)
+    via_stack(cell, trunk[0], middle - 1.0, trunk[1], middle + 1.0)
+    at.update(east=east, rfout_pin=rfout_pin, vss2_strap=strap)
+
+# ------------------------------------------------------------------------------
+# Cascode gate of M2
+# ------------------------------------------------------------------------------
+
+PIN       = 4.0
+PIN_GAP   = 0.5
+LINE_TALL = 1.0
+
+
+def draw_cg_cascode(cell, at):
+    """M2's gate filter above the input capacitors, with the west edge's
+    second ground and SOURCE pieces beside it."""
+    cin_top = at["source_plate"].top + 0.1
+    cap_w, cap_l = MIM["ccasg_cg"]
+    row2 = at["row2"]
+    level = row2["buses"]["INTERSTAGE"]
+
+    # west edge
+    # The second VSS1 piece joins the filter capacitor's bottom plate on
+    # met3, which runs on east into the bypass capacitors' plate; the
+    # SOURCE arm rises over it from the input capacitors.
+    ground = box(cell, "met4", 0, cin_top + CAPM_CLEAR, RF_STRIP,
+                 cin_top + CAPM_CLEAR + PIN)
+    arm = (RF_STRIP + PIN_GAP, RF_STRIP + PIN_GAP + PIN)
+    source = box(cell, "met4", 0, ground.top + PIN_GAP, arm[1],
+                 ground.top + PIN_GAP + PIN)
+    box(cell, "met4", arm[0], cin_top - 1.0, arm[1], source.top)
+    cap_x = arm[1] + STRIP_GAP + 2.0
+    cap_y = cin_top + MIM_ENCLOSURE + CAPM_CLEAR
+    plate, _ = mim_cap(cell, cap_x, cap_y, "ccasg_cg", {})
+    via_stack(cell, ground.left + 0.2, ground.bottom, ground.right - 0.2,
+              ground.top, "met3", "met4")
+    low = cap_y - MIM_ENCLOSURE
+    box(cell, "met3", ground.left + 0.2, low, cap_x, ground.top)
+    strip = at["bypass_strips"]["left"]
+    box(cell, "met3", cap_x + cap_w, low, strip.left + 1.0,
+        at["row1"]["buses"]["SOURCE"].bottom - 0.6)
+
+    # gate line
+    # CASG_CG leaves M2's west gate column on met3 through the INTERSTAGE
+    # level and rises to met4 clear of the capacitor.
+    column = row2["islands"][0]["columns"]["west"]
+    stack_box(cell, column, "met1", "met3")
+    line = (level.bottom, level.bottom + LINE_TALL)
+    rise = cap_x + cap_w + CAPM_CLEAR + 0.1
+    box(cell, "met3", rise, line[0], column.right, line[1])
+    box(cell, "met3", column.left, column.top, column.right, line[1])
+    via_stack(cell, rise, line[0], rise + LINE_TALL, line[1], "met3", "met4")
+    box(cell, "met4", plate.right - 1.0, plate.top - 1.0, rise + LINE_TALL,
+        line[1])
+
+    # filter resistor
+    res_x = rise + LINE_TALL + RES_SPACE
+    res_y = line[0] - 1.0 - res_height("rcasg_cg")
+    casg, en = resistor(cell, res_x, res_y, "rcasg_cg", "top")
+    res_implants(cell, res_x, res_y, res_x + res_width("rcasg_cg"),
+                 res_y + res_height("rcasg_cg"))
+    stack = head_stack(cell, casg, "met3")
+    box(cell, "met3", stack.left, stack.bottom, stack.right, line[1])
+    en_head = head_stack(cell, en, "met2")
+    at.update(vss1_west=ground, source_pin=source, en_head=en_head,
+              pins_x=en_head.right + RES_SPACE)
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def draw_edges(cell, at):
+    """Ground buses, the north lines, the pins and their labels, and the CS
+    stage's own substrate region."""
+    height, east = at["height"], at["east"]
+    track = at["track"]
+    interstage = at["row2"]["buses"]["INTERSTAGE"]
+
+    # tracks
+    for net, (low, high) in at["track_spans"].items():
+        box(cell, "met4", track[net], low, track[net] + TRACK, high)
+
+    # ground buses
+    vss1 = box(cell, "met4", 0, 0, at["bias_east"], VSS_BUS)
+    vss2 = box(cell, "met4", at["cs_west"], 0, east, VSS_BUS)
+
+    # north lines
+    # IREF and EN run from their pins over the CG rows to the bias column's
+    # tracks; MID runs from its track over the CS rows to the bank.
+    lines = north_lines(at)
+    pins = {}
+    x = at["pins_x"]
+    for net, y in lines.items():
+        pins[net] = box(cell, "met4", x, y, x + PIN, height)
+        via_stack(cell, x, y, x + PIN, y + LINE, "met3", "met4")
+        x += PIN + PIN_GAP
+    en = at["en_head"]
+    box(cell, "met3", pins["IREF"].left, lines["IREF"], track["IREF"] + TRACK,
+        lines["IREF"] + LINE)
+    box(cell, "met3", en.left, lines["EN"], track["EN"] + TRACK,
+        lines["EN"] + LINE)
+    box(cell, "met2", en.left, en.bottom, en.right, lines["EN"] + LINE)
+    cuts(cell, "via2", en.left + 0.085, lines["EN"] + 0.1, en.right - 0.085,
+         lines["EN"] + LINE - 0.1)
+    # MID comes down west of the bank's other lines onto its own.
+    mid = at["bank_lines"]["MID"]
+    y = lines["IREF"]
+    x = min(line.left for line in at["bank_lines"].values()) - 1.0
+    box(cell, "met3", track["MID"], y, x + LINE, y + LINE)
+    box(cell, "met3", x, mid.bottom, x + LINE, y + LINE)
+    box(cell, "met3", x, mid.bottom, mid.right, mid.top)
+
+    # pins
+    # RF, coil and supply pins are met4 tabs on the edges in the package's
+    # bond order; the trim pins rise from their lines.
+    for net in ("INTERSTAGE", "TANK"):
+        bus = at["row2" if net == "INTERSTAGE" else "row4"]["buses"][net]
+        x = bus.right - 2.5 - PIN
+        via_stack(cell, x, bus.bottom, x + PIN, bus.top, "met3", "met4")
+        pins[net] = box(cell, "met4", x, bus.bottom, x + PIN, height)
+    # Each trim line reaches out on met3 under its own pin, the three pins
+    # side by side over the middle of the bank.
+    trims = ("TRIM0", "TRIM1", "TRIM2")
+    middle = at["bank_lines"]["MID"].center().x
+    for k, net in enumerate(trims):
+        line = at["bank_lines"][net]
+        x = middle + (k - (len(trims) - 1) / 2) * (PIN + PIN_GAP) - PIN / 2
+        box(cell, "met3", min(x, line.left), line.bottom,
+            max(x + PIN, line.right), line.top)
+        via_stack(cell, x, line.bottom, x + PIN, line.top, "met3", "met4")
+        pins[net] = box(cell, "met4", x, line.bottom, x + PIN, height)
+    pins.update(RFIN=at["rfin"], SOURCE=at["source_pin"],
+                VDD=at["vdd_trunk"], RFOUT=at["rfout_pin"], VSS1=vss1,
+                VSS2=vss2)
+    for net, shape in pins.items():
+        label(cell, "met4", shape, net)
+
+    # substrate region
+    # The CS stage, the bank and the output tap their own substrate under
+    # 81/53, so that Magic keeps VSS2 apart from VSS1.
+    box(cell, "subcut", at["bias_east"] + (at["cs_west"] - at["bias_east"]) / 2,
+        0, east, height)
+
+def draw_core(layout):
+    cell = layout.create_cell("taigate_core")
+    at = {}
+    draw_rows(cell, at)
+    draw_input(cell, at)
+    draw_bias(cell, at)
+    draw_cs_passives(cell, at)
+    draw_supply(cell, at)
+    draw_bank(cell, at)
+    draw_output(cell, at)
+    draw_cg_cascode(cell, at)
+    draw_edges(cell, at)
     return cell
 
 
