@@ -8,6 +8,8 @@ MAIN      := signoff/taigate.toml
 CORE      := signoff/taigate_core.toml
 CROSSINGS := crossings/taigate_crossings.toml
 GDS       := build/layout/taigate_core.gds
+LEF       := build/layout/taigate_core.lef
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 OSDI      := build/model/taigate_lna.osdi
 RF_RUNS   := build/signoff/taigate.sim.rf/spec/rf
 SIGNED    := build/signoff/taigate/spec
@@ -52,10 +54,17 @@ crossings: layout
 # Layout
 # ============================================================================
 
-layout: $(GDS)
+layout: $(GDS) $(LEF)
 
 $(GDS): layout/taigate_core.py
 	$(KLAYOUT) layout/taigate_core.py
+
+# Magic exits 0 even when it writes nothing, so an empty or missing LEF
+# fails here.
+$(LEF): $(GDS) layout/lef.tcl
+	rm -f $@
+	$(MAGIC) layout/lef.tcl > build/layout/lef.log 2>&1
+	test -s $@
 
 layout_plot: layout
 	$(KLAYOUT) layout/plot.py $(GDS) doc/figures/taigate_core_layout.png

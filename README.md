@@ -78,7 +78,7 @@ The figure shows S21 at every trim code and the other S-parameters at the chosen
 
 ## 4. Running
 
-The project needs the `signoff` command, which runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. Rows not met are listed, each with its reason and figure, in `signoff/pending`. OpenVAF compiles the model and ngspice runs every testbench. Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest runs the measurements, and KLayout's Python module draws the layout. `.ci/run` installs the Python packages.
+The project needs the `signoff` command, which runs the testbenches at every corner and mismatch sample and holds each figure to the specification's limits. Only its last line SIGNOFF PASS means signed off. Rows not met are listed, each with its reason and figure, in `signoff/pending`. OpenVAF compiles the model and ngspice runs every testbench. Python 3.11 with numpy, scipy, scikit-rf, matplotlib and pytest runs the measurements, KLayout's Python module draws the layout, and Magic writes its LEF abstract. `.ci/run` installs the Python packages.
 
 ```
 make          # layout and model, then the rf, tran, iip3, stress, model and production testbenches at tt
@@ -87,7 +87,7 @@ make check    # layout, model and unit tests, then signoff run on both configura
 
 | Target | Result |
 |---|---|
-| `make layout` | build/layout/taigate_core.gds from layout/taigate_core.py |
+| `make layout` | build/layout/taigate_core.gds from layout/taigate_core.py, and its LEF abstract build/layout/taigate_core.lef |
 | `make model` | build/model/taigate_lna.osdi from model/taigate_lna.va |
 | `make corners BENCH=rf` | one testbench at every corner and mismatch sample |
 | `make touchstone` | build/touchstone/taigate_CORNER_codeN.s2p for every corner and code |
@@ -103,7 +103,7 @@ The production trim reads a die's Touchstone files by a pattern: `python3 -m tai
 | Folder | Contents |
 |---|---|
 | ip/ | Subcircuits, one block a file |
-| layout/ | klayout.db script of the core, and the layout picture's generator |
+| layout/ | klayout.db script of the core, the Magic script of its LEF abstract, and the layout picture's generator |
 | model/ | Verilog-A model of the amplifier |
 | benches/ | Plain ngspice testbenches: trim bank, interstage, core bias |
 | taigate/ | Measurement package: Touchstone files, S-parameter figures, K and mu, noise figure, IIP3 fit, trim pick, production trim, figures and tables |
