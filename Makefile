@@ -66,8 +66,9 @@ $(LEF): $(GDS) layout/lef.tcl
 	$(MAGIC) layout/lef.tcl > build/layout/lef.log 2>&1
 	test -s $@
 
+# The picture needs matplotlib besides KLayout's module.
 layout_plot: layout
-	$(KLAYOUT) layout/plot.py $(GDS) doc/figures/taigate_core_layout.png
+	$(PYTHON) layout/plot.py $(GDS) doc/figures/taigate_core_layout.png
 
 # ============================================================================
 # Touchstone files and datasheet figures

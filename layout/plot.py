@@ -2,32 +2,89 @@
 # plot.py
 # Layout picture of the built core GDS
 # ==============================================================================
-"""Write a PNG of a GDS file's top cell.
+"""Write a PNG of a GDS file's top cell with its pin names and a scale bar.
 
     python3 layout/plot.py LAYOUT.gds OUTPUT.png
 """
 
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
+import matplotlib
+from PIL import Image
 
-WIDTH = 1000
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+RENDER = 1600
+WIDTH  = 10.0
+DPI    = 110
+SCALE  = 20
+COLOURS = 64
 
 # colour of each drawn layer, bottom first
 LAYERS = [
-    ((65, 20), "diff",  "#2e8b57"),
-    ((65, 44), "tap",   "#8fbc8f"),
-    ((66, 20), "poly",  "#d62728"),
+    ((65, 20), "diff",          "#2e8b57"),
+    ((65, 44), "tap",           "#8fbc8f"),
+    ((66, 20), "poly",          "#d62728"),
     ((66, 13), "poly resistor", "#ff7f0e"),
-    ((67, 20), "li",    "#9467bd"),
-    ((68, 20), "met1",  "#1f77b4"),
-    ((69, 20), "met2",  "#e377c2"),
-    ((70, 20), "met3",  "#17becf"),
-    ((89, 44), "capm",  "#bcbd22"),
-    ((71, 20), "met4",  "#7f7f7f"),
+    ((67, 20), "li",            "#9467bd"),
+    ((68, 20), "met1",          "#1f77b4"),
+    ((69, 20), "met2",          "#e377c2"),
+    ((70, 20), "met3",          "#17becf"),
+    ((89, 44), "capm",          "#bcbd22"),
+    ((71, 20), "met4",          "#7f7f7f"),
 ]
+
+# drawn as an outline only
+OUTLINES = [((81, 53), "VSS2 substrate", "#000000")]
+
+LABEL_DATATYPE = 5
+
+
+def render(source, box, pixels):
+    """KLayout's picture of the layers above, as an RGB array."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(str(source), True)
+    view.clear_layers()
+    outlines = {source for source, _, _ in OUTLINES}
+    for (layer, datatype), name, colour in LAYERS + OUTLINES:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/{datatype}@{index + 1}"
+        node.name = name
+        node.frame_color = int(colour[1:], 16)
+        node.fill_color = int(colour[1:], 16)
+        outline = (layer, datatype) in outlines
+        node.dither_pattern = 1 if outline else 5
+        node.width = 2 if outline else 1
+        node.transparent = False
+        view.insert_layer(view.end_layers(), node)
+    view.max_hier()
+    view.zoom_box(box)
+    height = int(pixels * box.height() / box.width())
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "layout.png"
+        view.save_image(str(path), pixels, height)
+        return plt.imread(str(path))
+
+
+def pins(layout, cell):
+    """Each label in the top cell with its position."""
+    found = []
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != LABEL_DATATYPE:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                point = shape.text.trans.disp * layout.dbu
+                found.append((shape.text.string, point.x, point.y))
+    return found
 
 
 def main():
@@ -38,35 +95,63 @@ def main():
     if not source.is_file():
         print(f"plot: {source} does not exist", file=sys.stderr)
         return 1
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(str(source), True)
-    layout = view.cellview(index).layout()
+    layout = db.Layout()
+    layout.read(str(source))
     if len(layout.top_cells()) != 1:
         print(f"plot: {source} must hold exactly one top cell", file=sys.stderr)
         return 1
+    cell = layout.top_cells()[0]
+    box = cell.dbbox()
+    image = render(source, box, RENDER)
 
-    # one drawn layer each, in the order above
-    view.clear_layers()
-    for (layer, datatype), name, colour in LAYERS:
-        node = lay.LayerPropertiesNode()
-        node.source = f"{layer}/{datatype}@{index + 1}"
-        node.name = name
-        node.fill_color = int(colour[1:], 16)
-        node.frame_color = int(colour[1:], 16)
-        node.dither_pattern = 5
-        node.transparent = False
-        view.insert_layer(view.end_layers(), node)
+    # layout
+    # The figure leaves a margin round the block for the pin names.
+    margin = 0.12 * box.width()
+    figure, axes = plt.subplots(figsize=(
+        WIDTH, WIDTH * (box.height() + 2 * margin) / (box.width() + 2 * margin)))
+    axes.imshow(image, extent=(box.left, box.right, box.bottom, box.top),
+                interpolation="antialiased")
+    axes.set_xlim(box.left - margin, box.right + margin)
+    axes.set_ylim(box.bottom - margin, box.top + margin)
+    axes.set_aspect("equal")
+    axes.axis("off")
+    axes.set_title(f"{cell.name} as drawn, {box.width():.1f} x "
+                   f"{box.height():.1f} um")
 
-    view.max_hier()
-    view.zoom_fit()
-    box = layout.top_cells()[0].dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
+    # pin names
+    # Each name stands outside the edge nearest its label, upright on the
+    # north and south edges so that neighbouring pins stay readable.
+    gap = 0.01 * box.width()
+    for name, x, y in pins(layout, cell):
+        edges = {"west": x - box.left, "east": box.right - x,
+                 "south": y - box.bottom, "north": box.top - y}
+        edge = min(edges, key=edges.get)
+        place = {
+            "west":  dict(x=box.left - gap, y=y, ha="right", va="center"),
+            "east":  dict(x=box.right + gap, y=y, ha="left", va="center"),
+            "south": dict(x=x, y=box.bottom - gap, ha="center", va="top",
+                          rotation=90),
+            "north": dict(x=x, y=box.top + gap, ha="center", va="bottom",
+                          rotation=90),
+        }[edge]
+        axes.text(s=name, fontsize=8, **place)
+        axes.plot([x, place["x"]], [y, place["y"]], color="#000000",
+                  linewidth=0.5)
+
+    # scale bar
+    x0, y0 = box.left, box.bottom - 0.6 * margin
+    axes.plot([x0, x0 + SCALE], [y0, y0], color="#000000", linewidth=3)
+    axes.text(x0 + SCALE / 2, y0 - 0.02 * box.width(), f"{SCALE} um",
+              ha="center", va="top", fontsize=8)
+
+    # The hatching compresses poorly in full colour, so the picture is
+    # stored with a palette.
     output.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(output), WIDTH, height)
+    figure.savefig(output, dpi=DPI, bbox_inches="tight")
+    plt.close(figure)
+    with Image.open(output) as picture:
+        small = picture.convert("RGB").quantize(colors=COLOURS)
+    small.save(output, optimize=True)
     return 0
 
 

@@ -56,8 +56,8 @@ RES = {
     "rkeep":    (0.35, 100,  5),
 }
 
-# parallel copies
-COUNT = {"cin": 2, "cbcg": 2, "rdec": 2, "rdeg": 5}
+# parallel copies; cin and cbcg are drawn as pairs
+COUNT = {"rdec": 2, "rdeg": 5}
 
 # trim bank units from the left, by bit
 BANK = [2, 1, 2, 0, 2, 1, 2]
@@ -199,10 +199,10 @@ def dummies(net, count):
     return [(net, net)] * count
 
 
-def device(x, source, gate, drain, count, ends=1, **options):
-    """An island of one device with `ends` dummies at each end."""
+def device(x, source, gate, drain, count, **options):
+    """An island of one device with a dummy at each end."""
     body = fingers(source, gate, drain, count)
-    pairs = dummies(source, ends) + body + dummies(body[-1][1], ends)
+    pairs = dummies(source, 1) + body + dummies(body[-1][1], 1)
     return dict(x=x, first=source, pairs=pairs, **options)
 
 
@@ -246,10 +246,10 @@ def tap_strip(cell, x1, y1, x2, y2, inset):
     cuts(cell, "mcon", *area)
 
 
-def ptap_ring(cell, outer, inner, stacked=True):
+def ptap_ring(cell, outer, inner):
     """p-tap ring between two boxes. The taps lie along the inner edge, the
-    met1 fills the band, and each vertical side is stacked to met4 unless
-    told not to. Returns the two sides."""
+    met1 fills the band, and each vertical side is stacked to met4. Returns
+    the two side stacks."""
     x1, y1, x2, y2 = outer.left, outer.bottom, outer.right, outer.top
     u1, v1, u2, v2 = inner.left, inner.bottom, inner.right, inner.top
 
@@ -266,9 +266,8 @@ def ptap_ring(cell, outer, inner, stacked=True):
     box(cell, "met1", x1, v2, x2, y2)
     sides = []
     for a, b in ((x1, u1), (u2, x2)):
-        sides.append(box(cell, "met1", a, y1, b, y2))
-        if stacked:
-            sides[-1] = via_stack(cell, a, v1 + TAP, b, v2 - TAP)
+        box(cell, "met1", a, y1, b, y2)
+        sides.append(via_stack(cell, a, v1 + TAP, b, v2 - TAP))
     return sides
 
 
@@ -390,7 +389,7 @@ def island(cell, y, w, spec, down, row_top):
 
 
 def nfet_row(cell, y, w, islands, down, spans=None, extent=None, side=SIDE,
-             stacked=True, ties=()):
+             ties=()):
     """Islands on one poly pitch in one p-tap ring. Stripes on the nets in
     `down` drop to the bottom bus, the others rise to the top bus, each bus
     cut into one met2 and met3 segment a net. `spans` widens a segment that
@@ -426,7 +425,7 @@ def nfet_row(cell, y, w, islands, down, spans=None, extent=None, side=SIDE,
                     snap(top + RING[1]))
     inner = db.DBox(snap(west + side[1] - side[0]), snap(y - RING[0]),
                     snap(east - side[1] + side[0]), snap(top + RING[0]))
-    sides = ptap_ring(cell, outer, inner, stacked)
+    sides = ptap_ring(cell, outer, inner)
     return dict(buses=buses, islands=drawn, ring=outer, sides=sides)
 
 
@@ -581,27 +580,9 @@ def resistor(cell, x, y, name, start="bottom"):
     return heads[0][first], heads[-1][first if segments % 2 == 0 else 1 - first]
 
 
-def resistor_row(cell, x, y, names):
-    """Resistors side by side under one set of implants, lower heads at y.
-    Returns the two ends of each and the right edge."""
-    ends = []
-    left = x
-    for name in names:
-        start = "top" if isinstance(name, tuple) else "bottom"
-        name = name[0] if isinstance(name, tuple) else name
-        ends.append(resistor(cell, x, y, name, start))
-        x += res_width(name) + RES_SPACE
-    right = x - RES_SPACE
-    height = max(res_height(name[0] if isinstance(name, tuple) else name)
-                 for name in names)
-    res_implants(cell, left, y, right, y + height)
-    return ends, right
-
-
-def head_stack(cell, head, top, width=None):
+def head_stack(cell, head, top):
     """Stack from met1 on a resistor head, widened to hold the cuts."""
-    grow = 0.05 if width is None else (width - head.width()) / 2
-    return via_stack(cell, head.left - grow, head.bottom, head.right + grow,
+    return via_stack(cell, head.left - 0.05, head.bottom, head.right + 0.05,
                      head.top, "met1", top)
 
 # ==============================================================================
@@ -623,17 +604,28 @@ BYPASS     = 1.5
 TRUNK      = 3.0
 LINE       = 0.6
 LINE_PITCH = 1.0
+GROUND_LINE = 2.0
+REPLICA_DUMMIES = 2
 
 
 def replica_pairs():
-    """M1's fingers with the replica at the east end of the same diffusion,
-    two dummies on each side of it."""
+    """M1's fingers with the replica at the east end of the same diffusion
+    and REPLICA_DUMMIES on each side of it, as many at M1's west end."""
     _, nf1 = NFET["m1"]
-    return (dummies("SOURCE", 2) + fingers("SOURCE", "BIAS_CG", "CASC", nf1) +
-            dummies("SOURCE", 2) + [("TOP", "TOP")] + dummies("TOP", 2))
+    ends = REPLICA_DUMMIES
+    return (dummies("SOURCE", ends) +
+            fingers("SOURCE", "BIAS_CG", "CASC", nf1) +
+            dummies("SOURCE", ends) + [("TOP", "TOP")] + dummies("TOP", ends))
 
 
-def draw_rows(cell, at):
+def filter_bottom():
+    """capm bottom of M2's gate filter, over the input capacitors."""
+    cin_l = MIM["cin"][1]
+    top = VSS_BUS + EDGE_GAP + 2 * cin_l + PAIR_GAP
+    return top + MIM_ENCLOSURE + CAPM_CLEAR
+
+
+def draw_rows(cell, plan):
     w1, _ = NFET["m1"]
     w2, nf2 = NFET["m2"]
     w3, nf3 = NFET["m3"]
@@ -653,23 +645,30 @@ def draw_rows(cell, at):
     m2 = device(west + SIDE[1], "CASC", "CASG_CG", "INTERSTAGE", nf2,
                 columns=("west",))
     m2_right = m2["x"] + island_width(m2)
-    m1["x"] = m2_right + 0.3 + 3 * PITCH - island_width(m1)
+    replica_drain = REPLICA_DUMMIES * PITCH + STRIPE
+    m1["x"] = m2_right + 0.45 + replica_drain - island_width(m1)
     m1_right = m1["x"] + island_width(m1)
     if m1["x"] < m2["x"]:
         raise ValueError("M2 must be wider than M1")
 
     # The bypass sits under M1 with both gate feeds landing on its plate
-    # and its strips under the ring's ends.
+    # and its strips under the ring's ends, the supply decoupling under it.
+    # M1's row stands on the bypass or on the input column, whichever is
+    # higher, so that the ground line of M2's gate filter over the input
+    # capacitors passes under M1's source bus.
     bypass_x = m1["x"] - COLUMN[1] - FEED
-    east = bypass_x + cbcg_w + STRIP_GAP + BYPASS
+    east = bypass_x + max(cbcg_w, MIM["cdec"][0]) + STRIP_GAP + BYPASS
     cdec_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
     bypass_y = cdec_y + MIM["cdec"][1] + MIM_GAP
-    y1 = bypass_y + 2 * cbcg_l + PAIR_GAP + CAPM_CLEAR + BUS + RING[1]
+    filter_y = filter_bottom()
+    y1 = max(bypass_y + 2 * cbcg_l + PAIR_GAP + CAPM_CLEAR,
+             filter_y + GROUND_LINE + 0.6) + BUS + RING[1]
     y2 = y1 + w1 + 2 * RING[1] + BUS
     span = {"CASC": (m2["x"], m2_right)}
     row1 = nfet_row(cell, y1, w1, [m1], {"SOURCE"}, span, (west, east))
     row2 = nfet_row(cell, y2, w2, [m2], {"CASC"}, span, (west, east))
-    height = y2 + w2 + RING[1] + BUS + BUNDLE
+    height = max(y2 + w2 + RING[1] + BUS + BUNDLE,
+                 filter_y + MIM["ccasg_cg"][1] + MIM_ENCLOSURE + 0.5)
 
     # ring ends
     for lower, upper in zip(row1["sides"], row2["sides"]):
@@ -679,31 +678,35 @@ def draw_rows(cell, at):
     # CS rows
     # --------------------------------------------------------------------------
 
-    # M4's gate column drops through M3's row where M3 has none, and M3's
-    # rises through M4's.
+    # M4's gate column drops through M3's row, where M3 has none.
+    # The coupling capacitor under the rows must clear M4's gate drop, so a
+    # wider capacitor moves the rows east.
     cs_west = east + COLUMN_GAP + bias_width() + COLUMN_GAP
-    x = cs_west + SIDE[1]
     y4 = y2 + w2 - w4
     y3 = y4 - 2 * RING[1] - BUS - w3
-    m3 = device(x, "DEGEN", "BIAS_CS", "CASC_CS", nf3, columns=("west",))
-    m4 = device(x, "CASC_CS", "CASG_CS", "TANK", nf4, columns=("east",))
-    span = {"CASC_CS": (x, x + island_width(m3))}
-    row3 = nfet_row(cell, y3, w3, [m3], {"DEGEN"}, span)
-    row4 = nfet_row(cell, y4, w4, [m4], {"CASC_CS"}, span)
+    m3 = device(0, "DEGEN", "BIAS_CS", "CASC_CS", nf3, columns=("west",))
+    m4 = device(0, "CASC_CS", "CASG_CS", "TANK", nf4, columns=("east",))
+    width = island_width(m3)
+    cc_right = cs_west + cc_offset() + MIM["cc"][0]
+    x = max(cs_west + SIDE[1], cc_right + 0.5 - COLUMN[0] - width)
+    m3["x"] = m4["x"] = x
+    span = {"CASC_CS": (x, x + width)}
+    row3 = nfet_row(cell, y3, w3, [m3], {"DEGEN"}, span, (cs_west, 0))
+    row4 = nfet_row(cell, y4, w4, [m4], {"CASC_CS"}, span, (cs_west, 0))
     for lower, upper in zip(row3["sides"], row4["sides"]):
         box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
 
-    at.update(row1=row1, row2=row2, row3=row3, row4=row4, height=height,
+    plan.update(row1=row1, row2=row2, row3=row3, row4=row4, height=height,
               cg_west=west, cg_east=east, bypass_x=bypass_x,
               bypass_y=bypass_y, cdec_y=cdec_y, cs_west=cs_west,
               cs_east=row3["ring"].right)
 
 
-def draw_input(cell, at):
+def draw_input(cell, plan):
     cin_w, cin_l = MIM["cin"]
     cbcg_w, cbcg_l = MIM["cbcg"]
-    row1 = at["row1"]
-    west, east = at["cg_west"], at["cg_east"]
+    row1 = plan["row1"]
+    west, east = plan["cg_west"], plan["cg_east"]
 
     # --------------------------------------------------------------------------
     # Input capacitors
@@ -729,7 +732,7 @@ def draw_input(cell, at):
 
     # Both of M1's gate columns stack to met4 and widen onto the bypass
     # plate below.
-    x, y = at["bypass_x"], at["bypass_y"]
+    x, y = plan["bypass_x"], plan["bypass_y"]
     bias_plate, strips = mim_pair(cell, x, y, "cbcg", {
         "left": x - STRIP_GAP - west, "right": east - x - cbcg_w - STRIP_GAP})
     columns = row1["islands"][0]["columns"]
@@ -749,7 +752,7 @@ def draw_input(cell, at):
     left = strips["left"]
     box(cell, "met4", left.left, 0, left.left + TRUNK, left.bottom)
 
-    at.update(source_plate=source_plate, rfin=cin_strips["left"],
+    plan.update(source_plate=source_plate, rfin=cin_strips["left"],
               bias_plate=bias_plate, bypass_strips=strips)
 
 
@@ -791,28 +794,28 @@ def bias_islands(x):
 def bias_width():
     islands = bias_islands(BIAS_SIDE[1])
     row = islands[-1]["x"] + island_width(islands[-1]) + BIAS_SIDE[1]
-    tracks = len(TRACKS) * (TRACK + TRACK_GAP)
+    tracks = BIAS_SIDE[1] - BIAS_SIDE[0] + len(TRACKS) * (TRACK + TRACK_GAP)
     devices = max(row, tracks, *(res_width(name) for name in BIAS_RES))
     rdec = COUNT["rdec"] * (RES["rdec"][0] + RES_SPACE)
     return max(R1_SLOT + devices + TRACK_GAP + INTER, rdec)
 
 
-def north_lines(at):
+def north_lines(plan):
     """Heights of the IREF and EN lines over the CG rows."""
-    top = at["row2"]["buses"]["INTERSTAGE"].top
+    top = plan["row2"]["buses"]["INTERSTAGE"].top
     return {net: top + 0.5 + k * (LINE + 0.5)
             for k, net in enumerate(("IREF", "EN"))}
 
 
-def draw_bias(cell, at):
-    row1, row2 = at["row1"], at["row2"]
-    west = at["cg_east"] + COLUMN_GAP
+def draw_bias(cell, plan):
+    row1, row2 = plan["row1"], plan["row2"]
+    west = plan["cg_east"] + COLUMN_GAP
     devices = west + R1_SLOT
     inter = west + bias_width() - INTER
     shared = row1["buses"]["TOP"]
     interstage = row2["buses"]["INTERSTAGE"]
-    track = {net: devices + TRACK_GAP + k * (TRACK + TRACK_GAP)
-             for k, net in enumerate(TRACKS)}
+    track = {net: devices + BIAS_SIDE[1] - BIAS_SIDE[0] + TRACK_GAP +
+             k * (TRACK + TRACK_GAP) for k, net in enumerate(TRACKS)}
     spans = {}
 
     def join(net, y, x=None, metal="met3"):
@@ -857,7 +860,8 @@ def draw_bias(cell, at):
     riscg_y = shared.bottom - 0.8 - res_height("riscg")
     top_head, bias_head = resistor(cell, devices, riscg_y, "riscg", "top")
     top_line = box(cell, "met2", shared.right - 0.5, shared.bottom,
-                   top_head.right, shared.bottom + LINE)
+                   max(top_head.right, track["TOP"] + TRACK),
+                   shared.bottom + LINE)
     bias_line = box(cell, "met3", column.left, shared.top - LINE,
                     bias_head.right, shared.top)
     stack = head_stack(cell, top_head, "met2")
@@ -889,8 +893,7 @@ def draw_bias(cell, at):
     w_row = max(NFET[name][0] for name in ("enable", "clamp", "mid"))
     y_row = levels[ABOVE[0]] - 0.5 - BUS - RING[1] - w_row
     row = nfet_row(cell, y_row, w_row, bias_islands(devices + BIAS_SIDE[1]),
-                   {"VSS1", "MID"}, side=BIAS_SIDE, stacked=False,
-                   ties=("VSS1",))
+                   {"VSS1", "MID"}, side=BIAS_SIDE, ties=("VSS1",))
     buses = row["buses"]
 
     def rise(x, bottom, net):
@@ -930,11 +933,9 @@ def draw_bias(cell, at):
     via_stack(cell, mid.center().x - LINE / 2, mid_level,
               mid.center().x + LINE / 2, mid_level + LINE, "met2", "met3")
     join("MID", mid_level, mid.center().x + LINE / 2)
-    ground = row["sides"][0]
-    via_stack(cell, ground.left, ground.bottom, ground.right, ground.top,
-              "met1", "met3")
     # Ground joins the bypass capacitors' bottom plate on met3.
-    strip = at["bypass_strips"]["right"]
+    ground = row["sides"][0]
+    strip = plan["bypass_strips"]["right"]
     box(cell, "met3", strip.left + 0.2, ground.bottom, ground.right,
         ground.bottom + 1.0)
 
@@ -945,9 +946,15 @@ def draw_bias(cell, at):
     rmid_y = mid_level - RES_BAND - res_height("rmid")
     mid_head, mid_ground = resistor(cell, devices, rmid_y, "rmid", "top")
     head(mid_head, "MID")
+    # The ring's east end drops on met2 to the pull-down's ground line.
     stack = head_stack(cell, mid_ground, "met3")
-    box(cell, "met3", strip.left + 0.2, stack.bottom, stack.right,
+    east_end = row["sides"][1]
+    box(cell, "met3", strip.left + 0.2, stack.bottom, east_end.right,
         stack.bottom + LINE)
+    box(cell, "met2", east_end.left, stack.bottom, east_end.right,
+        east_end.bottom)
+    cuts(cell, "via2", east_end.left + 0.085, stack.bottom + 0.085,
+         east_end.right - 0.085, stack.bottom + LINE - 0.085)
     ren_y = rmid_y - RES_BAND - res_height("ren")
     ren_vdd, ren_enb = resistor(cell, devices, ren_y, "ren", "top")
     stack = head_stack(cell, ren_vdd, "met2")
@@ -962,12 +969,12 @@ def draw_bias(cell, at):
     # tracks
     # IREF and EN come down from their north lines, and MID goes up to the
     # IREF line's height on its way to the bank.
-    lines = north_lines(at)
+    lines = north_lines(plan)
     join("IREF", lines["IREF"])
     join("EN", lines["EN"])
     join("MID", lines["IREF"])
-    vdd = box(cell, "met4", west, ren_y, west + VDD_TRUNK, at["height"])
-    at.update(vdd_trunk=vdd, track=track, inter=inter, bias_cs=bias_cs,
+    vdd = box(cell, "met4", west, ren_y, west + VDD_TRUNK, plan["height"])
+    plan.update(vdd_trunk=vdd, track=track, inter=inter, bias_cs=bias_cs,
               track_spans=spans,
               bias_east=west + bias_width(), bias_west=west,
               bias_floor=ren_y, join=join)
@@ -976,9 +983,15 @@ def draw_bias(cell, at):
 # CS stage passives and supply decoupling
 # ------------------------------------------------------------------------------
 
-def draw_cs_passives(cell, at):
-    row3, row4 = at["row3"], at["row4"]
-    west, east = at["cs_west"], at["cs_east"]
+def cc_offset():
+    """From the CS rings' west edge to the coupling capacitor's capm: the
+    ring's end, the INTERSTAGE crossing under it and the capm clearance."""
+    return SIDE[1] - SIDE[0] + 0.5 + LINE + CAPM_CLEAR + MIM_ENCLOSURE
+
+
+def draw_cs_passives(cell, plan):
+    row3, row4 = plan["row3"], plan["row4"]
+    west, east = plan["cs_west"], plan["cs_east"]
     degen = row3["buses"]["DEGEN"]
     m3_column = row3["islands"][0]["columns"]["west"]
     m4_column = row4["islands"][0]["columns"]["east"]
@@ -1009,7 +1022,7 @@ def draw_cs_passives(cell, at):
     # bias column both join the bottom plate on met3.
     cc_w, cc_l = MIM["cc"]
     west_trunk = row3["sides"][0]
-    cc_x = west_trunk.right + 0.5 + LINE + CAPM_CLEAR + MIM_ENCLOSURE
+    cc_x = west + cc_offset()
     cc_y = bar.bottom - CAPM_CLEAR - cc_l
     plate, _ = mim_cap(cell, cc_x, cc_y, "cc", {})
     box(cell, "met4", west_trunk.left, 0, west_trunk.right, bar.top)
@@ -1018,11 +1031,11 @@ def draw_cs_passives(cell, at):
     box(cell, "met3", m3_column.left, jog, m3_column.right, m3_column.bottom)
     box(cell, "met3", m3_column.left, jog, cc_x + 1.0, jog + LINE)
     box(cell, "met3", cc_x + 0.4, cc_y + cc_l, cc_x + 1.0, jog + LINE)
-    bias_cs = head_stack(cell, at["bias_cs"], "met3")
+    bias_cs = head_stack(cell, plan["bias_cs"], "met3")
     box(cell, "met3", bias_cs.left, bias_cs.bottom, cc_x, bias_cs.top)
-    inter = at["inter"]
+    inter = plan["inter"]
     turn = plate.top - 1.0 - 2 * INTER
-    box(cell, "met4", inter, turn, inter + INTER, at["row2"]["buses"][
+    box(cell, "met4", inter, turn, inter + INTER, plan["row2"]["buses"][
         "INTERSTAGE"].top)
     under = (west_trunk.left - 0.5 - INTER, west_trunk.right + 0.5 + LINE)
     box(cell, "met4", inter, turn, under[0] + INTER, turn + 2 * INTER)
@@ -1054,7 +1067,7 @@ def draw_cs_passives(cell, at):
     box(cell, "met4", stack.left, stack.bottom, stack.right,
         cap_plate.bottom + 1.0)
     stack = head_stack(cell, en_head, "met3")
-    at["join"]("EN", stack.center().y - LINE / 2, stack.right, "met3")
+    plan["join"]("EN", stack.center().y - LINE / 2, stack.right, "met3")
     strip = strips["left"]
     box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
 
@@ -1064,16 +1077,16 @@ def draw_cs_passives(cell, at):
     side = row3["sides"][1]
     trunk = side.left
     box(cell, "met4", trunk, 0, east + 1.5, bar.top)
-    at.update(cs_trunk=(trunk, east + 1.5), cs_floor=res_y)
+    plan.update(cs_trunk=(trunk, east + 1.5), cs_floor=res_y)
 
 
-def draw_supply(cell, at):
+def draw_supply(cell, plan):
     """The supply decoupling capacitor under the CG stage, its damping
     resistors under the bias column and the VDD trunk's tab onto it."""
     cdec_w, cdec_l = MIM["cdec"]
-    x, y = at["bypass_x"], at["cdec_y"]
+    x, y = plan["bypass_x"], plan["cdec_y"]
     plate, strips = mim_cap(cell, x, y, "cdec", {"bottom": STRIP})
-    vdd = at["vdd_trunk"]
+    vdd = plan["vdd_trunk"]
     box(cell, "met4", plate.right - 1.0, y + cdec_l / 2 - 2.0, vdd.right,
         y + cdec_l / 2 + 2.0)
     box(cell, "met4", vdd.left, y + cdec_l / 2 - 2.0, vdd.right, vdd.bottom)
@@ -1082,7 +1095,7 @@ def draw_supply(cell, at):
     # DECAY runs east from the strip onto both lower heads; the upper heads
     # share a met2 bar that drops to the ground bus east of them.
     rdec_w = RES["rdec"][0]
-    x0 = at["bias_west"]
+    x0 = plan["bias_west"]
     y0 = strips["bottom"].top + 0.5
     decay = strips["bottom"]
     uppers = []
@@ -1099,7 +1112,7 @@ def draw_supply(cell, at):
     via_stack(cell, drop, 0.5, drop + LINE, VSS_BUS - 0.5, "met2", "met4")
     res_implants(cell, x0, y0, x0 + COUNT["rdec"] * (rdec_w + RES_SPACE) -
                  RES_SPACE, y0 + res_height("rdec"))
-    at.update(vdd=vdd)
+    plan.update(vdd=vdd)
 
 # ------------------------------------------------------------------------------
 # Trim bank
@@ -1116,21 +1129,24 @@ TANK_LINE = 2.0
 EXIT      = 1
 
 
-def draw_bank(cell, at):
+def draw_bank(cell, plan):
     layout = cell.layout()
-    row4 = at["row4"]
+    row4 = plan["row4"]
     unit_w, unit_l = MIM["unit"]
-    pitch_x, pitch_y = unit_w + UNIT_GAP[0], unit_l + UNIT_GAP[1]
+    switch_w, switch_nf = NFET["switch"]
+    switch = device(0, "VSS2", "GATE", "SW", switch_nf)
+    pitch_x = max(unit_w + UNIT_GAP[0],
+                  island_width(switch) + NARROW[1] + 0.5)
+    pitch_y = unit_l + UNIT_GAP[1]
     columns = len(BANK) + 2
-    tank_x = at["cs_trunk"][1] + 0.5
+    tank_x = plan["cs_trunk"][1] + 0.5
     ax = tank_x + TANK_LINE + 1.5
 
     # Top-down from the north edge: trim pins, lines, resistors, switches
     # and the array.
-    lines_y = at["height"] - 1.5 - 4 * LINE_PITCH
-    band_y = lines_y - 0.9 - res_height("rkeep")
+    lines_y = plan["height"] - 1.5 - 4 * LINE_PITCH
+    band_y = lines_y - 0.9 - max(res_height("rkeep"), res_height("rgate"))
     pad_y = band_y - 0.9 - PAD
-    switch_w, switch_nf = NFET["switch"]
     row_height = switch_w + 2 * (RING[1] + BUS)
     drain_bottom = pad_y - PAD_GAP - row_height
     ay = drain_bottom - 0.5 - TAB - 2 * pitch_y - unit_l
@@ -1243,7 +1259,8 @@ def draw_bank(cell, at):
         risers.append(("MID", keep_end))
     left = min(pad.center().x for pad in pads) - RES["rgate"][0] / 2
     res_implants(cell, left, band_y, origin(len(BANK), 1)[0] + 0.6 +
-                 res_width("rkeep"), band_y + res_height("rkeep"))
+                 res_width("rkeep"), band_y + max(res_height("rkeep"),
+                                                  res_height("rgate")))
 
     # lines
     for net, head in risers:
@@ -1260,7 +1277,7 @@ def draw_bank(cell, at):
         ends[net] = box(cell, "met3", min(xs) - 0.3, y, max(xs) + 0.3,
                         y + 0.5)
 
-    at.update(bank_east=origin(columns - 1, 0)[0] + unit_w, array_y=ay,
+    plan.update(bank_east=origin(columns - 1, 0)[0] + unit_w, array_y=ay,
               tank_descent=descent, tank_below=below - TANK_LINE,
               switch_ring=switch_ring, bank_lines=ends,
               corner=origin(columns - 1, 0), bank_origin=origin(0, 0),
@@ -1273,11 +1290,11 @@ def draw_bank(cell, at):
 EAST_STRAP = 2.0
 
 
-def draw_output(cell, at):
+def draw_output(cell, plan):
     """The output divider, its damping resistor and the fixed tank
     capacitor under the bank, and the bank's ground on the east edge."""
-    descent = at["tank_descent"]
-    east = at["bank_east"] + 0.5 + EAST_STRAP
+    descent = plan["tank_descent"]
+    east = plan["bank_east"] + 0.5 + EAST_STRAP
     c1_w, c1_l = MIM["c1"]
     c2_w, c2_l = MIM["c2"]
     ct_w, ct_l = MIM["ctank"]
@@ -1291,7 +1308,7 @@ def draw_output(cell, at):
     strip = strips["bottom"]
     box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
     c1_x = descent.right + STRIP_GAP + 0.1
-    c1_y = at["tank_below"] - 0.5 - c1_l
+    c1_y = plan["tank_below"] - 0.5 - c1_l
     tank, strips = mim_cap(cell, c1_x, c1_y, "c1", {"right": STRIP})
     strip = strips["right"]
     box(cell, "met4", strip.left, rfout.top - 1.0, strip.right, strip.top)
@@ -1328,24 +1345,25 @@ def draw_output(cell, at):
     # A strap on the east edge takes the dummy ring and the switch ring's
     # east end, and the switch ring's west end reaches the CS stage's
     # ground trunk on met3 under the TANK line.
-    corner_x, corner_y = at["corner"]
-    pitch_x, pitch_y = at["unit_pitch"]
+    corner_x, corner_y = plan["corner"]
+    pitch_x, pitch_y = plan["unit_pitch"]
     strap = box(cell, "met4", east - EAST_STRAP, rfout.top + 0.6, east,
-                at["switch_ring"].top)
+                plan["switch_ring"].top)
     unit_w, unit_l = MIM["unit"]
     for row in range(3):
         y = corner_y + row * pitch_y
         box(cell, "met4", corner_x + unit_w - 1.0, y + 1.0, strap.left,
             y + unit_l - 1.0)
-    ring = at["switch_ring"]
+    ring = plan["switch_ring"]
     middle = ring.center().y
-    box(cell, "met1", ring.right - 0.5, middle - 1.0, strap.right,
-        middle + 1.0)
+    via_stack(cell, ring.right, middle - 1.0, strap.left, middle + 1.0,
+              "met1", "met3")
     via_stack(cell, strap.left, middle - 1.0, strap.right, middle + 1.0)
-    trunk = at["cs_trunk"]
-    box(cell, "met1", trunk[0], middle - 1.0, ring.left + 0.5, middle + 1.0)
+    trunk = plan["cs_trunk"]
+    via_stack(cell, trunk[1], middle - 1.0, ring.left, middle + 1.0,
+              "met1", "met3")
     via_stack(cell, trunk[0], middle - 1.0, trunk[1], middle + 1.0)
-    at.update(east=east, rfout_pin=rfout_pin, vss2_strap=strap)
+    plan.update(east=east, rfout_pin=rfout_pin, vss2_strap=strap)
 
 # ------------------------------------------------------------------------------
 # Cascode gate of M2
@@ -1356,12 +1374,12 @@ PIN_GAP   = 0.5
 LINE_TALL = 1.0
 
 
-def draw_cg_cascode(cell, at):
+def draw_cg_cascode(cell, plan):
     """M2's gate filter above the input capacitors, with the west edge's
     second ground and SOURCE pieces beside it."""
-    cin_top = at["source_plate"].top + 0.1
+    cin_top = plan["source_plate"].top + 0.1
     cap_w, cap_l = MIM["ccasg_cg"]
-    row2 = at["row2"]
+    row2 = plan["row2"]
     level = row2["buses"]["INTERSTAGE"]
 
     # west edge
@@ -1375,15 +1393,16 @@ def draw_cg_cascode(cell, at):
                  ground.top + PIN_GAP + PIN)
     box(cell, "met4", arm[0], cin_top - 1.0, arm[1], source.top)
     cap_x = arm[1] + STRIP_GAP + 2.0
-    cap_y = cin_top + MIM_ENCLOSURE + CAPM_CLEAR
+    cap_y = filter_bottom()
     plate, _ = mim_cap(cell, cap_x, cap_y, "ccasg_cg", {})
     via_stack(cell, ground.left + 0.2, ground.bottom, ground.right - 0.2,
               ground.top, "met3", "met4")
     low = cap_y - MIM_ENCLOSURE
     box(cell, "met3", ground.left + 0.2, low, cap_x, ground.top)
-    strip = at["bypass_strips"]["left"]
-    box(cell, "met3", cap_x + cap_w, low, strip.left + 1.0,
-        at["row1"]["buses"]["SOURCE"].bottom - 0.6)
+    strip = plan["bypass_strips"]["left"]
+    ceiling = plan["row1"]["buses"]["SOURCE"].bottom - 0.6
+    box(cell, "met3", cap_x + cap_w, low, strip.left + 1.0, ceiling)
+    box(cell, "met3", strip.left, strip.top - 1.0, strip.left + 1.0, ceiling)
 
     # gate line
     # CASG_CG leaves M2's west gate column on met3 through the INTERSTAGE
@@ -1395,8 +1414,8 @@ def draw_cg_cascode(cell, at):
     box(cell, "met3", rise, line[0], column.right, line[1])
     box(cell, "met3", column.left, column.top, column.right, line[1])
     via_stack(cell, rise, line[0], rise + LINE_TALL, line[1], "met3", "met4")
-    box(cell, "met4", plate.right - 1.0, plate.top - 1.0, rise + LINE_TALL,
-        line[1])
+    box(cell, "met4", plate.right - 1.0, min(plate.top - 1.0, line[0]),
+        rise + LINE_TALL, line[1])
 
     # filter resistor
     res_x = rise + LINE_TALL + RES_SPACE
@@ -1407,7 +1426,7 @@ def draw_cg_cascode(cell, at):
     stack = head_stack(cell, casg, "met3")
     box(cell, "met3", stack.left, stack.bottom, stack.right, line[1])
     en_head = head_stack(cell, en, "met2")
-    at.update(vss1_west=ground, source_pin=source, en_head=en_head,
+    plan.update(vss1_west=ground, source_pin=source, en_head=en_head,
               pins_x=en_head.right + RES_SPACE)
 
 
@@ -1415,32 +1434,32 @@ def draw_cg_cascode(cell, at):
 # Edges
 # ------------------------------------------------------------------------------
 
-def draw_edges(cell, at):
+def draw_edges(cell, plan):
     """Ground buses, the north lines, the pins and their labels, and the CS
     stage's own substrate region."""
-    height, east = at["height"], at["east"]
-    track = at["track"]
-    interstage = at["row2"]["buses"]["INTERSTAGE"]
+    height, east = plan["height"], plan["east"]
+    track = plan["track"]
+    interstage = plan["row2"]["buses"]["INTERSTAGE"]
 
     # tracks
-    for net, (low, high) in at["track_spans"].items():
+    for net, (low, high) in plan["track_spans"].items():
         box(cell, "met4", track[net], low, track[net] + TRACK, high)
 
     # ground buses
-    vss1 = box(cell, "met4", 0, 0, at["bias_east"], VSS_BUS)
-    vss2 = box(cell, "met4", at["cs_west"], 0, east, VSS_BUS)
+    vss1 = box(cell, "met4", 0, 0, plan["bias_east"], VSS_BUS)
+    vss2 = box(cell, "met4", plan["cs_west"], 0, east, VSS_BUS)
 
     # north lines
     # IREF and EN run from their pins over the CG rows to the bias column's
     # tracks; MID runs from its track over the CS rows to the bank.
-    lines = north_lines(at)
+    lines = north_lines(plan)
     pins = {}
-    x = at["pins_x"]
+    x = plan["pins_x"]
     for net, y in lines.items():
         pins[net] = box(cell, "met4", x, y, x + PIN, height)
         via_stack(cell, x, y, x + PIN, y + LINE, "met3", "met4")
         x += PIN + PIN_GAP
-    en = at["en_head"]
+    en = plan["en_head"]
     box(cell, "met3", pins["IREF"].left, lines["IREF"], track["IREF"] + TRACK,
         lines["IREF"] + LINE)
     box(cell, "met3", en.left, lines["EN"], track["EN"] + TRACK,
@@ -1449,9 +1468,9 @@ def draw_edges(cell, at):
     cuts(cell, "via2", en.left + 0.085, lines["EN"] + 0.1, en.right - 0.085,
          lines["EN"] + LINE - 0.1)
     # MID comes down west of the bank's other lines onto its own.
-    mid = at["bank_lines"]["MID"]
+    mid = plan["bank_lines"]["MID"]
     y = lines["IREF"]
-    x = min(line.left for line in at["bank_lines"].values()) - 1.0
+    x = min(line.left for line in plan["bank_lines"].values()) - 1.0
     box(cell, "met3", track["MID"], y, x + LINE, y + LINE)
     box(cell, "met3", x, mid.bottom, x + LINE, y + LINE)
     box(cell, "met3", x, mid.bottom, mid.right, mid.top)
@@ -1460,45 +1479,51 @@ def draw_edges(cell, at):
     # RF, coil and supply pins are met4 tabs on the edges in the package's
     # bond order; the trim pins rise from their lines.
     for net in ("INTERSTAGE", "TANK"):
-        bus = at["row2" if net == "INTERSTAGE" else "row4"]["buses"][net]
+        bus = plan["row2" if net == "INTERSTAGE" else "row4"]["buses"][net]
         x = bus.right - 2.5 - PIN
         via_stack(cell, x, bus.bottom, x + PIN, bus.top, "met3", "met4")
         pins[net] = box(cell, "met4", x, bus.bottom, x + PIN, height)
     # Each trim line reaches out on met3 under its own pin, the three pins
     # side by side over the middle of the bank.
     trims = ("TRIM0", "TRIM1", "TRIM2")
-    middle = at["bank_lines"]["MID"].center().x
+    middle = plan["bank_lines"]["MID"].center().x
     for k, net in enumerate(trims):
-        line = at["bank_lines"][net]
+        line = plan["bank_lines"][net]
         x = middle + (k - (len(trims) - 1) / 2) * (PIN + PIN_GAP) - PIN / 2
         box(cell, "met3", min(x, line.left), line.bottom,
             max(x + PIN, line.right), line.top)
         via_stack(cell, x, line.bottom, x + PIN, line.top, "met3", "met4")
         pins[net] = box(cell, "met4", x, line.bottom, x + PIN, height)
-    pins.update(RFIN=at["rfin"], SOURCE=at["source_pin"],
-                VDD=at["vdd_trunk"], RFOUT=at["rfout_pin"], VSS1=vss1,
-                VSS2=vss2)
+    # The VDD trunk and the ground buses are labelled on tabs at their ends
+    # on the edge.
+    vdd = plan["vdd_trunk"]
+    pins.update(RFIN=plan["rfin"], SOURCE=plan["source_pin"],
+                RFOUT=plan["rfout_pin"],
+                VDD=box(cell, "met4", vdd.left, height - PIN, vdd.right,
+                        height),
+                VSS1=box(cell, "met4", 0, 0, RF_STRIP, VSS_BUS),
+                VSS2=box(cell, "met4", east - EAST_STRAP, 0, east, VSS_BUS))
     for net, shape in pins.items():
         label(cell, "met4", shape, net)
 
     # substrate region
     # The CS stage, the bank and the output tap their own substrate under
     # 81/53, so that Magic keeps VSS2 apart from VSS1.
-    box(cell, "subcut", at["bias_east"] + (at["cs_west"] - at["bias_east"]) / 2,
+    box(cell, "subcut", plan["bias_east"] + (plan["cs_west"] - plan["bias_east"]) / 2,
         0, east, height)
 
 def draw_core(layout):
     cell = layout.create_cell("taigate_core")
-    at = {}
-    draw_rows(cell, at)
-    draw_input(cell, at)
-    draw_bias(cell, at)
-    draw_cs_passives(cell, at)
-    draw_supply(cell, at)
-    draw_bank(cell, at)
-    draw_output(cell, at)
-    draw_cg_cascode(cell, at)
-    draw_edges(cell, at)
+    plan = {}
+    draw_rows(cell, plan)
+    draw_input(cell, plan)
+    draw_bias(cell, plan)
+    draw_cs_passives(cell, plan)
+    draw_supply(cell, plan)
+    draw_bank(cell, plan)
+    draw_output(cell, plan)
+    draw_cg_cascode(cell, plan)
+    draw_edges(cell, plan)
     return cell
 
 
