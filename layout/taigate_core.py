@@ -1025,7 +1025,8 @@ def draw_cs_passives(cell, plan):
     cc_x = west + cc_offset()
     cc_y = bar.bottom - CAPM_CLEAR - cc_l
     plate, _ = mim_cap(cell, cc_x, cc_y, "cc", {})
-    box(cell, "met4", west_trunk.left, 0, west_trunk.right, bar.top)
+    box(cell, "met4", west_trunk.left - COLUMN_GAP + 0.5, 0, west_trunk.right,
+        bar.top)
     stack_box(cell, m3_column, "met1", "met3")
     jog = cc_y + cc_l + CAPM_CLEAR
     box(cell, "met3", m3_column.left, jog, m3_column.right, m3_column.bottom)
@@ -1037,7 +1038,7 @@ def draw_cs_passives(cell, plan):
     turn = plate.top - 1.0 - 2 * INTER
     box(cell, "met4", inter, turn, inter + INTER, plan["row2"]["buses"][
         "INTERSTAGE"].top)
-    under = (west_trunk.left - 0.5 - INTER, west_trunk.right + 0.5 + LINE)
+    under = (west_trunk.left - COLUMN_GAP - INTER, west_trunk.right + 0.5 + LINE)
     box(cell, "met4", inter, turn, under[0] + INTER, turn + 2 * INTER)
     via_stack(cell, under[0], turn, under[0] + INTER, turn + 2 * INTER,
               "met3", "met4")
@@ -1354,6 +1355,19 @@ def draw_output(cell, plan):
         y = corner_y + row * pitch_y
         box(cell, "met4", corner_x + unit_w - 1.0, y + 1.0, strap.left,
             y + unit_l - 1.0)
+    # The strap also drops to the ground bus west of Rout, under the RFOUT
+    # line on met3, so that both VSS2 pieces of the east edge meet there.
+    link = (r_x - 0.5 - TRUNK, r_x - 0.5)
+    box(cell, "met4", link[0], strap.bottom, strap.right,
+        strap.bottom + TRUNK)
+    over = rfout.top + 0.5
+    below = rfout.top - 1.5
+    box(cell, "met4", link[0], over, link[1], strap.bottom + TRUNK)
+    via_stack(cell, link[0], over, link[1], over + 1.0, "met3", "met4")
+    box(cell, "met3", link[0], below - 1.0, link[1], over + 1.0)
+    via_stack(cell, link[0], below - 1.0, link[1], below, "met3", "met4")
+    box(cell, "met4", link[0], 0, link[1], below)
+
     ring = plan["switch_ring"]
     middle = ring.center().y
     via_stack(cell, ring.right, middle - 1.0, strap.left, middle + 1.0,
