@@ -12,7 +12,7 @@ Taigate amplifies the 2.40 to 2.48 GHz band of a short-range radio receiver. Its
 
 The tank is where process shows. Large MIM plates move by about 12% between capacitor corners and small ones by about 16%, so the untrimmed peak would move by about 150 MHz either way against a 40 MHz limit. A 3-bit bank of switched MIM units across the tank (TRIM2 to TRIM0) brings the peak back. The typical die uses code 3, the slow dice code 1 and the fast die code 6, and the best code leaves the peak within 29 MHz of 2.44 GHz at every corner. A die is trimmed once, at 1.8 V and 27 C, from a single measurement at code 3 (section 7).
 
-Every nfet is a 1.8 V nfet_01v8, and the supply may reach 1.98 V. Both cascode gates sit at VDD and the drains of the off trim switches are held at half the supply, so that up to the maximum input level no device sees more than 1.98 V across any pair of terminals. A mirror bias tree with poly isolation resistors sets both stages from one 50 uA reference current. The core (both stages, the bias tree and the trim bank) is drawn in 143.7 x 129.7 um, and the coils are lumped models with Q = 10 outside it.
+Every nfet is a 1.8 V nfet_01v8, and the supply may reach 1.98 V. Both cascode gates sit at VDD and the drains of the off trim switches are held at half the supply, so that up to the maximum input level no device sees more than 1.98 V across any pair of terminals. A mirror bias tree with poly isolation resistors sets both stages from one 50 uA reference current. The core (both stages, the bias tree and the trim bank) is drawn in 195.19 x 116.55 um, and the coils are lumped models with Q = 10 outside it.
 
 2. Changes from the K-band reference design
 -------------------------------------------
@@ -461,7 +461,23 @@ The model card takes these parameters as printed by the model testbench, and the
 9. Layout
 ---------
 
-The core is drawn by one klayout.db script, ``layout/taigate_core.py``, in 143.7 x 129.7 um (0.0186 mm2), most of it MIM. The input capacitors and the CG gate bypass are on the left, M1, the bias replica and M3 share one row in the middle with dummies and with M2 and M4 above them, and the trim bank's seven units form one array with dummy units at the top right. Every pin is labelled on metal in the top cell. ``signoff/taigate_core.toml`` runs DRC in KLayout and Magic, LVS in netgen, extraction and LEF on it, and ends SIGNOFF PASS.
+The core is drawn by one klayout.db script, ``layout/taigate_core.py``, in 195.19 x 116.55 um (0.0227 mm2), most of it MIM. Its stages stand side by side: the input capacitors at the west edge with M2's gate filter above them, M1 and M2 over the CG gate bypass and the supply decoupling, the bias tree in a narrow column, the CS stage over its coupling and cascode-gate capacitors, and the trim bank with the output divider at the east edge. The replica is one finger in M1's own diffusion with two dummies on each side, and M1's gate straps reach the bypass from both ends on met4. The CS stage, the bank and the output stand in their own substrate region (layer 81/53) with their own tap rings on VSS2, so VSS1 and VSS2 stay separate nets in the extraction. Every ring reaches its ground at both ends on upper metal, and design note 22 gives the resistance of the gate and ring paths.
+
+The pins lie on the block's edges in the package's bond order, as listed below. Each is labelled on met4 in the top cell. VSS1 and VSS2 are each labelled on one edge piece, and a second piece of the same net, which takes the second bond wire, joins it on metal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Pins, in order
+   * - West, south to north
+     - VSS1, RFIN, VSS1 (second piece), SOURCE
+   * - North, west to east
+     - IREF, EN, INTERSTAGE, VDD, TANK, TRIM0, TRIM1, TRIM2
+   * - East, north to south
+     - VSS2 (second piece), RFOUT, VSS2
+
+``make layout`` also writes a LEF abstract of the core with Magic, whose pins carry all the metal of their nets. ``signoff/taigate_core.toml`` runs DRC in KLayout and Magic, LVS in netgen, extraction and the LEF check on the drawn core.
 
 .. image:: figures/taigate_core_layout.png
 
@@ -504,6 +520,9 @@ The views below are built from the sources by the Makefile. None is committed.
    * - Layout
      - ``make layout``
      - build/layout/taigate_core.gds
+   * - LEF abstract of the layout
+     - ``make layout``
+     - build/layout/taigate_core.lef
    * - Model
      - ``make model``
      - build/model/taigate_lna.osdi

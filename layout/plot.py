@@ -115,8 +115,8 @@ def main():
     axes.set_ylim(box.bottom - margin, box.top + margin)
     axes.set_aspect("equal")
     axes.axis("off")
-    axes.set_title(f"{cell.name} as drawn, {box.width():.1f} x "
-                   f"{box.height():.1f} um")
+    axes.set_title(f"{cell.name} as drawn, {box.width():.2f} x "
+                   f"{box.height():.2f} um")
 
     # pin names
     # Each name stands outside the edge nearest its label, upright on the
