@@ -98,7 +98,8 @@ def main():
     layout = db.Layout()
     layout.read(str(source))
     if len(layout.top_cells()) != 1:
-        print(f"plot: {source} must hold exactly one top cell", file=sys.stderr)
+        print(f"plot: {source} must hold exactly one top cell",
+              file=sys.stderr)
         return 1
     cell = layout.top_cells()[0]
     box = cell.dbbox()
@@ -107,8 +108,8 @@ def main():
     # layout
     # The figure leaves a margin round the block for the pin names.
     margin = 0.12 * box.width()
-    figure, axes = plt.subplots(figsize=(
-        WIDTH, WIDTH * (box.height() + 2 * margin) / (box.width() + 2 * margin)))
+    aspect = (box.height() + 2 * margin) / (box.width() + 2 * margin)
+    figure, axes = plt.subplots(figsize=(WIDTH, WIDTH * aspect))
     axes.imshow(image, extent=(box.left, box.right, box.bottom, box.top),
                 interpolation="antialiased")
     axes.set_xlim(box.left - margin, box.right + margin)

@@ -56,7 +56,7 @@ RES = {
     "rkeep":    (0.35, 100,  5),
 }
 
-# parallel copies; cin and cbcg are drawn as pairs
+# parallel copies, besides cin and cbcg, which are drawn as pairs
 COUNT = {"rdec": 2, "rdeg": 5}
 
 # trim bank units from the left, by bit
@@ -223,7 +223,8 @@ def stripe(cell, x, y_bottom, y_top, vias):
     box(cell, "li", centre, y_bottom + STRIPE_END, centre + CONTACT,
         y_top - STRIPE_END)
     box(cell, "met1", x, y_bottom + STRIPE_END, x + STRIPE, y_top - STRIPE_END)
-    for y in positions(y_bottom + LICON_END, y_top - LICON_END, *CUTS["licon"]):
+    for y in positions(y_bottom + LICON_END, y_top - LICON_END,
+                       *CUTS["licon"]):
         box(cell, "licon", centre, y, centre + CONTACT, y + CONTACT)
     for y in positions(y_bottom + MCON_END, y_top - MCON_END, *CUTS["mcon"]):
         box(cell, "mcon", centre, y, centre + CONTACT, y + CONTACT)
@@ -304,7 +305,8 @@ def island(cell, y, w, spec, down, row_top):
     strapped = [k for k in range(len(gates)) if not tied[k]]
     for k, gate_x in enumerate(gx):
         if tied[k]:
-            box(cell, "poly", gate_x, y - STRAP[1], gate_x + GATE, top + ENDCAP)
+            box(cell, "poly", gate_x, y - STRAP[1], gate_x + GATE,
+                top + ENDCAP)
         else:
             box(cell, "poly", gate_x, y - STRAP[0], gate_x + GATE,
                 top + STRAP[0])
@@ -326,8 +328,9 @@ def island(cell, y, w, spec, down, row_top):
             columns[side] = box(cell, "met1", *(
                 (x - b, metal_bottom, x - a, metal_top) if side == "west"
                 else (right + a, metal_bottom, right + b, metal_top)))
-        reach = (columns["west"].left if "west" in columns else cut_left - 0.06,
-                 columns["east"].right if "east" in columns else cut_right + 0.06)
+        west = columns["west"].left if "west" in columns else cut_left - 0.06
+        east = columns["east"].right if "east" in columns \
+            else cut_right + 0.06
         for side in (-1, 1):
             strap = band(y, top, side, STRAP)
             cut = band(y, top, side, STRAP_CUT)
@@ -340,7 +343,7 @@ def island(cell, y, w, spec, down, row_top):
             low, high = band(y, top, side, STRAP_LI)
             box(cell, "li", cut_left, low, cut_right, high)
             low, high = band(y, top, side, STRAP_MET1)
-            box(cell, "met1", reach[0], low, reach[1], high)
+            box(cell, "met1", west, low, east, high)
         low, high = band(y, top, 1, STRAP_NPC)
         box(cell, "npc", cut_left - 0.10, low, cut_right + 0.10, high)
 
@@ -593,18 +596,18 @@ def head_stack(cell, head, top):
 # west edge, the CG rows over their gate bypass, the bias tree, the CS rows
 # and the trim bank with the output at the east edge. Pins sit on the edges
 # in the package's bond order.
-VSS_BUS    = 4.0
-EDGE_GAP   = 1.5
-RF_STRIP   = 3.0
-BUNDLE     = 3.0
-COLUMN_GAP = 1.5
-MIM_GAP    = 1.6
-FEED       = 1.2
-BYPASS     = 1.5
-TRUNK      = 3.0
-LINE       = 0.6
-LINE_PITCH = 1.0
-GROUND_LINE = 2.0
+VSS_BUS         = 4.0
+EDGE_GAP        = 1.5
+RF_STRIP        = 3.0
+BUNDLE          = 3.0
+COLUMN_GAP      = 1.5
+MIM_GAP         = 1.6
+FEED            = 1.2
+BYPASS          = 1.5
+TRUNK           = 3.0
+LINE            = 0.6
+LINE_PITCH      = 1.0
+GROUND_LINE     = 2.0
 REPLICA_DUMMIES = 2
 
 
@@ -678,9 +681,8 @@ def draw_rows(cell, plan):
     # CS rows
     # --------------------------------------------------------------------------
 
-    # M4's gate column drops through M3's row, where M3 has none.
-    # The coupling capacitor under the rows must clear M4's gate drop, so a
-    # wider capacitor moves the rows east.
+    # M4's gate column drops through M3's row, where M3 has none, and past
+    # the coupling capacitor, so a wider capacitor moves the rows east.
     cs_west = east + COLUMN_GAP + bias_width() + COLUMN_GAP
     y4 = y2 + w2 - w4
     y3 = y4 - 2 * RING[1] - BUS - w3
@@ -697,9 +699,9 @@ def draw_rows(cell, plan):
         box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
 
     plan.update(row1=row1, row2=row2, row3=row3, row4=row4, height=height,
-              cg_west=west, cg_east=east, bypass_x=bypass_x,
-              bypass_y=bypass_y, cdec_y=cdec_y, cs_west=cs_west,
-              cs_east=row3["ring"].right)
+                cg_west=west, cg_east=east, bypass_x=bypass_x,
+                bypass_y=bypass_y, cdec_y=cdec_y, cs_west=cs_west,
+                cs_east=row3["ring"].right)
 
 
 def draw_input(cell, plan):
@@ -753,9 +755,7 @@ def draw_input(cell, plan):
     box(cell, "met4", left.left, 0, left.left + TRUNK, left.bottom)
 
     plan.update(source_plate=source_plate, rfin=cin_strips["left"],
-              bias_plate=bias_plate, bypass_strips=strips)
-
-
+                bypass_strips=strips)
 
 
 # ------------------------------------------------------------------------------
@@ -886,8 +886,8 @@ def draw_bias(cell, plan):
     # Enable, clamp and MID follower
     # --------------------------------------------------------------------------
 
-    # Each net above the row has a met3 level, reached by met2 risers from
-    # the drains and gate columns; MID's level lies below the row.
+    # Each net above the row has a met3 level, which met2 risers from the
+    # drains and gate columns reach. MID's level lies below the row.
     levels = {net: rsh_y - RES_BAND - (k + 1) * LINE_PITCH
               for k, net in enumerate(reversed(ABOVE))}
     w_row = max(NFET[name][0] for name in ("enable", "clamp", "mid"))
@@ -933,6 +933,7 @@ def draw_bias(cell, plan):
     via_stack(cell, mid.center().x - LINE / 2, mid_level,
               mid.center().x + LINE / 2, mid_level + LINE, "met2", "met3")
     join("MID", mid_level, mid.center().x + LINE / 2)
+
     # Ground joins the bypass capacitors' bottom plate on met3.
     ground = row["sides"][0]
     strip = plan["bypass_strips"]["right"]
@@ -974,10 +975,9 @@ def draw_bias(cell, plan):
     join("EN", lines["EN"])
     join("MID", lines["IREF"])
     vdd = box(cell, "met4", west, ren_y, west + VDD_TRUNK, plan["height"])
-    plan.update(vdd_trunk=vdd, track=track, inter=inter, bias_cs=bias_cs,
-              track_spans=spans,
-              bias_east=west + bias_width(), bias_west=west,
-              bias_floor=ren_y, join=join)
+    plan.update(vdd_trunk=vdd, track=track, track_spans=spans, join=join,
+                inter=inter, bias_cs=bias_cs, bias_west=west,
+                bias_east=west + bias_width())
 
 # ------------------------------------------------------------------------------
 # CS stage passives and supply decoupling
@@ -997,7 +997,7 @@ def draw_cs_passives(cell, plan):
     m4_column = row4["islands"][0]["columns"]["east"]
 
     # degeneration
-    # Five units hang from the DEGEN bus, their lower heads on one VSS2 bar
+    # The units hang from the DEGEN bus, their lower heads on one VSS2 bar
     # that both ring ends reach.
     rdeg_w = RES["rdeg"][0]
     count = COUNT["rdeg"]
@@ -1038,7 +1038,8 @@ def draw_cs_passives(cell, plan):
     turn = plate.top - 1.0 - 2 * INTER
     box(cell, "met4", inter, turn, inter + INTER, plan["row2"]["buses"][
         "INTERSTAGE"].top)
-    under = (west_trunk.left - COLUMN_GAP - INTER, west_trunk.right + 0.5 + LINE)
+    under = (west_trunk.left - COLUMN_GAP - INTER,
+             west_trunk.right + 0.5 + LINE)
     box(cell, "met4", inter, turn, under[0] + INTER, turn + 2 * INTER)
     via_stack(cell, under[0], turn, under[0] + INTER, turn + 2 * INTER,
               "met3", "met4")
@@ -1073,12 +1074,12 @@ def draw_cs_passives(cell, plan):
     box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
 
     # ground
-    # The east ring end steps out beside the capacitors and runs on down to
+    # The east ring end widens into a trunk beside the capacitors down to
     # the ground bus.
     side = row3["sides"][1]
     trunk = side.left
     box(cell, "met4", trunk, 0, east + 1.5, bar.top)
-    plan.update(cs_trunk=(trunk, east + 1.5), cs_floor=res_y)
+    plan.update(cs_trunk=(trunk, east + 1.5))
 
 
 def draw_supply(cell, plan):
@@ -1093,8 +1094,8 @@ def draw_supply(cell, plan):
     box(cell, "met4", vdd.left, y + cdec_l / 2 - 2.0, vdd.right, vdd.bottom)
 
     # damping resistors
-    # DECAY runs east from the strip onto both lower heads; the upper heads
-    # share a met2 bar that drops to the ground bus east of them.
+    # DECAY runs east from the strip onto both lower heads, and the upper
+    # heads share a met2 bar that drops to the ground bus east of them.
     rdec_w = RES["rdec"][0]
     x0 = plan["bias_west"]
     y0 = strips["bottom"].top + 0.5
@@ -1113,7 +1114,7 @@ def draw_supply(cell, plan):
     via_stack(cell, drop, 0.5, drop + LINE, VSS_BUS - 0.5, "met2", "met4")
     res_implants(cell, x0, y0, x0 + COUNT["rdec"] * (rdec_w + RES_SPACE) -
                  RES_SPACE, y0 + res_height("rdec"))
-    plan.update(vdd=vdd)
+
 
 # ------------------------------------------------------------------------------
 # Trim bank
@@ -1278,11 +1279,10 @@ def draw_bank(cell, plan):
         ends[net] = box(cell, "met3", min(xs) - 0.3, y, max(xs) + 0.3,
                         y + 0.5)
 
-    plan.update(bank_east=origin(columns - 1, 0)[0] + unit_w, array_y=ay,
-              tank_descent=descent, tank_below=below - TANK_LINE,
-              switch_ring=switch_ring, bank_lines=ends,
-              corner=origin(columns - 1, 0), bank_origin=origin(0, 0),
-              unit_pitch=(pitch_x, pitch_y))
+    plan.update(bank_east=origin(columns - 1, 0)[0] + unit_w,
+                tank_descent=descent, tank_below=below - TANK_LINE,
+                switch_ring=switch_ring, bank_lines=ends,
+                corner=origin(columns - 1, 0), unit_pitch=(pitch_x, pitch_y))
 
 # ------------------------------------------------------------------------------
 # Output
@@ -1336,7 +1336,8 @@ def draw_output(cell, plan):
     r_x = c2_x - MIM_ENCLOSURE - CAPM_CLEAR - RES["rout"][0]
     r_y = c2_y + c2_l - res_height("rout")
     low, high = resistor(cell, r_x, r_y, "rout")
-    res_implants(cell, r_x, r_y, r_x + RES["rout"][0], r_y + res_height("rout"))
+    res_implants(cell, r_x, r_y, r_x + RES["rout"][0],
+                 r_y + res_height("rout"))
     stack = head_stack(cell, high, "met4")
     box(cell, "met4", stack.left, stack.bottom, rfout.left + 1.0, stack.top)
     stack = head_stack(cell, low, "met4")
@@ -1377,7 +1378,7 @@ def draw_output(cell, plan):
     via_stack(cell, trunk[1], middle - 1.0, ring.left, middle + 1.0,
               "met1", "met3")
     via_stack(cell, trunk[0], middle - 1.0, trunk[1], middle + 1.0)
-    plan.update(east=east, rfout_pin=rfout_pin, vss2_strap=strap)
+    plan.update(east=east, rfout_pin=rfout_pin)
 
 # ------------------------------------------------------------------------------
 # Cascode gate of M2
@@ -1398,7 +1399,7 @@ def draw_cg_cascode(cell, plan):
 
     # west edge
     # The second VSS1 piece joins the filter capacitor's bottom plate on
-    # met3, which runs on east into the bypass capacitors' plate; the
+    # met3, which runs on east into the bypass capacitors' plate. The
     # SOURCE arm rises over it from the input capacitors.
     ground = box(cell, "met4", 0, cin_top + CAPM_CLEAR, RF_STRIP,
                  cin_top + CAPM_CLEAR + PIN)
@@ -1440,8 +1441,8 @@ def draw_cg_cascode(cell, plan):
     stack = head_stack(cell, casg, "met3")
     box(cell, "met3", stack.left, stack.bottom, stack.right, line[1])
     en_head = head_stack(cell, en, "met2")
-    plan.update(vss1_west=ground, source_pin=source, en_head=en_head,
-              pins_x=en_head.right + RES_SPACE)
+    plan.update(source_pin=source, en_head=en_head,
+                pins_x=en_head.right + RES_SPACE)
 
 
 # ------------------------------------------------------------------------------
@@ -1465,7 +1466,7 @@ def draw_edges(cell, plan):
 
     # north lines
     # IREF and EN run from their pins over the CG rows to the bias column's
-    # tracks; MID runs from its track over the CS rows to the bank.
+    # tracks, and MID runs from its track over the CS rows to the bank.
     lines = north_lines(plan)
     pins = {}
     x = plan["pins_x"]
@@ -1481,6 +1482,7 @@ def draw_edges(cell, plan):
     box(cell, "met2", en.left, en.bottom, en.right, lines["EN"] + LINE)
     cuts(cell, "via2", en.left + 0.085, lines["EN"] + 0.1, en.right - 0.085,
          lines["EN"] + LINE - 0.1)
+
     # MID comes down west of the bank's other lines onto its own.
     mid = plan["bank_lines"]["MID"]
     y = lines["IREF"]
@@ -1491,12 +1493,13 @@ def draw_edges(cell, plan):
 
     # pins
     # RF, coil and supply pins are met4 tabs on the edges in the package's
-    # bond order; the trim pins rise from their lines.
+    # bond order, and the trim pins rise from their lines.
     for net in ("INTERSTAGE", "TANK"):
         bus = plan["row2" if net == "INTERSTAGE" else "row4"]["buses"][net]
         x = bus.right - 2.5 - PIN
         via_stack(cell, x, bus.bottom, x + PIN, bus.top, "met3", "met4")
         pins[net] = box(cell, "met4", x, bus.bottom, x + PIN, height)
+
     # Each trim line reaches out on met3 under its own pin, the three pins
     # side by side over the middle of the bank.
     trims = ("TRIM0", "TRIM1", "TRIM2")
@@ -1508,6 +1511,7 @@ def draw_edges(cell, plan):
             max(x + PIN, line.right), line.top)
         via_stack(cell, x, line.bottom, x + PIN, line.top, "met3", "met4")
         pins[net] = box(cell, "met4", x, line.bottom, x + PIN, height)
+
     # The VDD trunk and the ground buses are labelled on tabs at their ends
     # on the edge.
     vdd = plan["vdd_trunk"]
@@ -1523,8 +1527,9 @@ def draw_edges(cell, plan):
     # substrate region
     # The CS stage, the bank and the output tap their own substrate under
     # 81/53, so that Magic keeps VSS2 apart from VSS1.
-    box(cell, "subcut", plan["bias_east"] + (plan["cs_west"] - plan["bias_east"]) / 2,
-        0, east, height)
+    boundary = (plan["bias_east"] + plan["cs_west"]) / 2
+    box(cell, "subcut", boundary, 0, east, height)
+
 
 def draw_core(layout):
     cell = layout.create_cell("taigate_core")
