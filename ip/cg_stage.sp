@@ -19,13 +19,14 @@ xcin3  SOURCE RFIN sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 * resistance. More fingers would lower the noise figure at slow_hot but
 * take the input resistance under 26 ohm at fast_cold.
 xm1    CASC BIAS_CG SOURCE VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=115 nf=46
-+      ad=24.15 as=16.675 pd=19.32 ps=128.34
++      ad=33.35 as=17.4 pd=256.68 ps=133.92
 
 * cascode
-* Drawn finger by finger on M1's own diffusion, with no contact on the
-* node between the two gates, so the cascode node carries no wiring and
-* little junction. At 70 fF more, M2's noise would cost 0.15 dB at
-* slow_hot. The interstage swing divides between M2 and M1.
+* Drawn finger by finger on M1's own diffusion, so the cascode node is
+* one contacted stripe between the two gates of each finger, strapped
+* along the row, and carries almost no wiring. Its junction is given to
+* M1 alone. At 70 fF more, M2's noise would cost 0.15 dB at slow_hot.
+* The interstage swing divides between M2 and M1.
 xm2    INTERSTAGE CASG CASC VSS1 sky130_fd_pr__nfet_01v8 l=0.15 w=115 nf=46
 +      ad=16.675 as=0 pd=128.34 ps=0
 
@@ -47,8 +48,8 @@ xcbcg2 BIAS_CG VSS1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 1.8 pF with about 24 ohm in series. Undamped, the VDD bond wire and
 * this capacitor would ring near 3.7 GHz, inside the stability sweep.
 xcdec  VDD DECAY sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrdec1 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrdec2 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrdec1 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.52
+xrdec2 DECAY VSS1 VSS1 sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * interstage damping
 * About 500 ohm. The pad and the wire put about 230 fF on INTERSTAGE, so
