@@ -9,13 +9,14 @@
 // the package with the coils outside, as the transistors are. Node
 // voltages are increments. Each element returns to the pin that the core
 // returns it to: the CG stage to VSS1, the CS stage, tank and output to
-// VSS2, and R1 to VDD. Each of the four devices is a cubic in its
-// gate-source and drain-source voltages.
+// VSS2, and R1 to VDD. Each of the four devices has its gate as a node of
+// its own and is a cubic in its gate-source and drain-source voltages,
+// with its body as a second gate.
 
 module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     inout rfin, source, interstage, tank, rfout, vdd, vss1, vss2;
     electrical rfin, source, interstage, tank, rfout, vdd, vss1, vss2;
-    electrical cg_cascode, cs_gate, cs_degen, cs_cascode;
+    electrical cg_gate, cg_cascode, cg_casg, cs_gate, cs_degen, cs_cascode, cs_casg;
 
     // ========================================================================
     // Parameters
@@ -27,7 +28,26 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     parameter real    g_source       = 0;
     parameter real    c_source       = 0;
 
-    // common-gate device M1
+    // gate nodes
+    parameter real    g_cg_gate      = 0;
+    parameter real    c_cg_gate      = 3.6p;
+    parameter real    g_cg_casg      = 0;
+    parameter real    c_cg_casg      = 0.8p;
+    parameter real    g_cs_gate      = 30u;
+    parameter real    c_cs_gate      = 0;
+    parameter real    g_cs_casg      = 0;
+    parameter real    c_cs_casg      = 0.8p;
+
+    // inner nodes
+    parameter real    c_cg_casc      = 0;
+    parameter real    g_interstage   = 1.5m;
+    parameter real    c_interstage   = 0;
+    parameter real    c_couple       = 1p    from [0:inf);
+    parameter real    g_degen        = 8m    from (0:inf);
+    parameter real    c_cs_degen     = 0;
+    parameter real    c_cs_casc      = 0;
+
+    // M1
     parameter real    gm_cg          = 30m   from [0:inf);
     parameter real    gds_cg         = 0     from [0:inf);
     parameter real    gm2_cg         = 0;
@@ -39,8 +59,11 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     parameter real    gds3_cg        = 0;
     parameter real    cds_cg         = 0;
     parameter real    cm_cg          = 0;
+    parameter real    c_gs_cg        = 0;
+    parameter real    c_gd_cg        = 0;
+    parameter real    eta_cg         = 0     from [0:inf);
 
-    // its cascode M2
+    // M2
     parameter real    gm_cg_casc     = 30m   from [0:inf);
     parameter real    gds_cg_casc    = 0     from [0:inf);
     parameter real    gm2_cg_casc    = 0;
@@ -52,22 +75,11 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     parameter real    gds3_cg_casc   = 0;
     parameter real    cds_cg_casc    = 0;
     parameter real    cm_cg_casc     = 0;
-    parameter real    c_cg_casc      = 0;
+    parameter real    c_gs_cg_casc   = 0;
+    parameter real    c_gd_cg_casc   = 0;
+    parameter real    eta_cg_casc    = 0     from [0:inf);
 
-    // interstage
-    parameter real    g_interstage   = 1.5m;
-    parameter real    c_interstage   = 0;
-
-    // common-source gate and degeneration
-    parameter real    c_couple       = 1p    from [0:inf);
-    parameter real    c_gate         = 0;
-    parameter real    g_gate         = 30u   from (0:inf);
-    parameter real    c_gs_cs        = 0;
-    parameter real    c_gd_cs        = 0;
-    parameter real    g_degen        = 8m    from (0:inf);
-    parameter real    c_degen        = 0;
-
-    // common-source device M3
+    // M3
     parameter real    gm_cs          = 30m   from [0:inf);
     parameter real    gds_cs         = 0     from [0:inf);
     parameter real    gm2_cs         = 0;
@@ -79,9 +91,11 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     parameter real    gds3_cs        = 0;
     parameter real    cds_cs         = 0;
     parameter real    cm_cs          = 0;
+    parameter real    c_gs_cs        = 0;
+    parameter real    c_gd_cs        = 0;
     parameter real    eta_cs         = 0     from [0:inf);
 
-    // its cascode M4
+    // M4
     parameter real    gm_cs_casc     = 30m   from [0:inf);
     parameter real    gds_cs_casc    = 0     from [0:inf);
     parameter real    gm2_cs_casc    = 0;
@@ -93,7 +107,9 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
     parameter real    gds3_cs_casc   = 0;
     parameter real    cds_cs_casc    = 0;
     parameter real    cm_cs_casc     = 0;
-    parameter real    c_cs_casc      = 0;
+    parameter real    c_gs_cs_casc   = 0;
+    parameter real    c_gd_cs_casc   = 0;
+    parameter real    eta_cs_casc    = 0     from [0:inf);
 
     // tank at each trim code
     parameter integer code           = 3     from [0:7];
@@ -155,50 +171,53 @@ module taigate_lna(rfin, source, interstage, tank, rfout, vdd, vss1, vss2);
         I(rfin, source) <+ c_input * ddt(V(rfin, source));
         I(source, vss1) <+ g_source * V(source, vss1) + c_source * ddt(V(source, vss1));
 
-        // common-gate stage
-        // Both gates are bypassed to VSS1. M1's current also loads the
-        // input, which is the 1/gm match.
-        I(cg_cascode, source) <+ drain(V(vss1, source), V(cg_cascode, source),
-                                       gm_cg, gds_cg, gm2_cg, gmd_cg, gds2_cg,
-                                       gm3_cg, gm2d_cg, gmd2_cg, gds3_cg)
-                                 + cm_cg * ddt(V(vss1, source))
-                                 + cds_cg * ddt(V(cg_cascode, source));
-        I(interstage, cg_cascode) <+ drain(V(vss1, cg_cascode), V(interstage, cg_cascode),
-                                           gm_cg_casc, gds_cg_casc, gm2_cg_casc, gmd_cg_casc,
-                                           gds2_cg_casc, gm3_cg_casc, gm2d_cg_casc,
-                                           gmd2_cg_casc, gds3_cg_casc)
-                                     + cm_cg_casc * ddt(V(vss1, cg_cascode))
-                                     + cds_cg_casc * ddt(V(interstage, cg_cascode));
-        I(cg_cascode, vss1) <+ c_cg_casc * ddt(V(cg_cascode, vss1));
+        // gate nodes
+        // M1's gate is bypassed and the cascode gates decoupled to their own
+        // stage's ground. The CS gate takes the interstage through the
+        // coupling capacitor.
+        I(cg_gate, vss1)       <+ g_cg_gate * V(cg_gate, vss1) + c_cg_gate * ddt(V(cg_gate, vss1));
+        I(cg_casg, vss1)       <+ g_cg_casg * V(cg_casg, vss1) + c_cg_casg * ddt(V(cg_casg, vss1));
+        I(cs_casg, vss2)       <+ g_cs_casg * V(cs_casg, vss2) + c_cs_casg * ddt(V(cs_casg, vss2));
+        I(interstage, cs_gate) <+ c_couple * ddt(V(interstage, cs_gate));
+        I(cs_gate, vss2)       <+ g_cs_gate * V(cs_gate, vss2) + c_cs_gate * ddt(V(cs_gate, vss2));
 
-        // interstage
-        // Its loss is R1, which returns to VDD.
+        // inner nodes
+        // The interstage loss is R1, which returns to VDD.
+        I(cg_cascode, vss1) <+ c_cg_casc * ddt(V(cg_cascode, vss1));
         I(interstage, vdd)  <+ g_interstage * V(interstage, vdd);
         I(interstage, vss1) <+ c_interstage * ddt(V(interstage, vss1));
-
-        // common-source stage
-        // The gate takes the interstage through the coupling capacitor, and
-        // c_gs_cs brings the degeneration node's own distortion back to it.
-        I(interstage, cs_gate) <+ c_couple * ddt(V(interstage, cs_gate));
-        I(cs_gate, vss2)       <+ g_gate * V(cs_gate, vss2) + c_gate * ddt(V(cs_gate, vss2));
-        I(cs_gate, cs_degen)   <+ c_gs_cs * ddt(V(cs_gate, cs_degen));
-        I(cs_gate, cs_cascode) <+ c_gd_cs * ddt(V(cs_gate, cs_cascode));
-        I(cs_degen, vss2)      <+ g_degen * V(cs_degen, vss2) + c_degen * ddt(V(cs_degen, vss2));
-        // The body acts as a second gate of gain eta_cs, so its effect
-        // shares the curvature of the gate's own.
-        I(cs_cascode, cs_degen) <+ drain(V(cs_gate, cs_degen) - eta_cs * V(cs_degen, vss2),
-                                         V(cs_cascode, cs_degen),
-                                         gm_cs, gds_cs, gm2_cs, gmd_cs, gds2_cs,
-                                         gm3_cs, gm2d_cs, gmd2_cs, gds3_cs)
-                                   + cm_cs * ddt(V(cs_gate, cs_degen))
-                                   + cds_cs * ddt(V(cs_cascode, cs_degen));
-        I(tank, cs_cascode) <+ drain(V(vss2, cs_cascode), V(tank, cs_cascode),
-                                     gm_cs_casc, gds_cs_casc, gm2_cs_casc, gmd_cs_casc,
-                                     gds2_cs_casc, gm3_cs_casc, gm2d_cs_casc,
-                                     gmd2_cs_casc, gds3_cs_casc)
-                               + cm_cs_casc * ddt(V(vss2, cs_cascode))
-                               + cds_cs_casc * ddt(V(tank, cs_cascode));
+        I(cs_degen, vss2)   <+ g_degen * V(cs_degen, vss2) + c_cs_degen * ddt(V(cs_degen, vss2));
         I(cs_cascode, vss2) <+ c_cs_casc * ddt(V(cs_cascode, vss2));
+
+        // devices
+        // M1
+        I(cg_cascode, source) <+ drain(V(cg_gate, source) - eta_cg * V(source, vss1), V(cg_cascode, source),
+                         gm_cg, gds_cg, gm2_cg, gmd_cg, gds2_cg,
+                         gm3_cg, gm2d_cg, gmd2_cg, gds3_cg)
+                   + cm_cg * ddt(V(cg_gate, source)) + cds_cg * ddt(V(cg_cascode, source));
+        I(cg_gate, source) <+ c_gs_cg * ddt(V(cg_gate, source));
+        I(cg_gate, cg_cascode) <+ c_gd_cg * ddt(V(cg_gate, cg_cascode));
+        // M2
+        I(interstage, cg_cascode) <+ drain(V(cg_casg, cg_cascode) - eta_cg_casc * V(cg_cascode, vss1), V(interstage, cg_cascode),
+                         gm_cg_casc, gds_cg_casc, gm2_cg_casc, gmd_cg_casc, gds2_cg_casc,
+                         gm3_cg_casc, gm2d_cg_casc, gmd2_cg_casc, gds3_cg_casc)
+                   + cm_cg_casc * ddt(V(cg_casg, cg_cascode)) + cds_cg_casc * ddt(V(interstage, cg_cascode));
+        I(cg_casg, cg_cascode) <+ c_gs_cg_casc * ddt(V(cg_casg, cg_cascode));
+        I(cg_casg, interstage) <+ c_gd_cg_casc * ddt(V(cg_casg, interstage));
+        // M3
+        I(cs_cascode, cs_degen) <+ drain(V(cs_gate, cs_degen) - eta_cs * V(cs_degen, vss2), V(cs_cascode, cs_degen),
+                         gm_cs, gds_cs, gm2_cs, gmd_cs, gds2_cs,
+                         gm3_cs, gm2d_cs, gmd2_cs, gds3_cs)
+                   + cm_cs * ddt(V(cs_gate, cs_degen)) + cds_cs * ddt(V(cs_cascode, cs_degen));
+        I(cs_gate, cs_degen) <+ c_gs_cs * ddt(V(cs_gate, cs_degen));
+        I(cs_gate, cs_cascode) <+ c_gd_cs * ddt(V(cs_gate, cs_cascode));
+        // M4
+        I(tank, cs_cascode) <+ drain(V(cs_casg, cs_cascode) - eta_cs_casc * V(cs_cascode, vss2), V(tank, cs_cascode),
+                         gm_cs_casc, gds_cs_casc, gm2_cs_casc, gmd_cs_casc, gds2_cs_casc,
+                         gm3_cs_casc, gm2d_cs_casc, gmd2_cs_casc, gds3_cs_casc)
+                   + cm_cs_casc * ddt(V(cs_casg, cs_cascode)) + cds_cs_casc * ddt(V(tank, cs_cascode));
+        I(cs_casg, cs_cascode) <+ c_gs_cs_casc * ddt(V(cs_casg, cs_cascode));
+        I(cs_casg, tank) <+ c_gd_cs_casc * ddt(V(cs_casg, tank));
 
         // tank and output divider
         I(tank, vss2)  <+ g_tank * V(tank, vss2) + c_tank * ddt(V(tank, vss2));

@@ -18,7 +18,7 @@ from taigate import runs
 DEVICES = [("cg", "M1"), ("cg_casc", "M2"), ("cs", "M3"), ("cs_casc", "M4")]
 TERMS   = [("gm", "mS"), ("gds", "mS"), ("gm2", "mA/V2"), ("gmd", "mA/V2"), ("gds2", "mA/V2"),
            ("gm3", "mA/V3"), ("gm2d", "mA/V3"), ("gmd2", "mA/V3"), ("gds3", "mA/V3"),
-           ("cds", "fF"), ("cm", "fF")]
+           ("cds", "fF"), ("cm", "fF"), ("c_gs", "fF"), ("c_gd", "fF"), ("eta", "")]
 
 # rows of the table: (parameter, what it is, unit)
 PASSIVES = [
@@ -26,18 +26,21 @@ PASSIVES = [
     ("c_rfin",       "RFIN to ground",                           "fF"),
     ("g_source",     "SOURCE to ground, beyond M1",              "mS"),
     ("c_source",     "SOURCE to ground",                         "fF"),
+    ("g_cg_gate",    "M1 gate bias path",                        "mS"),
+    ("c_cg_gate",    "M1 gate bypass to ground",                 "fF"),
     ("c_cg_casc",    "CG cascode node to ground",                "fF"),
+    ("g_cg_casg",    "M2 gate feed",                             "mS"),
+    ("c_cg_casg",    "M2 gate decoupling to ground",             "fF"),
     ("g_interstage", "interstage loss with R1, coil excluded",   "mS"),
     ("c_interstage", "interstage to ground",                     "fF"),
     ("c_couple",     "coupling capacitor to the M3 gate",        "fF"),
-    ("g_gate",       "M3 gate bias path",                        "mS"),
-    ("c_gate",       "M3 gate to ground",                        "fF"),
-    ("c_gs_cs",      "M3 gate to source",                        "fF"),
-    ("c_gd_cs",      "M3 gate to drain",                         "fF"),
+    ("g_cs_gate",    "M3 gate bias path",                        "mS"),
+    ("c_cs_gate",    "M3 gate to ground",                        "fF"),
     ("g_degen",      "degeneration",                             "mS"),
-    ("c_degen",      "degeneration node to ground",              "fF"),
-    ("eta_cs",       "M3 body as a second gate",                 ""),
+    ("c_cs_degen",   "degeneration node to ground",              "fF"),
     ("c_cs_casc",    "CS cascode node to ground",                "fF"),
+    ("g_cs_casg",    "M4 gate feed",                             "mS"),
+    ("c_cs_casg",    "M4 gate decoupling to ground",             "fF"),
     ("c_top",        "divider, tank to RFOUT",                   "fF"),
     ("c_bottom",     "divider, RFOUT to ground",                 "fF"),
     ("g_divider",    "divider, RFOUT to ground",                 "mS"),

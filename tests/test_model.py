@@ -12,8 +12,10 @@ from taigate.benches import model, tones
 from taigate.benches.fixture import SimulationError, kit_devices
 from taigate.errors import MeasurementError
 
-PORTS = ["rfin", "source", "interstage", "tank", "rfout", "iref", "trim0", "trim1", "trim2",
-         "vdd", "0"]
+PORTS = ["rfin", "source", "interstage", "tank", "rfout", "iref", "en", "trim0", "trim1", "trim2",
+         "vdd", "vss1", "vss2"]
+NETS  = {"cg_gate": "bias_cg", "cg_casc": "xcg_casc", "cg_casg": "xcg_casg", "cs_gate": "bias_cs",
+         "cs_degen": "xcs_degen", "cs_casc": "xcs_casc", "cs_casg": "xcs_casg"}
 
 # unequal terms, so that a swap or a factor of 2 shows
 KNOWN = {"gm": 0.030, "gds": 0.0015, "gm2": 0.15, "gmd": 0.012, "gds2": -4e-4,
@@ -84,8 +86,7 @@ def test_drain_terms_refuse_a_curve_with_a_step():
 
 def test_stage_nets_found_by_connection(cases):
     kit = kit_devices([cases / "core_stages.sp"], "taigate_core", "xcore", PORTS)
-    assert model.stage_nets(kit) == {"cg_casc": "xcg_casc", "cs_gate": "bias_cs",
-                                     "cs_degen": "xcs_degen", "cs_casc": "xcs_casc"}
+    assert model.stage_nets(kit) == NETS
 
 
 def test_stage_nets_refuse_two_gates(cases):
@@ -104,14 +105,13 @@ def test_ports_are_added_after_the_continued_header(cases, tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text((cases / "core_stages.sp").read_text())
     env = SimpleNamespace(netlist=netlist, folder=tmp_path)
-    nets = {"cg_casc": "xcg_casc", "cs_gate": "bias_cs", "cs_degen": "xcs_degen", "cs_casc": "xcs_casc"}
-    lines = model.netlist_with_ports(env, nets).read_text().splitlines()
+    lines = model.netlist_with_ports(env, NETS).read_text().splitlines()
     header = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
-    assert lines[header + 1] == "+ VSS"
-    assert lines[header + 2] == "+ xcg_casc bias_cs xcs_degen xcs_casc"
-    kit = kit_devices([tmp_path / "core_ports.spice"], "taigate_core", "xcore",
-                      PORTS + ["cg_casc", "cs_gate", "cs_degen", "cs_casc"])
-    assert ("xcore.x3", "sky130_fd_pr__nfet_01v8", ["cs_casc", "cs_gate", "cs_degen", "0"]) in kit
+    assert lines[header + 1] == "+ VSS1 VSS2"
+    assert lines[header + 2] == "+ bias_cg xcg_casc xcg_casg bias_cs xcs_degen xcs_casc xcs_casg"
+    kit = kit_devices([tmp_path / "core_ports.spice"], "taigate_core", "xcore", PORTS + list(NETS))
+    assert ("xcore.x3", "sky130_fd_pr__nfet_01v8", ["cs_casc", "cs_gate", "cs_degen", "vss2"]) in kit
+    assert ("xcore.x2", "sky130_fd_pr__nfet_01v8", ["interstage", "cg_casg", "cg_casc", "vss1"]) in kit
 
 
 def test_ports_refuse_a_netlist_without_the_core(tmp_path):

@@ -15,29 +15,25 @@ from taigate.touchstone import network_from_wrdata
 MODEL_SOURCE = fixture.ROOT / "model" / "taigate_lna.va"
 MODEL_OSDI   = fixture.ROOT / "build" / "model" / "taigate_lna.osdi"
 PINS         = ["rfin", "source", "interstage", "tank", "rfout"]
-NETS         = ["cg_casc", "cs_gate", "cs_degen", "cs_casc"]
+NETS         = ["cg_gate", "cg_casc", "cg_casg", "cs_gate", "cs_degen", "cs_casc", "cs_casg"]
 NODES        = PINS + NETS
 COLUMN_SWEEP = "lin 121 1.9g 3.1g"
+SWEEP_POINTS = 11
+FIT_ORDER    = 5
+SWEEP_OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
-# DC sweeps about the operating point
+# devices: gate, source and drain node, and the half spans of the DC
+# sweeps of vgs and vds about the operating point
 # Each span is about the peak two-tone swing of the lowest intercept levels
-# at that node and stays inside the device's saturation at every corner,
-# so the fit gives the Taylor terms at the operating point.
-SOURCE_SPAN     = 0.02
-INTERSTAGE_SPAN = 0.2
-IREF_SPAN       = 10e-6
-TANK_SPAN       = 0.3
-GATE_SPAN       = 0.08
-DRAIN_SPAN      = 0.15
-SWEEP_POINTS    = 11
-FIT_ORDER       = 5
-SWEEP_OPTIONS   = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
-
-# device terms, and each device's drain and source node
-TERMS        = ["gm", "gds", "gm2", "gmd", "gds2", "gm3", "gm2d", "gmd2", "gds3"]
-DEVICES      = ["cg", "cg_casc", "cs", "cs_casc"]
-DEVICE_NODES = {"cg": ("cg_casc", "source"), "cg_casc": ("interstage", "cg_casc"),
-                "cs": ("cs_casc", "cs_degen"), "cs_casc": ("tank", "cs_casc")}
+# and stays inside the device's saturation at every corner, so the fit gives
+# the Taylor terms at the operating point.
+DEVICES = {
+    "cg":      ("cg_gate", "source",   "cg_casc",    0.02, 0.05),
+    "cg_casc": ("cg_casg", "cg_casc",  "interstage", 0.05, 0.2),
+    "cs":      ("cs_gate", "cs_degen", "cs_casc",    0.08, 0.15),
+    "cs_casc": ("cs_casg", "cs_casc",  "tank",       0.05, 0.3),
+}
+TERMS = ["gm", "gds", "gm2", "gmd", "gds2", "gm3", "gm2d", "gmd2", "gds3"]
 
 
 # ------------------------------------------------------------------------------
@@ -45,12 +41,13 @@ DEVICE_NODES = {"cg": ("cg_casc", "source"), "cg_casc": ("interstage", "cg_casc"
 # ------------------------------------------------------------------------------
 
 def stage_nets(kit):
-    """Cascode, gate and degeneration nets found by connection from the pins.
+    """Gate, cascode and degeneration nets found by connection from the pins.
 
     These nets are internal to the core, so they go by the device that
     reaches them: M1 has its source on SOURCE (as has its diode-connected
-    replica), M4 its drain on TANK, and M3 is the other device on M4's
-    source. Returns each net's name inside the core.
+    replica), M2 is the other device on M1's drain, M4 has its drain on
+    TANK, and M3 is the other device on M4's source. Returns each net's
+    name inside the core.
     """
     def other_end(device_nodes, net):
         drain, _, source, _ = device_nodes
@@ -65,16 +62,27 @@ def stage_nets(kit):
                                           "the model testbench needs the extracted core")
         return net
 
+    def touching(net, away=None):
+        return [nodes for nodes in nfets if net in (nodes[0], nodes[2])
+                and (away is None or away not in (nodes[0], nodes[2]))]
+
     # dummies have drain on source, and the M1 replica gate on drain
     nfets = [nodes for _, nodes in fixture.nfets_of(kit) if nodes[0] != nodes[2] and nodes[0] != nodes[1]]
-    cg_casc = single({other_end(nodes, "source") for nodes in nfets if "source" in (nodes[0], nodes[2])},
-                     "the CG cascode node")
-    cs_devices = [nodes for nodes in nfets if "tank" in (nodes[0], nodes[2])]
-    cs_casc = single({other_end(nodes, "tank") for nodes in cs_devices}, "the CS cascode node")
-    m3 = [nodes for nodes in nfets if cs_casc in (nodes[0], nodes[2]) and "tank" not in (nodes[0], nodes[2])]
-    gate = single({nodes[1] for nodes in m3}, "the CS gate")
-    degen = single({other_end(nodes, cs_casc) for nodes in m3}, "the CS degeneration node")
-    found = {"cg_casc": cg_casc, "cs_gate": gate, "cs_degen": degen, "cs_casc": cs_casc}
+    m1 = touching("source")
+    cg_casc = single({other_end(nodes, "source") for nodes in m1}, "the CG cascode node")
+    m2 = touching(cg_casc, away="source")
+    m4 = touching("tank")
+    cs_casc = single({other_end(nodes, "tank") for nodes in m4}, "the CS cascode node")
+    m3 = touching(cs_casc, away="tank")
+    found = {
+        "cg_gate":  single({nodes[1] for nodes in m1}, "the CG gate"),
+        "cg_casc":  cg_casc,
+        "cg_casg":  single({nodes[1] for nodes in m2}, "the CG cascode gate"),
+        "cs_gate":  single({nodes[1] for nodes in m3}, "the CS gate"),
+        "cs_degen": single({other_end(nodes, cs_casc) for nodes in m3}, "the CS degeneration node"),
+        "cs_casc":  cs_casc,
+        "cs_casg":  single({nodes[1] for nodes in m4}, "the CS cascode gate"),
+    }
     return {name: net[len("xcore."):] for name, net in found.items()}
 
 
@@ -121,8 +129,13 @@ def netlist_with_ports(env, nets):
 
 
 def span(name, middle, half):
-    """A DC sweep of SWEEP_POINTS from middle - half to middle + half."""
-    return f"{name} {middle - half:.6g} {middle + half:.6g} {2 * half / (SWEEP_POINTS - 1):.6g}"
+    """A DC sweep of SWEEP_POINTS from middle - half to middle + half.
+
+    The stop sits half a step past the last point, because ngspice drops a
+    last point that rounding puts a hair beyond the stop.
+    """
+    step = 2 * half / (SWEEP_POINTS - 1)
+    return f"{name} {middle - half:.6g} {middle + half + step / 2:.6g} {step:.6g}"
 
 
 CORE_SUPPLIES = "iref en trim0 trim1 trim2 vdd 0 0"
@@ -138,12 +151,13 @@ def supplies(code, vdd):
 
 
 def admittance_runs(env, code, bias, nets):
-    """Admittance columns of the RF pins and the internal nets.
+    """Admittance columns and DC curves of the core with its nets held.
 
     Each column drives one node with every other held at its bias and at
-    AC ground. The TANK column is repeated at every code. M3's own curves
-    come from here too, with its source held, because its gate and source
-    move apart and the body effect must not enter its gate terms.
+    AC ground. The TANK column is repeated at every code. Each device's DC
+    curve sweeps its gate and drain with its source held, so the body
+    effect stays out of its gate terms; the current is read where only
+    that device changes it.
     """
     body = "\n".join([
         *supplies(code, env.vdd), SWEEP_OPTIONS,
@@ -159,35 +173,14 @@ def admittance_runs(env, code, bias, nets):
     for each in fixture.CODES:
         control += [fixture.alter_trim(each, env.vdd), f"ac {COLUMN_SWEEP}",
                     f"wrdata tank_code{each}.txt {record}"]
-    control += [fixture.alter_trim(code, env.vdd), "alter vp_tank acmag=0",
-                "dc " + span("vp_cs_gate", bias["cs_gate"], GATE_SPAN) + " "
-                + span("vp_cs_casc", bias["cs_casc"], DRAIN_SPAN),
-                "wrdata sweep_m3.txt i(vp_cs_degen) v(cs_gate) v(cs_casc)"]
+    control += [fixture.alter_trim(code, env.vdd), "alter vp_tank acmag=0"]
+    for device, (gate, source, drain, gate_span, drain_span) in DEVICES.items():
+        control += ["dc " + span(f"vp_{gate}", bias[gate], gate_span) + " "
+                    + span(f"vp_{drain}", bias[drain], drain_span),
+                    f"wrdata sweep_{device}.txt i(vp_{source}) v({gate}) v({drain})"]
     fixture.run(env, "admittance", fixture.deck(env, "Taigate admittance of the core", env.header,
                                                 body, "\n".join(control),
                                                 netlist=netlist_with_ports(env, nets)))
-
-
-def transfer_sweeps(env, code, bias, nets):
-    """DC transfer curves with the internal nets free.
-
-    SOURCE moves against INTERSTAGE for M1 and M2, and the reference
-    current, which moves M3's gate with IREF and so M4's current, against
-    TANK.
-    """
-    body = "\n".join([
-        *supplies(code, env.vdd), SWEEP_OPTIONS,
-        *(f"vp_{pin} {pin} 0 dc {bias[pin]:.6f}" for pin in PINS),
-        f"xcore rfin source interstage tank rfout {CORE_SUPPLIES} taigate_core"])
-
-    control = [
-        "dc " + span("vp_source", bias["source"], SOURCE_SPAN) + " "
-        + span("vp_interstage", bias["interstage"], INTERSTAGE_SPAN),
-        f"wrdata sweep_cg.txt i(vp_source) v(source) v(interstage) v(xcore.{nets['cg_casc']})",
-        "dc " + span("iref", fixture.REFERENCE_AMPS, IREF_SPAN) + " " + span("vp_tank", bias["tank"], TANK_SPAN),
-        f"wrdata sweep_cs.txt i(vp_tank) v(tank) v(xcore.{nets['cs_casc']})"]
-    fixture.run(env, "sweeps", fixture.deck(env, "Taigate DC transfer curves of the core", env.header,
-                                            body, "\n".join(control)))
 
 
 # ------------------------------------------------------------------------------
@@ -218,6 +211,8 @@ def sweep_table(path, count):
     value at the middle point, which is the operating point.
     """
     table = read_wrdata(path, columns=2 * count)
+    if table.shape[0] != SWEEP_POINTS ** 2:
+        raise fixture.SimulationError(f"{path} holds {table.shape[0]} points, not {SWEEP_POINTS ** 2}")
     vectors = [table[:, 2 * index + 1] for index in range(count)]
     middle = table.shape[0] // 2
     return [vectors[0]] + [vector - vector[middle] for vector in vectors[1:]]
@@ -253,8 +248,9 @@ def extract(folder, frequency, tank_frequencies):
 
     The DC sweeps give every device term. Each capacitance and each shunt
     loss is one entry of the admittance matrix, less the devices' own
-    conductances. M1's transconductance comes from its column too,
-    because the gate bypass lowers it at the band by a few percent.
+    terms. Every device has its gate as a node of its own, so the finite
+    decoupling of the gates and the body effect of every source stay out
+    of the shunt terms.
     """
     omega = 2 * np.pi * frequency
     columns = {node: column(folder / f"column_{node}.txt", frequency) for node in NODES}
@@ -265,58 +261,70 @@ def extract(folder, frequency, tank_frequencies):
     def capacitance(row, node):
         return -y(row, node).imag / omega
 
-    p = {}
-
-    # device terms
-    current, source, interstage, casc = sweep_table(folder / "sweep_cg.txt", 4)
-    cg = drain_terms(-source, casc - source, current, "M1")
-    cg_casc = drain_terms(-casc, interstage - casc, current, "M2")
-    current, tank, casc = sweep_table(folder / "sweep_cs.txt", 3)
-    cs_casc = drain_terms(-casc, tank - casc, -current, "M4")
-    current, gate, casc = sweep_table(folder / "sweep_m3.txt", 3)
-    cs = drain_terms(gate, casc, current, "M3")
-    for device, terms in zip(DEVICES, (cg, cg_casc, cs, cs_casc)):
-        for name, value in terms.items():
-            p[f"{name}_{device}"] = value
-    p["gm_cg"] = -y("cg_casc", "source").real - cg["gds"]
-    gmb = -y("cs_casc", "cs_degen").real - cs["gm"] - cs["gds"]
-    p["eta_cs"] = gmb / cs["gm"]
-
-    # device capacitances
-    # A drain-source capacitance shows in the source's current for a drain
-    # step. What the drain's current shows beyond it for a source or gate
-    # step is the channel's transcapacitance, which BSIM's charge model
-    # makes unequal to the gate's own coupling.
-    p["c_gs_cs"] = capacitance("cs_gate", "cs_degen")
-    p["c_gd_cs"] = capacitance("cs_gate", "cs_casc")
-    for device, (drain, source) in DEVICE_NODES.items():
-        p[f"cds_{device}"] = capacitance(source, drain)
-        if device == "cs":
-            p["cm_cs"] = y("cs_casc", "cs_gate").imag / omega + p["c_gd_cs"]
-        else:
-            p[f"cm_{device}"] = capacitance(drain, source) - p[f"cds_{device}"]
-
     def node_capacitance(node):
         return y(node, node).imag / omega
 
-    # input and common-gate stage
+    p = {}
+
+    # devices
+    # A drain-source capacitance shows in the source's current for a drain
+    # step. What the drain's current shows beyond the gate's own coupling
+    # for a gate step is the channel's transcapacitance, which BSIM's
+    # charge model makes unequal to the gate-drain capacitance. The body
+    # acts as a second gate of gain eta, so its effect shares the curvature
+    # of the gate's own.
+    for device, (gate, source, drain, _, _) in DEVICES.items():
+        current, vgs, vds = sweep_table(folder / f"sweep_{device}.txt", 3)
+        terms = drain_terms(vgs, vds, current, device)
+        p.update({f"{name}_{device}": value for name, value in terms.items()})
+        gmb = -y(drain, source).real - terms["gm"] - terms["gds"]
+        p[f"eta_{device}"] = gmb / terms["gm"]
+        p[f"c_gs_{device}"] = capacitance(gate, source)
+        p[f"c_gd_{device}"] = capacitance(gate, drain)
+        p[f"cds_{device}"] = capacitance(source, drain)
+        p[f"cm_{device}"] = y(drain, gate).imag / omega + p[f"c_gd_{device}"]
+        p[f"ac_gm_{device}"] = y(drain, gate).real
+
+    def device_loss(node):
+        """Conductance that the devices' own terms put on a node."""
+        loss = 0.0
+        for device, (_, source, drain, _, _) in DEVICES.items():
+            if node == source:
+                loss += p[f"gm_{device}"] * (1 + p[f"eta_{device}"]) + p[f"gds_{device}"]
+            if node == drain:
+                loss += p[f"gds_{device}"]
+        return loss
+
+    def device_capacitance(node):
+        """Capacitance that the devices' own terms put on a node."""
+        total = 0.0
+        for device, (gate, source, drain, _, _) in DEVICES.items():
+            if node == gate:
+                total += p[f"c_gs_{device}"] + p[f"c_gd_{device}"]
+            if node == source:
+                total += p[f"c_gs_{device}"] + p[f"cds_{device}"] + p[f"cm_{device}"]
+            if node == drain:
+                total += p[f"c_gd_{device}"] + p[f"cds_{device}"]
+        return total
+
+    # input and gates
     p["c_input"] = capacitance("rfin", "source")
     p["c_rfin"] = node_capacitance("rfin") - p["c_input"]
-    p["g_source"] = y("source", "source").real - p["gm_cg"] - cg["gds"]
-    p["c_source"] = node_capacitance("source") - p["c_input"] - p["cds_cg"] - p["cm_cg"]
-    p["c_cg_casc"] = (node_capacitance("cg_casc") - p["cds_cg"] - p["cds_cg_casc"]
-                      - p["cm_cg_casc"])
-
-    # interstage and common-source stage
+    p["g_source"] = y("source", "source").real - device_loss("source")
+    p["c_source"] = node_capacitance("source") - p["c_input"] - device_capacitance("source")
     p["c_couple"] = capacitance("interstage", "cs_gate")
-    p["g_interstage"] = y("interstage", "interstage").real - cg_casc["gds"]
-    p["c_interstage"] = node_capacitance("interstage") - p["c_couple"] - p["cds_cg_casc"]
-    p["g_gate"] = y("cs_gate", "cs_gate").real
-    p["c_gate"] = node_capacitance("cs_gate") - p["c_couple"] - p["c_gs_cs"] - p["c_gd_cs"]
-    p["g_degen"] = y("cs_degen", "cs_degen").real - cs["gm"] - cs["gds"] - gmb
-    p["c_degen"] = node_capacitance("cs_degen") - p["c_gs_cs"] - p["cds_cs"] - p["cm_cs"]
-    p["c_cs_casc"] = (node_capacitance("cs_casc") - p["c_gd_cs"] - p["cds_cs"]
-                      - p["cds_cs_casc"] - p["cm_cs_casc"])
+    for node in ("cg_gate", "cg_casg", "cs_gate", "cs_casg"):
+        coupling = p["c_couple"] if node == "cs_gate" else 0.0
+        p[f"g_{node}"] = y(node, node).real
+        p[f"c_{node}"] = node_capacitance(node) - device_capacitance(node) - coupling
+
+    # inner nodes
+    p["g_interstage"] = y("interstage", "interstage").real - device_loss("interstage")
+    p["c_interstage"] = (node_capacitance("interstage") - p["c_couple"]
+                         - device_capacitance("interstage"))
+    p["g_degen"] = y("cs_degen", "cs_degen").real - device_loss("cs_degen")
+    for node in ("cg_casc", "cs_degen", "cs_casc"):
+        p[f"c_{node}"] = node_capacitance(node) - device_capacitance(node)
 
     # divider
     p["c_top"] = capacitance("rfout", "tank")
@@ -327,16 +335,9 @@ def extract(folder, frequency, tank_frequencies):
     for code, peak in tank_frequencies.items():
         currents = column(folder / f"tank_code{code}.txt", peak)
         shunt = currents["tank"] + currents["rfout"]
-        p[f"c_tank{code}"] = shunt.imag / (2 * np.pi * peak) - p["cds_cs_casc"]
-        p[f"g_tank{code}"] = shunt.real - cs_casc["gds"]
-
-    # checks, printed and not passed to the model
-    output = cs["gds"] / (1 + (cs["gm"] + cs["gds"] + gmb) / p["g_degen"])
-    p["dc_g_output"] = output * cs_casc["gds"] / (cs_casc["gm"] + cs_casc["gds"] + output)
-    p["dc_gm_cg"] = cg["gm"]
-    p["ac_gm_cs"] = y("cs_casc", "cs_gate").real
-    p["ac_gm_cg_casc"] = -y("interstage", "cg_casc").real - cg_casc["gds"]
-    p["ac_gm_cs_casc"] = -y("tank", "cs_casc").real - cs_casc["gds"]
+        p[f"c_tank{code}"] = (shunt.imag / (2 * np.pi * peak) - p["cds_cs_casc"]
+                              - p["c_gd_cs_casc"])
+        p[f"g_tank{code}"] = shunt.real - p["gds_cs_casc"]
     return p
 
 
@@ -360,9 +361,10 @@ def model_deck(title, card, body, control):
     trim pins) keep their pads and wires, tied to ground on the board.
     """
     includes = [fixture.ROOT / name for name in fixture.OUTSIDE_CELLS]
+    # die-side nets carry a d prefix, clear of the testbench's own source node
     board = [
-        "nlna  drfin source interstage tank drfout dvdd vss1 vss2 taigate",
-        "xpkg  drfin source interstage tank drfout diref den dtrim0 dtrim1 dtrim2 dvdd vss1 vss2",
+        "nlna  drfin dsource dinterstage dtank drfout dvdd dvss1 dvss2 taigate",
+        "xpkg  drfin dsource dinterstage dtank drfout diref den dtrim0 dtrim1 dtrim2 dvdd dvss1 dvss2",
         "+     rfin bsource binterstage btank rfout 0 0 0 0 0 vdd 0 package",
         "vdd   vdd 0 0",
         "xls   bsource     0   coil_q10 ind={ls_coil}",
@@ -414,7 +416,6 @@ def fit(env, code, trim_peaks):
     bias, transistors = transistor_run(env, code, nets)
     frequency = peak_frequency(transistors)
     admittance_runs(env, code, bias, nets)
-    transfer_sweeps(env, code, bias, nets)
     return extract(env.folder, frequency, trim_peaks), transistors, frequency
 
 
