@@ -110,6 +110,7 @@ figures:
 	$(PYTHON) -m taigate.plots compression $(SIGNED)/stress $(FIGURES)/compression.png
 	$(PYTHON) -m taigate.plots supply $(SUPPLY_RUNS) $(FIGURES)/supply_current.png
 	$(PYTHON) -m taigate.tables model $(SIGNED)/model doc/model_parameters.rst
+	$(PYTHON) -m taigate.tables corners $(SIGNED) doc/corner_table.rst
 
 # ============================================================================
 # Model

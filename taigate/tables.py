@@ -2,18 +2,21 @@
 # tables.py
 # Datasheet tables from testbench run folders
 # ==============================================================================
-"""Write the model parameter table of the datasheet.
+"""Write the model parameter table and the corner table of the datasheet.
 
-    python3 -m taigate.tables model BENCH_FOLDER OUTPUT.rst
+    python3 -m taigate.tables model   BENCH_FOLDER OUTPUT.rst
+    python3 -m taigate.tables corners SPEC_FOLDER  OUTPUT.rst
 
 BENCH_FOLDER holds the run folders of all four corners of the model
-testbench.
+testbench. SPEC_FOLDER holds the folders of every testbench of a sign-off
+run, each with its corners' run folders.
 """
 
 import sys
 from pathlib import Path
 
 from taigate import runs
+from taigate.errors import MeasurementError
 
 DEVICES = [("cg", "M1"), ("cg_casc", "M2"), ("cs", "M3"), ("cs_casc", "M4")]
 TERMS   = [("gm", "mS"), ("gds", "mS"), ("gm2", "mA/V2"), ("gmd", "mA/V2"), ("gds2", "mA/V2"),
@@ -80,7 +83,73 @@ def model_table(bench_folder, output):
     Path(output).write_text("\n".join(lines) + "\n")
 
 
-TABLES = {"model": model_table}
+# ------------------------------------------------------------------------------
+# Figures at every corner
+# ------------------------------------------------------------------------------
+
+TWO_TONE = ("tt", "slow_hot", "slow_cold")
+
+# (testbench, log, figure, what it is, format, corners)
+CORNER_ROWS = [
+    ("rf",          "command.log", "code",                      "trim code, series coils",                  "{:.0f}", runs.CORNERS),
+    ("rf",          "command.log", "s21_db",                    "S21 at 2.44 GHz (dB)",                     "{:.2f}", runs.CORNERS),
+    ("rf",          "command.log", "nf_db",                     "noise figure at 2.44 GHz (dB)",            "{:.2f}", runs.CORNERS),
+    ("rf",          "command.log", "s11_db",                    "worst S11 in band (dB)",                   "{:.2f}", runs.CORNERS),
+    ("rf",          "command.log", "s12_db",                    "worst S12 in band (dB)",                   "{:.1f}", runs.CORNERS),
+    ("rf",          "command.log", "s22_db",                    "worst S22 in band (dB)",                   "{:.2f}", runs.CORNERS),
+    ("rf",          "command.log", "peak_offset_mhz",           "peak offset, held code (MHz)",             "{:.1f}", runs.CORNERS),
+    ("rf",          "command.log", "k_min",                     "least K, 0.1 to 10 GHz",                   "{:.3g}", runs.CORNERS),
+    ("rf",          "command.log", "mu_min",                    "least mu, 0.1 to 10 GHz",                  "{:.4f}", runs.CORNERS),
+    ("rf",          "command.log", "k_min_40g",                 "least K, 0.1 to 40 GHz",                   "{:.3g}", runs.CORNERS),
+    ("rf",          "command.log", "mu_min_40g",                "least mu, 0.1 to 40 GHz",                  "{:.4f}", runs.CORNERS),
+    ("rf",          "command.log", "supply_gain_1mhz_db_series", "supply to output at 1 MHz (dB)",          "{:.1f}", runs.CORNERS),
+    ("rf",          "command.log", "supply_gain_2g44_db_series", "supply to output at 2.44 GHz (dB)",       "{:.1f}", runs.CORNERS),
+    ("interstage",  "run.log",     "q_max",                     "interstage Q, codes 0 and 7",              "{:.2f}", runs.CORNERS),
+    ("tran",        "command.log", "gain_db",                   "gain after a supply ramp (dB)",            "{:.2f}", runs.CORNERS),
+    ("tran",        "command.log", "power_mw",                  "supply power (mW)",                        "{:.2f}", runs.CORNERS),
+    ("stress",      "command.log", "max_device_v",              "largest nfet voltage at -20 dBm (V)",      "{:.3f}", runs.CORNERS),
+    ("stress",      "command.log", "input_p1db_dbm",            "input P1dB (dBm)",                         "{:.1f}", runs.CORNERS),
+    ("stress",      "command.log", "rating_level_dbm",          "input at which an nfet passes 1.98 V (dBm)", "{:.1f}", runs.CORNERS),
+    ("power",       "command.log", "off_current_ua",            "power-down current (uA)",                  "{:.2g}", runs.CORNERS),
+    ("power",       "command.log", "turn_on_us",                "turn-on to 1 dB (us)",                     "{:.2f}", runs.CORNERS),
+    ("iip3",        "command.log", "iip3_dbm",                  "two-tone IIP3, transistors (dBm)",         "{:.2f}", TWO_TONE),
+    ("iip3",        "command.log", "iip3_lowest_dbm",           "the same from the lowest level (dBm)",     "{:.2f}", TWO_TONE),
+    ("iip3",        "command.log", "model_iip3_error_db",       "model IIP3 against transistors (dB)",      "{:.2f}", TWO_TONE),
+    ("model",       "command.log", "iip3_dbm",                  "two-tone IIP3, model (dBm)",               "{:.2f}", runs.CORNERS),
+    ("model",       "command.log", "peak_s21_error_db",         "peak S21, model against transistors (dB)", "{:.2f}", runs.CORNERS),
+    ("production",  "command.log", "peak_offset_mhz",           "peak offset, production trim (MHz)",       "{:.1f}", runs.CORNERS),
+]
+
+
+def corner_table(spec_folder, output):
+    spec_folder = Path(spec_folder)
+    body, kinds, logs = [], set(), {}
+    for bench, log, figure, about, form, corners in CORNER_ROWS:
+        cells = []
+        for corner in runs.CORNERS:
+            if corner not in corners:
+                cells.append("not run")
+                continue
+            key = (bench, corner, log)
+            if key not in logs:
+                folder = runs.run_folder(spec_folder / bench, corner)
+                kinds.add(runs.source(folder))
+                logs[key] = runs.read_log(folder, log)
+            cells.append(form.format(logs[key].value(figure)))
+        body.append([about, f"{bench}.{figure}", *cells])
+    if len(kinds) != 1:
+        raise MeasurementError(f"the runs mix {' and '.join(sorted(kinds))}")
+
+    lines = [f".. Generated by 'python3 -m taigate.tables corners' from the runs in {spec_folder}",
+             f".. ({kinds.pop()}); do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for row in [["figure", "printed as", *runs.CORNERS]] + body:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {cell}" for cell in row[1:]]
+    Path(output).write_text("\n".join(lines) + "\n")
+
+
+TABLES = {"model": model_table, "corners": corner_table}
 
 
 def main(argv=None):

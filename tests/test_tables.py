@@ -47,3 +47,55 @@ def test_model_table_refuses_a_missing_corner(tmp_path):
     (tmp_path / "model" / "fast_cold").rmdir()
     with pytest.raises(MeasurementError, match="run folder not found"):
         tables.model_table(tmp_path / "model", tmp_path / "table.rst")
+
+
+# ------------------------------------------------------------------------------
+# Corner table
+# ------------------------------------------------------------------------------
+
+def corner_runs(folder, skip=None, schematic_at=None):
+    """Run folders of every testbench the corner table reads.
+
+    Each figure is the corner's index plus a tenth of the row's index, so
+    a swapped corner or row shows.
+    """
+    values = {}
+    for row, (bench, log, figure, _, _, corners) in enumerate(tables.CORNER_ROWS):
+        for index, corner in enumerate(runs.CORNERS):
+            if corner in corners and (bench, figure) != skip:
+                values.setdefault((bench, corner, log), []).append(f"{figure} = {index + row / 10}")
+    for (bench, corner, log), lines in values.items():
+        run = folder / bench / corner
+        run.mkdir(parents=True, exist_ok=True)
+        described = "taigate_core" if corner == schematic_at else "taigate_core, extracted by Magic"
+        (run / "cells.spice").write_text(f"* The cells of bench {bench}\n* {described}\n")
+        (run / log).write_text("\n".join(lines) + "\n")
+
+
+def table_rows(path):
+    return {row.split("\n")[0]: [cell.strip()[2:] for cell in row.split("\n")[1:] if cell.strip()]
+            for row in path.read_text().split("   * - ")[1:]}
+
+
+def test_corner_table_puts_each_figure_under_its_corner(tmp_path):
+    corner_runs(tmp_path / "spec")
+    tables.corner_table(tmp_path / "spec", tmp_path / "corners.rst")
+    rows = table_rows(tmp_path / "corners.rst")
+    assert rows["figure"] == ["printed as", *runs.CORNERS]
+    row = next(index for index, entry in enumerate(tables.CORNER_ROWS) if entry[2] == "nf_db")
+    assert rows["noise figure at 2.44 GHz (dB)"] == ["rf.nf_db"] + [f"{index + row / 10:.2f}" for index in range(4)]
+    assert rows["interstage Q, codes 0 and 7"][0] == "interstage.q_max"
+    assert rows["two-tone IIP3, transistors (dBm)"][-1] == "not run"
+    assert "extracted core" in (tmp_path / "corners.rst").read_text().splitlines()[1]
+
+
+def test_corner_table_refuses_a_missing_figure(tmp_path):
+    corner_runs(tmp_path / "spec", skip=("stress", "input_p1db_dbm"))
+    with pytest.raises(MeasurementError, match="no line 'input_p1db_dbm = value'"):
+        tables.corner_table(tmp_path / "spec", tmp_path / "corners.rst")
+
+
+def test_corner_table_refuses_mixed_netlists(tmp_path):
+    corner_runs(tmp_path / "spec", schematic_at="slow_cold")
+    with pytest.raises(MeasurementError, match="mix"):
+        tables.corner_table(tmp_path / "spec", tmp_path / "corners.rst")
