@@ -38,9 +38,13 @@ def main():
         "rload rfout 0 50"])
     control = [
         f"tran {STEP:g} {stop:g} 0 {STEP:g}",
-        f"meas tran idle avg i(vdd) from={IDLE_WINDOW[0]:g} to={IDLE_WINDOW[1]:g}",
-        f"meas tran early avg i(vdd) from={EARLY_WINDOW[0]:g} to={EARLY_WINDOW[1]:g}",
-        "print idle early",
+        # every source the part draws from: the board supply, which also
+        # feeds the reference, EN and the trim pins
+        "let drawn = i(vdd) + i(ven) + i(vtrim0) + i(vtrim1) + i(vtrim2)",
+        f"meas tran idle avg drawn from={IDLE_WINDOW[0]:g} to={IDLE_WINDOW[1]:g}",
+        f"meas tran early avg drawn from={EARLY_WINDOW[0]:g} to={EARLY_WINDOW[1]:g}",
+        f"meas tran enable avg i(ven) from={IDLE_WINDOW[0]:g} to={IDLE_WINDOW[1]:g}",
+        "print idle early enable",
         "linearize v(rfout)",
         "wrdata tran_out.txt v(rfout)"]
     log = fixture.run(env, "tran", fixture.deck(env, "Taigate supply ramp and tone", env.header, body,
@@ -60,5 +64,6 @@ def main():
     print(f"code = {code}")
     print(f"gain_db = {20 * np.log10(2 * amplitude / TONE_VOLTS):.3f}")
     print(f"power_mw = {-idle * env.vdd * 1e3:.3f}")
+    print(f"enable_ua = {-fixture.printed(log, 'enable') * 1e6:.2f}")
     print(f"tone_out_mv = {amplitude * 1e3:.4f}")
     print(f"idle_drift_pct = {100 * (idle - early) / idle:.3f}")
