@@ -14,15 +14,16 @@ import klayout.db as db
 
 # nfet_01v8 at l = 0.15: finger width and fingers
 NFET = {
-    "m1":      (2.5,  44),
-    "replica": (2.5,  1),
-    "m2":      (1.25, 64),
-    "m3":      (2.5,  50),
-    "m4":      (2.5,  50),
-    "mid":     (2.5,  1),
-    "enable":  (1.0,  1),
-    "clamp":   (1.0,  1),
-    "switch":  (3.0,  8),
+    "m1":      (2.5, 46),
+    "replica": (2.5, 1),
+    "m2":      (2.5, 46),
+    "m3":      (2.5, 50),
+    "m4":      (2.5, 50),
+    "mid":     (2.5, 1),
+    "enable":  (1.0, 1),
+    "clamp":   (1.0, 1),
+    "cut":     (1.0, 1),
+    "switch":  (3.0, 8),
 }
 
 # cap_mim_m3_1: w and l
@@ -31,33 +32,37 @@ MIM = {
     "cbcg":     (30,   30),
     "cdec":     (30,   30),
     "ccasg_cg": (20,   20),
+    "cenf":     (14,   14),
     "cc":       (22,   22),
     "ccasg_cs": (20,   20),
-    "c1":       (13.5, 13.5),
-    "c2":       (16,   16),
-    "ctank":    (6,    6),
+    "c1":       (16,   16),
+    "c2":       (15,   15),
     "unit":     (4.25, 4.25),
 }
 
 # res_high_po: w, total l and straight segments in series
 RES = {
-    "r1":       (2.85, 5.5,  1),
-    "rdec":     (5.73, 0.5,  1),
+    "r1":       (2.85, 2.80, 1),
+    "rdec":     (5.73, 0.52, 1),
     "rcasg_cg": (0.69, 20,   2),
-    "rsh":      (0.69, 10,   5),
-    "riscg":    (0.69, 41,   4),
+    "rsh":      (0.69, 4.0,  4),
+    "riscg":    (0.69, 41,   5),
     "riscs":    (0.69, 41,   5),
+    "renf":     (0.35, 10,   1),
+    "renp":     (0.35, 200,  5),
+    "ren":      (0.35, 100,  5),
     "rmid":     (0.35, 50,   5),
-    "ren":      (0.35, 100,  10),
     "rcasg_cs": (0.69, 20,   2),
     "rdeg":     (1.41, 1.5,  1),
     "rout":     (1.41, 7.47, 1),
+    "rtop":     (0.35, 2,    1),
+    "rbot":     (0.35, 100,  5),
     "rgate":    (0.35, 20,   1),
     "rkeep":    (0.35, 100,  5),
 }
 
-# parallel copies, besides cin and cbcg, which are drawn as pairs
-COUNT = {"rdec": 2, "rdeg": 5}
+# parallel copies
+COUNT = {"cin": 3, "cbcg": 2, "rdec": 2, "rdeg": 14}
 
 # trim bank units from the left, by bit
 BANK = [2, 1, 2, 0, 2, 1, 2]
@@ -217,18 +222,22 @@ def band(y_bottom, y_top, side, offsets):
     return y_top + near, y_top + far
 
 
-def stripe(cell, x, y_bottom, y_top, vias):
+def stripe(cell, x, y_bottom, y_top, vias, metal=None):
+    """Source or drain stripe with li, met1 over `metal` (the whole stripe
+    by default) and vias to met2 over `vias`, if given."""
     centre = x + (STRIPE - CONTACT) / 2
     via_x = x + (STRIPE - 0.15) / 2
+    low, high = metal or (y_bottom + STRIPE_END, y_top - STRIPE_END)
     box(cell, "li", centre, y_bottom + STRIPE_END, centre + CONTACT,
         y_top - STRIPE_END)
-    box(cell, "met1", x, y_bottom + STRIPE_END, x + STRIPE, y_top - STRIPE_END)
+    box(cell, "met1", x, low, x + STRIPE, high)
     for y in positions(y_bottom + LICON_END, y_top - LICON_END,
                        *CUTS["licon"]):
         box(cell, "licon", centre, y, centre + CONTACT, y + CONTACT)
-    for y in positions(y_bottom + MCON_END, y_top - MCON_END, *CUTS["mcon"]):
+    edge = MCON_END - STRIPE_END
+    for y in positions(low + edge, high - edge, *CUTS["mcon"]):
         box(cell, "mcon", centre, y, centre + CONTACT, y + CONTACT)
-    for y in positions(*vias, *CUTS["via"]):
+    for y in positions(*vias, *CUTS["via"]) if vias else ():
         box(cell, "via", via_x, y, via_x + 0.15, y + 0.15)
 
 
@@ -290,26 +299,37 @@ def island(cell, y, w, spec, down, row_top):
     # stripes
     # A stripe meets met2 only near its own bus, which keeps source and drain
     # met2 from running side by side along the fingers.
+    # With `short` set, a stripe keeps met1 only near its own bus, so that
+    # source and drain met1 do not face each other along the fingers.
+    short = spec.get("short", False)
     for sx, net in zip(xs, nets):
         if net in down:
-            stripe(cell, sx, y, top, (y + VIA_END, y + REACH - 0.085))
+            metal = (y + STRIPE_END, y + REACH + STRIPE_END) if short \
+                else None
+            stripe(cell, sx, y, top, (y + VIA_END, y + REACH - 0.085), metal)
             box(cell, "met2", sx, y - RING[1], sx + STRIPE, y + REACH)
         else:
-            stripe(cell, sx, y, top, (top - REACH + 0.085, top - VIA_END))
+            metal = (top - REACH - STRIPE_END, top - STRIPE_END) if short \
+                else None
+            stripe(cell, sx, y, top, (top - REACH + 0.085, top - VIA_END),
+                   metal)
             box(cell, "met2", sx, top - REACH, sx + STRIPE, row_top + RING[1])
 
     # gates
     # A gate on the net of a stripe beside it is tied to that stripe on li.
     # LVS drops a dummy only when its gate, source and drain are one net.
+    # `straps` names the ends at which the gates are contacted.
     tied = [gates[k] in (nets[k], nets[k + 1]) for k in range(len(gates))]
     strapped = [k for k in range(len(gates)) if not tied[k]]
+    sides = spec.get("straps", (-1, 1))
     for k, gate_x in enumerate(gx):
         if tied[k]:
             box(cell, "poly", gate_x, y - STRAP[1], gate_x + GATE,
                 top + ENDCAP)
         else:
-            box(cell, "poly", gate_x, y - STRAP[0], gate_x + GATE,
-                top + STRAP[0])
+            box(cell, "poly", gate_x,
+                y - (STRAP[0] if -1 in sides else ENDCAP), gate_x + GATE,
+                top + (STRAP[0] if 1 in sides else ENDCAP))
 
     # straps
     columns = {}
@@ -321,8 +341,9 @@ def island(cell, y, w, spec, down, row_top):
             raise ValueError("an island takes one run of strapped gates")
         cut_left = gx[strapped[0]] + GATE / 2 - CONTACT / 2
         cut_right = gx[strapped[-1]] + GATE / 2 + CONTACT / 2
-        metal_bottom = band(y, top, -1, STRAP_MET1)[0]
-        metal_top = band(y, top, 1, STRAP_MET1)[1]
+        metal_bottom = band(y, top, -1, STRAP_MET1)[0] if -1 in sides \
+            else top - 0.5
+        metal_top = band(y, top, 1, STRAP_MET1)[1] if 1 in sides else y + 0.5
         for side in spec.get("columns", ("west", "east")):
             a, b = spec.get("column", COLUMN)
             columns[side] = box(cell, "met1", *(
@@ -331,7 +352,7 @@ def island(cell, y, w, spec, down, row_top):
         west = columns["west"].left if "west" in columns else cut_left - 0.06
         east = columns["east"].right if "east" in columns \
             else cut_right + 0.06
-        for side in (-1, 1):
+        for side in sides:
             strap = band(y, top, side, STRAP)
             cut = band(y, top, side, STRAP_CUT)
             box(cell, "poly", cut_left - 0.05, strap[0], cut_right + 0.05,
@@ -341,11 +362,17 @@ def island(cell, y, w, spec, down, row_top):
                 box(cell, "licon", centre, cut[0], centre + CONTACT, cut[1])
                 box(cell, "mcon", centre, cut[0], centre + CONTACT, cut[1])
             low, high = band(y, top, side, STRAP_LI)
-            box(cell, "li", cut_left, low, cut_right, high)
+            if spec.get("patches"):
+                for k in strapped:
+                    centre = gx[k] + GATE / 2 - CONTACT / 2
+                    box(cell, "li", centre, low, centre + CONTACT, high)
+            else:
+                box(cell, "li", cut_left, low, cut_right, high)
             low, high = band(y, top, side, STRAP_MET1)
             box(cell, "met1", west, low, east, high)
-        low, high = band(y, top, 1, STRAP_NPC)
-        box(cell, "npc", cut_left - 0.10, low, cut_right + 0.10, high)
+        if 1 in sides:
+            low, high = band(y, top, 1, STRAP_NPC)
+            box(cell, "npc", cut_left - 0.10, low, cut_right + 0.10, high)
 
     # tied gates
     # Each run of tied gates on one net shares a poly pad under the
@@ -431,6 +458,233 @@ def nfet_row(cell, y, w, islands, down, spans=None, extent=None, side=SIDE,
     sides = ptap_ring(cell, outer, inner)
     return dict(buses=buses, islands=drawn, ring=outer, sides=sides)
 
+# ------------------------------------------------------------------------------
+# Stacked cascode
+# ------------------------------------------------------------------------------
+
+# M2 stands on M1's diffusion. Each finger runs source, M1 gate, cascode
+# stripe, M2 gate and drain, mirrored about every source and drain stripe.
+# M1's gates are contacted at both ends and M2's at the north end only.
+# Offsets are from the diffusion's edges as above.
+CASC_STRAP  = (0.40, 0.63)
+CASC_LI     = 0.80
+SPLIT       = 0.77
+SPLIT_REACH = 1.41
+SOURCE_TOP  = 0.85
+DRAIN       = 0.90
+DRAIN_LINE  = (0.16, 0.80)
+PAD_EDGE    = 0.06
+G2_STRAP    = (0.66, 1.01)
+G2_CUT      = (0.75, 0.92)
+G2_LI       = (0.67, 1.00)
+G2_MET1     = (0.69, 0.98)
+G2_NPC      = (0.09, 1.02)
+RING_NORTH  = (1.25, 2.05)
+
+
+def cascode_pairs():
+    """M1 and M2 finger by finger with two dummies at the west end and the
+    replica between two dummies a side at the east end."""
+    _, count = NFET["m1"]
+    if NFET["m2"] != NFET["m1"] or count % 2:
+        raise ValueError("M2 stacks on M1, an even number of fingers")
+    stacks = []
+    for _ in range(count // 2):
+        stacks += [("BIAS_CG", "CASC"), ("CASG_CG", "INTERSTAGE"),
+                   ("CASG_CG", "CASC"), ("BIAS_CG", "SOURCE")]
+    ends = REPLICA_DUMMIES
+    return (dummies("SOURCE", ends) + stacks + dummies("SOURCE", ends) +
+            [("TOP", "TOP")] + dummies("TOP", ends))
+
+
+def runs(gates, wanted):
+    """First and last index of each run of adjacent gates on net `wanted`."""
+    found, k = [], 0
+    while k < len(gates):
+        if gates[k] != wanted:
+            k += 1
+            continue
+        last = k
+        while last + 1 < len(gates) and gates[last + 1] == wanted:
+            last += 1
+        found.append((k, last))
+        k = last + 1
+    return found
+
+
+def cascode_island(cell, x, y):
+    """Draws the stacked row's diffusion, stripes and gates. Returns the
+    stripes, the gate columns, M2's gate line and the drain riser."""
+    w, _ = NFET["m1"]
+    top = y + w
+    pairs = cascode_pairs()
+    nets = ["SOURCE"] + [net for _, net in pairs]
+    gates = [net for net, _ in pairs]
+    xs = [x + k * PITCH for k in range(len(nets))]
+    gx = [x + STRIPE + k * PITCH for k in range(len(gates))]
+    right = xs[-1] + STRIPE
+    tied = [gates[k] in (nets[k], nets[k + 1]) for k in range(len(gates))]
+
+    # The replica's source stripe reaches SOURCE through the dummies' li
+    # pad, which leaves room between the SOURCE and TOP bus segments.
+    bridge = nets.index("TOP") - 1
+
+    box(cell, "diff", x, y, right, top)
+    box(cell, "nsdm", x - IMPLANT, y - IMPLANT, right + IMPLANT, top + IMPLANT)
+
+    # cascode strap
+    casc = [k for k, net in enumerate(nets) if net == "CASC"]
+    west, east = xs[casc[0]], xs[casc[-1]] + STRIPE
+    box(cell, "met1", west, y + CASC_STRAP[0], east, y + CASC_STRAP[1])
+
+    # stripes
+    for k, (sx, net) in enumerate(zip(xs, nets)):
+        crossed = west < sx < east
+        low = y + SPLIT if crossed else y + STRIPE_END
+        if net == "CASC":
+            centre = sx + (STRIPE - CONTACT) / 2
+            box(cell, "li", centre, y + STRIPE_END, centre + CONTACT,
+                y + CASC_LI)
+            for cy in positions(y + LICON_END, y + CASC_LI - 0.08,
+                                *CUTS["licon"]):
+                box(cell, "licon", centre, cy, centre + CONTACT, cy + CONTACT)
+            box(cell, "mcon", centre, y + CASC_STRAP[0] + 0.03,
+                centre + CONTACT, y + CASC_STRAP[1] - 0.03)
+        elif net == "INTERSTAGE":
+            stripe(cell, sx, y, top, (top - DRAIN_LINE[1] + 0.085,
+                                      top - DRAIN_LINE[0] - 0.085),
+                   (top - DRAIN, top - STRIPE_END))
+        elif k == bridge:
+            stripe(cell, sx, y, top, None)
+        else:
+            reach = y + (SPLIT_REACH if crossed else REACH)
+            stripe(cell, sx, y, top, (low + VIA_END - STRIPE_END,
+                                      reach - 0.085),
+                   (low, top - SOURCE_TOP if crossed else top - STRIPE_END))
+            box(cell, "met2", sx, y - RING[1], sx + STRIPE, reach)
+
+    # drain line
+    # The drains join on a met2 line over the top of the diffusion, clear
+    # of the source met1, and one riser at its east end leaves the ring.
+    drains = [sx for sx, net in zip(xs, nets) if net == "INTERSTAGE"]
+    box(cell, "met2", drains[0], top - DRAIN_LINE[1], drains[-1] + STRIPE,
+        top - DRAIN_LINE[0])
+    drain_riser = box(cell, "met2", drains[-1], top - DRAIN_LINE[1],
+                      drains[-1] + STRIPE, top + RING_NORTH[1] + LINE_TALL)
+
+    # gates
+    for k, gate_x in enumerate(gx):
+        if tied[k]:
+            low, high = y - STRAP[1], top + ENDCAP
+        elif gates[k] == "BIAS_CG":
+            low, high = y - STRAP[1], top + STRAP[1]
+        else:
+            low, high = y - ENDCAP, top + G2_STRAP[1]
+        box(cell, "poly", gate_x, low, gate_x + GATE, high)
+
+    # M1 gate pads
+    # Each pair of M1 gates about a source stripe shares a pad at each end,
+    # with a contact on each gate.
+    columns = {}
+    m1_runs = runs(gates, "BIAS_CG")
+    metal_bottom = band(y, top, -1, STRAP_MET1)[0]
+    metal_top = band(y, top, 1, STRAP_MET1)[1]
+    columns["west"] = box(cell, "met1", x - COLUMN[1], metal_bottom,
+                          x - COLUMN[0], metal_top)
+    columns["east"] = box(cell, "met1", right + COLUMN[0], metal_bottom,
+                          right + COLUMN[1], metal_top)
+    for side in (-1, 1):
+        pad = band(y, top, side, STRAP)
+        cut = band(y, top, side, STRAP_CUT)
+        local = band(y, top, side, STRAP_LI)
+        for first, last in m1_runs:
+            box(cell, "poly", gx[first] - PAD_EDGE, pad[0],
+                gx[last] + GATE + PAD_EDGE, pad[1])
+            lefts = [gx[k] + GATE / 2 - CONTACT / 2 for k in
+                     range(first, last + 1)]
+            for cx in lefts:
+                box(cell, "licon", cx, cut[0], cx + CONTACT, cut[1])
+                box(cell, "mcon", cx, cut[0], cx + CONTACT, cut[1])
+            box(cell, "li", lefts[0], local[0], lefts[-1] + CONTACT, local[1])
+        low, high = band(y, top, side, STRAP_MET1)
+        box(cell, "met1", columns["west"].left, low, columns["east"].right,
+            high)
+
+    # M2 gate strap
+    m2 = [k for k, net in enumerate(gates) if net == "CASG_CG"]
+    lefts = [gx[k] + GATE / 2 - CONTACT / 2 for k in m2]
+    box(cell, "poly", lefts[0] - 0.05, top + G2_STRAP[0],
+        lefts[-1] + CONTACT + 0.05, top + G2_STRAP[1])
+    for cx in lefts:
+        box(cell, "licon", cx, top + G2_CUT[0], cx + CONTACT, top + G2_CUT[1])
+        box(cell, "mcon", cx, top + G2_CUT[0], cx + CONTACT, top + G2_CUT[1])
+    box(cell, "li", lefts[0], top + G2_LI[0], lefts[-1] + CONTACT,
+        top + G2_LI[1])
+    casg = box(cell, "met1", lefts[0] - 0.06, top + G2_MET1[0],
+               columns["east"].right, top + G2_MET1[1])
+
+    # implants over the contacts
+    box(cell, "npc", x - 0.02, y - STRAP_NPC[1], right + 0.02,
+        y - STRAP_NPC[0])
+    box(cell, "npc", gx[m1_runs[0][0]] - PAD_EDGE - 0.1, top + G2_NPC[0],
+        gx[m1_runs[-1][1]] + GATE + PAD_EDGE + 0.1, top + G2_NPC[1])
+
+    # dummy and replica ties
+    # Each run of tied gates shares a poly pad under the diffusion, with its
+    # contacts under the run's inner stripes.
+    strap = band(y, top, -1, STRAP)
+    cut = band(y, top, -1, STRAP_CUT)
+    local = band(y, top, -1, STRAP_LI)
+    for net in ("SOURCE", "TOP"):
+        for first, last in runs([g if tied[k] else None
+                                 for k, g in enumerate(gates)], net):
+            drops = [j for j in range(first, last + 2) if nets[j] == net and
+                     (first < j <= last or j in (0, len(nets) - 1, bridge))]
+            box(cell, "poly", gx[first], strap[0], gx[last] + GATE, strap[1])
+            inner = [j for j in drops if first < j <= last]
+            for j in inner:
+                cx = xs[j] + (STRIPE - CONTACT) / 2
+                box(cell, "licon", cx, cut[0], cx + CONTACT, cut[1])
+            lefts = [xs[j] + (STRIPE - CONTACT) / 2 for j in drops]
+            box(cell, "li", min(lefts), local[0], max(lefts) + CONTACT,
+                local[1])
+            for cx in lefts:
+                box(cell, "li", cx, local[0], cx + CONTACT, y + STRIPE_END)
+    return dict(xs=xs, nets=nets, right=right, columns=columns, casg=casg,
+                bridge=bridge, drain_riser=drain_riser)
+
+
+def cascode_row(cell, x, y, extent=None):
+    """The stacked row in its p-tap ring, with the SOURCE and TOP bus
+    segments south of it. Returns the buses, the island, the ring and its
+    two side stacks."""
+    w, _ = NFET["m1"]
+    top = y + w
+    item = cascode_island(cell, x, y)
+
+    # buses
+    reach = {}
+    for k, (sx, net) in enumerate(zip(item["xs"], item["nets"])):
+        if net in ("CASC", "INTERSTAGE") or k == item["bridge"]:
+            continue
+        left, right = reach.get(net, (sx, sx + STRIPE))
+        reach[net] = (min(left, sx), max(right, sx + STRIPE))
+    buses = {}
+    for net, (left, right) in reach.items():
+        buses[net] = via_stack(cell, left, y - RING[1] - BUS, right,
+                               y - RING[1], "met2", "met3")
+
+    # substrate ring
+    west, east = x - SIDE[1], item["right"] + SIDE[1]
+    if extent:
+        west, east = min(west, extent[0]), max(east, extent[1])
+    outer = db.DBox(snap(west), snap(y - RING[1]), snap(east),
+                    snap(top + RING_NORTH[1]))
+    band_width = SIDE[1] - SIDE[0]
+    inner = db.DBox(snap(west + band_width), snap(y - RING[0]),
+                    snap(east - band_width), snap(top + RING_NORTH[0]))
+    sides = ptap_ring(cell, outer, inner)
+    return dict(buses=buses, island=item, ring=outer, sides=sides)
 
 # ==============================================================================
 # MIM capacitors
@@ -476,22 +730,28 @@ def mim_cap(cell, x, y, name, strips):
     return plate, found
 
 
-def mim_pair(cell, x, y, name, strips):
-    """Two MIMs one above the other with both plates joined. Returns the
+def mim_stack(cell, x, y, name, count, strips):
+    """`count` MIMs one above the other with both plates joined. Returns the
     joined top plate and strips."""
     w, l = MIM[name]
-    upper = y + l + PAIR_GAP
-    lower_plate, lower = mim_cap(cell, x, y, name, strips)
-    upper_plate, higher = mim_cap(cell, x, upper, name, strips)
-    box(cell, "met3", x - MIM_ENCLOSURE, y + l, x + w + MIM_ENCLOSURE, upper)
-    plate = box(cell, "met4", lower_plate.left, lower_plate.bottom,
-                upper_plate.right, upper_plate.top)
+    plates, found = [], []
+    for k in range(count):
+        bottom = y + k * (l + PAIR_GAP)
+        plate, side = mim_cap(cell, x, bottom, name, strips)
+        plates.append(plate)
+        found.append(side)
+        if k:
+            box(cell, "met3", x - MIM_ENCLOSURE, bottom - PAIR_GAP,
+                x + w + MIM_ENCLOSURE, bottom)
+    plate = box(cell, "met4", plates[0].left, plates[0].bottom,
+                plates[-1].right, plates[-1].top)
     joined = {}
     for side in strips:
-        a, b = lower[side], higher[side]
-        joined[side] = box(cell, "met4", min(a.left, b.left),
-                           min(a.bottom, b.bottom), max(a.right, b.right),
-                           max(a.top, b.top))
+        parts = [item[side] for item in found]
+        joined[side] = box(cell, "met4", min(a.left for a in parts),
+                           min(a.bottom for a in parts),
+                           max(a.right for a in parts),
+                           max(a.top for a in parts))
     return plate, joined
 
 # ==============================================================================
@@ -592,198 +852,182 @@ def head_stack(cell, head, top):
 # Core
 # ==============================================================================
 
-# The stages stand side by side, each a column: the input capacitors at the
-# west edge, the CG rows over their gate bypass, the bias tree, the CS rows
-# and the trim bank with the output at the east edge. Pins sit on the edges
-# in the package's bond order.
+# The stages stand side by side: the input capacitors at the west edge, the
+# stacked CG row over its gate bypass with the bias tree under its east end,
+# the CS stage beside its coupling capacitor, and the trim bank with the
+# output at the east edge. Pins sit on the edges in the package's bond order.
 VSS_BUS         = 4.0
 EDGE_GAP        = 1.5
 RF_STRIP        = 3.0
-BUNDLE          = 3.0
+NORTH           = 8.5
 COLUMN_GAP      = 1.5
 MIM_GAP         = 1.6
-FEED            = 1.2
-BYPASS          = 1.5
-TRUNK           = 3.0
+BYPASS_STRIP    = 2.0
+HOP             = 1.2
 LINE            = 0.6
 LINE_PITCH      = 1.0
-GROUND_LINE     = 2.0
+LINE_TALL       = 0.8
+PIN             = 4.0
+PIN_GAP         = 0.5
+TRACK           = 0.8
+TRACK_GAP       = 0.5
+TRUNK           = 2.0
+NORTH_GAP       = 3.6
 REPLICA_DUMMIES = 2
 
-
-def replica_pairs():
-    """M1's fingers with the replica at the east end of the same diffusion
-    and REPLICA_DUMMIES on each side of it, as many at M1's west end."""
-    _, nf1 = NFET["m1"]
-    ends = REPLICA_DUMMIES
-    return (dummies("SOURCE", ends) +
-            fingers("SOURCE", "BIAS_CG", "CASC", nf1) +
-            dummies("SOURCE", ends) + [("TOP", "TOP")] + dummies("TOP", ends))
-
-
-def filter_bottom():
-    """capm bottom of M2's gate filter, over the input capacitors."""
-    cin_l = MIM["cin"][1]
-    top = VSS_BUS + EDGE_GAP + 2 * cin_l + PAIR_GAP
-    return top + MIM_ENCLOSURE + CAPM_CLEAR
-
-
-def draw_rows(cell, plan):
-    w1, _ = NFET["m1"]
-    w2, nf2 = NFET["m2"]
-    w3, nf3 = NFET["m3"]
-    w4, nf4 = NFET["m4"]
-    if NFET["replica"] != (w1, 1):
-        raise ValueError("the replica is one finger of M1")
-    cbcg_w, cbcg_l = MIM["cbcg"]
-
-    # --------------------------------------------------------------------------
-    # CG rows
-    # --------------------------------------------------------------------------
-
-    # M2 is the wider row, so it overhangs M1 to the west, clear of the
-    # replica's drain segment at the east end of their shared bus.
-    west = STRIP_GAP + RF_STRIP + MIM["cin"][0] + MIM_ENCLOSURE + COLUMN_GAP
-    m1 = dict(x=0, first="SOURCE", pairs=replica_pairs())
-    m2 = device(west + SIDE[1], "CASC", "CASG_CG", "INTERSTAGE", nf2,
-                columns=("west",))
-    m2_right = m2["x"] + island_width(m2)
-    replica_drain = REPLICA_DUMMIES * PITCH + STRIPE
-    m1["x"] = m2_right + 0.45 + replica_drain - island_width(m1)
-    m1_right = m1["x"] + island_width(m1)
-    if m1["x"] < m2["x"]:
-        raise ValueError("M2 must be wider than M1")
-
-    # The bypass sits under M1 with both gate feeds landing on its plate
-    # and its strips under the ring's ends, the supply decoupling under it.
-    # M1's row stands on the bypass or on the input column, whichever is
-    # higher, so that the ground line of M2's gate filter over the input
-    # capacitors passes under M1's source bus.
-    bypass_x = m1["x"] - COLUMN[1] - FEED
-    east = bypass_x + max(cbcg_w, MIM["cdec"][0]) + STRIP_GAP + BYPASS
-    cdec_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
-    bypass_y = cdec_y + MIM["cdec"][1] + MIM_GAP
-    filter_y = filter_bottom()
-    y1 = max(bypass_y + 2 * cbcg_l + PAIR_GAP + CAPM_CLEAR,
-             filter_y + GROUND_LINE + 0.6) + BUS + RING[1]
-    y2 = y1 + w1 + 2 * RING[1] + BUS
-    span = {"CASC": (m2["x"], m2_right)}
-    row1 = nfet_row(cell, y1, w1, [m1], {"SOURCE"}, span, (west, east))
-    row2 = nfet_row(cell, y2, w2, [m2], {"CASC"}, span, (west, east))
-    height = max(y2 + w2 + RING[1] + BUS + BUNDLE,
-                 filter_y + MIM["ccasg_cg"][1] + MIM_ENCLOSURE + 0.5)
-
-    # ring ends
-    for lower, upper in zip(row1["sides"], row2["sides"]):
-        box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
-
-    # --------------------------------------------------------------------------
-    # CS rows
-    # --------------------------------------------------------------------------
-
-    # M4's gate column drops through M3's row, where M3 has none, and past
-    # the coupling capacitor, so a wider capacitor moves the rows east.
-    cs_west = east + COLUMN_GAP + bias_width() + COLUMN_GAP
-    y4 = y2 + w2 - w4
-    y3 = y4 - 2 * RING[1] - BUS - w3
-    m3 = device(0, "DEGEN", "BIAS_CS", "CASC_CS", nf3, columns=("west",))
-    m4 = device(0, "CASC_CS", "CASG_CS", "TANK", nf4, columns=("east",))
-    width = island_width(m3)
-    cc_right = cs_west + cc_offset() + MIM["cc"][0]
-    x = max(cs_west + SIDE[1], cc_right + 0.5 - COLUMN[0] - width)
-    m3["x"] = m4["x"] = x
-    span = {"CASC_CS": (x, x + width)}
-    row3 = nfet_row(cell, y3, w3, [m3], {"DEGEN"}, span, (cs_west, 0))
-    row4 = nfet_row(cell, y4, w4, [m4], {"CASC_CS"}, span, (cs_west, 0))
-    for lower, upper in zip(row3["sides"], row4["sides"]):
-        box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
-
-    plan.update(row1=row1, row2=row2, row3=row3, row4=row4, height=height,
-                cg_west=west, cg_east=east, bypass_x=bypass_x,
-                bypass_y=bypass_y, cdec_y=cdec_y, cs_west=cs_west,
-                cs_east=row3["ring"].right)
-
+# ------------------------------------------------------------------------------
+# Input capacitors
+# ------------------------------------------------------------------------------
 
 def draw_input(cell, plan):
+    """The input capacitors stacked along the west edge, their bottom
+    plates on the RFIN strip."""
     cin_w, cin_l = MIM["cin"]
-    cbcg_w, cbcg_l = MIM["cbcg"]
-    row1 = plan["row1"]
-    west, east = plan["cg_west"], plan["cg_east"]
-
-    # --------------------------------------------------------------------------
-    # Input capacitors
-    # --------------------------------------------------------------------------
-
-    # The bottom plates face RFIN, whose strip runs along the west edge.
+    count = COUNT["cin"]
     cin_x, cin_y = STRIP_GAP + RF_STRIP, VSS_BUS + EDGE_GAP
-    source_plate, cin_strips = mim_pair(cell, cin_x, cin_y, "cin",
-                                        {"left": RF_STRIP})
+    plate, strips = mim_stack(cell, cin_x, cin_y, "cin", count,
+                              {"left": RF_STRIP})
+    top = cin_y + count * cin_l + (count - 1) * PAIR_GAP
+    plan.update(source_plate=plate, rfin=strips["left"], cin_top=top,
+                cin_right=cin_x + cin_w, height=snap(top + NORTH))
 
-    # M1's source bus runs west on met2 and met3, under the ring's end and
-    # the gate feed, and drops onto the capacitors' plate.
-    bus = row1["buses"]["SOURCE"]
-    drop = source_plate.right - TRUNK - 1.0
-    box(cell, "met2", drop, bus.bottom, bus.left + 1.0, bus.top)
-    box(cell, "met3", drop, bus.bottom, bus.left + 1.0, bus.top)
-    via_stack(cell, drop, bus.bottom, drop + TRUNK, bus.top, "met3", "met4")
-    box(cell, "met4", drop, source_plate.top - 1.0, drop + TRUNK, bus.top)
+
+# ------------------------------------------------------------------------------
+# CG stage
+# ------------------------------------------------------------------------------
+
+def draw_cg(cell, plan):
+    """The stacked row, its gate bypass and the links to the input
+    capacitors, the bias tree and the north edge."""
+    height = plan["height"]
+    w, _ = NFET["m1"]
+    cbcg_w, cbcg_l = MIM["cbcg"]
+
+    # --------------------------------------------------------------------------
+    # Placement
+    # --------------------------------------------------------------------------
+
+    # The SOURCE link climbs to met4 in the gap beside the input capacitors,
+    # the bypass's ground strip runs down the same gap below it, and M1's
+    # west gate column stands over the bypass plate just east of both.
+    hop = plan["cin_right"] + CAPM_CLEAR
+    bypass_x = hop + STRIP_GAP + BYPASS_STRIP
+    x = bypass_x + 0.1 + COLUMN[1]
+    y = height - NORTH_GAP - (w + RING_NORTH[1] + BUS)
+    top = y + w
+    row = cascode_row(cell, x, y)
+    island = row["island"]
+    source = row["buses"]["SOURCE"]
+    bypass_top = source.bottom - CAPM_CLEAR
+    bypass_y = bypass_top - COUNT["cbcg"] * cbcg_l - \
+        (COUNT["cbcg"] - 1) * PAIR_GAP
+
+    # --------------------------------------------------------------------------
+    # Source link
+    # --------------------------------------------------------------------------
+
+    box(cell, "met2", hop, source.bottom, source.left + 1.0, source.top)
+    box(cell, "met3", hop, source.bottom, source.left + 1.0, source.top)
+    via_stack(cell, hop, source.bottom, hop + HOP, source.top, "met3", "met4")
+    box(cell, "met4", plan["source_plate"].right - 2.0, source.bottom,
+        hop + HOP, source.top)
 
     # --------------------------------------------------------------------------
     # Gate bypass
     # --------------------------------------------------------------------------
 
-    # Both of M1's gate columns stack to met4 and widen onto the bypass
-    # plate below.
-    x, y = plan["bypass_x"], plan["bypass_y"]
-    bias_plate, strips = mim_pair(cell, x, y, "cbcg", {
-        "left": x - STRIP_GAP - west, "right": east - x - cbcg_w - STRIP_GAP})
-    columns = row1["islands"][0]["columns"]
-    for side, grow in (("west", -1), ("east", 1)):
-        column = columns[side]
+    # The west gate column drops straight onto the plate. The east one joins
+    # it through a wide band under the row, which the TOP and CASG lines
+    # cross on met2 and met3.
+    plate, strips = mim_stack(cell, bypass_x, bypass_y, "cbcg",
+                              COUNT["cbcg"], {"left": BYPASS_STRIP})
+    strip = strips["left"]
+    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
+    ring = row["ring"]
+    columns = island["columns"]
+    for column in columns.values():
         stack_box(cell, column)
-        outer = max(column.left - 2.0, strips["left"].right + 0.5) \
-            if grow < 0 else min(column.right + 2.0, strips["right"].left - 0.5)
-        box(cell, "met4", min(outer, column.left), bias_plate.top - 1.0,
-            max(outer, column.right), column.bottom + 0.5)
+    west = columns["west"]
+    box(cell, "met4", west.left, plate.top - 1.0, west.right,
+        west.bottom + 0.5)
+    east = columns["east"]
+    band = box(cell, "met4", plate.right - 2.0, plate.top - 2.5, east.right,
+               ring.bottom - 0.4)
+    box(cell, "met4", east.left, band.bottom, east.right, east.bottom + 0.5)
 
-    # ring ends
-    # Each end of the CG rings drops to its bypass strip, and the west one
-    # goes on down to the ground bus.
-    for side, strip in zip(row1["sides"], (strips["left"], strips["right"])):
-        box(cell, "met4", side.left, strip.top - 1.0, side.right, side.bottom)
-    left = strips["left"]
-    box(cell, "met4", left.left, 0, left.left + TRUNK, left.bottom)
+    # --------------------------------------------------------------------------
+    # Ring ends
+    # --------------------------------------------------------------------------
 
-    plan.update(source_plate=source_plate, rfin=cin_strips["left"],
-                bypass_strips=strips)
+    # The west end rises to the VSS1 tab on the north edge, and a met3 line
+    # over the input capacitors takes it on to the corner tab. It also drops
+    # past the SOURCE link onto the bypass's ground strip. The east end runs
+    # down to the ground bus as the bias tree's trunk.
+    west_end, east_end = row["sides"]
+    vss1_tab = box(cell, "met4", west_end.left, west_end.bottom,
+                   west_end.right, height)
+    box(cell, "met4", hop + HOP + 0.4, strip.top - 1.0, west.left - 0.4,
+        west_end.bottom + 0.5)
+    corner = box(cell, "met4", 0, height - PIN, PIN, height)
+    line_y = plan["cin_top"] + CAPM_CLEAR
+    via_stack(cell, corner.left, line_y, corner.right, line_y + LINE_TALL,
+              "met3", "met4")
+    box(cell, "met3", 0, line_y, west_end.right, line_y + LINE_TALL)
+    box(cell, "met4", corner.left, line_y, corner.right, corner.top)
+    trunk = box(cell, "met4", east_end.left, 0, east_end.right + TRUNK,
+                east_end.top)
 
+    # --------------------------------------------------------------------------
+    # North side
+    # --------------------------------------------------------------------------
+
+    # M2's gate line rises above the east column and leaves the ring east
+    # under the INTERSTAGE level, which runs on east on met3.
+    casg = island["casg"]
+    riser = box(cell, "met2", east.left, casg.bottom, east.right,
+                top + RING_NORTH[1] - 0.1)
+    cuts(cell, "via", east.left + 0.085, casg.bottom + 0.055,
+         east.right - 0.085, casg.top - 0.055)
+    turn = (top + 1.1, top + 1.75)
+    drain = island["drain_riser"]
+    level = (top + RING_NORTH[1], top + RING_NORTH[1] + LINE_TALL)
+    via_stack(cell, drain.left - 0.15, level[0], drain.right + 0.15,
+              level[1], "met2", "met3")
+
+    plan.update(row=row, drain=drain, band=band, trunk=trunk,
+                vss1_tab=vss1_tab, casg_riser=riser, casg_turn=turn,
+                inter_level=level, bypass_right=bypass_x + cbcg_w,
+                channel=trunk.right + TRACK_GAP)
 
 # ------------------------------------------------------------------------------
 # Bias tree
 # ------------------------------------------------------------------------------
 
-# The bias column's nets run on met4 tracks over its devices. Each device
-# terminal reaches its track on a met3 stub or level, or on met2 where a
-# met3 stub from the same resistor's other end passes over it.
+# The bias tree stands under the east end of the CG row, between the gate
+# bypass and the ring's east trunk. Its nets run on met4 tracks in the
+# channel east of the trunk, and each device terminal reaches its track on
+# a met3 stub or level. R1 hangs from the INTERSTAGE level in a slot beside
+# the VDD track, where no other net's level crosses, so that a longer R1
+# still fits. The INTERSTAGE pin rises between the IREF and EN tracks.
+TRACKS     = ("CASG_CG", "TOP", "IREF", "INTERSTAGE", "EN", "ENF", "ENB",
+              "MID", "R1", "VDD")
+ABOVE      = ("VDD", "ENF", "ENB", "TOP")
 ISLAND_GAP = 1.2
 BIAS_SIDE  = (NARROW[1] + 0.4, NARROW[1] + 0.9)
-VDD_TRUNK  = 2.0
-TRACK      = 0.8
-TRACK_GAP  = 0.5
-INTER      = 2.0
-R1_SLOT    = res_width("r1") + 1.5
-TRACKS     = ("TOP", "ENB", "IREF", "EN", "MID")
-ABOVE      = ("TOP", "ENB", "EN", "IREF", "VDD")
-BIAS_RES   = ("riscg", "riscs", "rsh", "rmid", "ren")
+RES_BAND   = 1.3
+R1_SLOT    = RES["r1"][0] + 2 * TRACK_GAP
+BAND       = (("renp", "ENF", "VSS1"), ("rmid", "MID", "VSS1"),
+              ("ren", "VDD", "ENB"), ("renf", "EN", "ENF"))
+VDD_TRACK  = 2.0
 
 
 def bias_islands(x):
-    """The enable inverter, the clamp and the MID follower, west to east."""
+    """The enable inverter, the replica clamp and the MID follower."""
     specs = []
     for name, source, gate, drain in (
-            ("enable", "VSS1", "EN", "ENB"),
+            ("enable", "VSS1", "ENF", "ENB"),
             ("clamp", "VSS1", "ENB", "TOP"),
-            ("mid", "MID", "IREF", "VDD")):
+            ("mid", "MID", "ENF", "VDD")):
         w, nf = NFET[name]
         specs.append(device(x, source, gate, drain, nf, columns=("west",),
                             column=NARROW, w=w))
@@ -791,120 +1035,107 @@ def bias_islands(x):
     return specs
 
 
-def bias_width():
-    islands = bias_islands(BIAS_SIDE[1])
-    row = islands[-1]["x"] + island_width(islands[-1]) + BIAS_SIDE[1]
-    tracks = BIAS_SIDE[1] - BIAS_SIDE[0] + len(TRACKS) * (TRACK + TRACK_GAP)
-    devices = max(row, tracks, *(res_width(name) for name in BIAS_RES))
-    rdec = COUNT["rdec"] * (RES["rdec"][0] + RES_SPACE)
-    return max(R1_SLOT + devices + TRACK_GAP + INTER, rdec)
-
-
-def north_lines(plan):
-    """Heights of the IREF and EN lines over the CG rows."""
-    top = plan["row2"]["buses"]["INTERSTAGE"].top
-    return {net: top + 0.5 + k * (LINE + 0.5)
-            for k, net in enumerate(("IREF", "EN"))}
-
-
 def draw_bias(cell, plan):
-    row1, row2 = plan["row1"], plan["row2"]
-    west = plan["cg_east"] + COLUMN_GAP
-    devices = west + R1_SLOT
-    inter = west + bias_width() - INTER
-    shared = row1["buses"]["TOP"]
-    interstage = row2["buses"]["INTERSTAGE"]
-    track = {net: devices + BIAS_SIDE[1] - BIAS_SIDE[0] + TRACK_GAP +
-             k * (TRACK + TRACK_GAP) for k, net in enumerate(TRACKS)}
+    band = plan["band"]
+    west = plan["bypass_right"] + CAPM_CLEAR + 0.1
+    track = {}
+    x = plan["channel"]
+    for net in TRACKS:
+        track[net] = x
+        x += {"R1": R1_SLOT, "VDD": VDD_TRACK,
+              "INTERSTAGE": PIN / 2}.get(net, TRACK) + TRACK_GAP
     spans = {}
 
-    def join(net, y, x=None, metal="met3"):
-        """A stub or level at y from x to the net's track, cut down to it."""
+    def join(net, y, x=None, metal="met3", tall=LINE):
+        """A stub or level at y from x to the net's track, cut up to met4."""
         left = track[net]
+        width = VDD_TRACK if net == "VDD" else TRACK
         if x is not None:
-            box(cell, metal, min(x, left), y, max(x, left + TRACK), y + LINE)
-        via_stack(cell, left, y, left + TRACK, y + LINE, metal, "met4")
-        low, high = spans.get(net, (y, y + LINE))
-        spans[net] = (min(low, y), max(high, y + LINE))
+            box(cell, metal, min(x, left), y, max(x, left + width), y + tall)
+        via_stack(cell, left, y, left + width, y + tall, metal, "met4")
+        low, high = spans.get(net, (y, y + tall))
+        spans[net] = (min(low, y), max(high, y + tall))
 
-    def head(end, net, metal="met3"):
-        stack = head_stack(cell, end, metal)
-        join(net, stack.center().y - LINE / 2, stack.center().x, metal)
+    def head(end, net):
+        stack = head_stack(cell, end, "met3")
+        join(net, stack.center().y - LINE / 2, stack.center().x)
+
+    def rise(end, net, y):
+        """Takes a head on met2 to a met3 level at y and on to the track."""
+        stack = head_stack(cell, end, "met2")
+        box(cell, "met2", stack.left, min(stack.bottom, y), stack.right,
+            max(stack.top, y + LINE))
+        cuts(cell, "via2", stack.left + 0.085, y + 0.085, stack.right - 0.085,
+             y + LINE - 0.085)
+        join(net, y, stack.left)
 
     # --------------------------------------------------------------------------
     # Interstage damping
     # --------------------------------------------------------------------------
 
-    # R1 hangs from the INTERSTAGE level under the VDD trunk, which takes its
-    # lower head directly. The level runs on across the column on met3 to
-    # the INTERSTAGE drop at the east edge.
-    r1_y = interstage.top - res_height("r1")
-    r1_vdd, r1_inter = resistor(cell, west + 0.2, r1_y, "r1")
-    res_implants(cell, west + 0.2, r1_y, west + 0.2 + RES["r1"][0],
-                 interstage.top)
-    head_stack(cell, r1_vdd, "met4")
-    head_stack(cell, r1_inter, "met3")
-    box(cell, "met3", interstage.right - 1.0, interstage.bottom, inter + INTER,
-        interstage.top)
-    via_stack(cell, inter, interstage.bottom, inter + INTER, interstage.top,
-              "met3", "met4")
+    # R1's lower head reaches the VDD track beside its slot on met3.
+    level = plan["inter_level"]
+    r1_x = track["R1"] + TRACK_GAP
+    r1_y = level[1] - res_height("r1")
+    r1_vdd, r1_inter = resistor(cell, r1_x, r1_y, "r1")
+    res_implants(cell, r1_x, r1_y, r1_x + RES["r1"][0], level[1])
+    stack = head_stack(cell, r1_inter, "met3")
+    box(cell, "met3", stack.left, stack.bottom, stack.right, level[1])
+    head(r1_vdd, "VDD")
+    inter = box(cell, "met3", plan["drain"].left - 0.15, level[0], x,
+                level[1])
 
     # --------------------------------------------------------------------------
-    # Gate bias of M1
+    # Replica lines
     # --------------------------------------------------------------------------
 
-    # TOP arrives on met2 from the replica's segment, BIAS_CG on met3 from
-    # M1's east gate column, one above the other in the shared bus level.
-    column = row1["islands"][0]["columns"]["east"]
-    box(cell, "met3", column.left, column.top, column.right, shared.top)
-    riscg_y = shared.bottom - 0.8 - res_height("riscg")
-    top_head, bias_head = resistor(cell, devices, riscg_y, "riscg", "top")
-    top_line = box(cell, "met2", shared.right - 0.5, shared.bottom,
-                   max(top_head.right, track["TOP"] + TRACK),
-                   shared.bottom + LINE)
-    bias_line = box(cell, "met3", column.left, shared.top - LINE,
-                    bias_head.right, shared.top)
-    stack = head_stack(cell, top_head, "met2")
-    box(cell, "met2", stack.left, stack.bottom, stack.right, top_line.top)
-    stack = head_stack(cell, bias_head, "met3")
-    box(cell, "met3", stack.left, stack.bottom, stack.right, bias_line.top)
-    join("TOP", top_line.bottom, metal="met2")
+    # TOP leaves its bus segment east under the trunk, and M2's gate line
+    # turns east over the ring's corner onto its track.
+    top_bus = plan["row"]["buses"]["TOP"]
+    box(cell, "met3", top_bus.right - 1.0, top_bus.bottom, track["TOP"],
+        top_bus.bottom + LINE_TALL)
+    join("TOP", top_bus.bottom, tall=LINE_TALL)
+    riser = plan["casg_riser"]
+    turn = plan["casg_turn"]
+    box(cell, "met2", riser.left, turn[0], track["CASG_CG"], turn[1])
+    join("CASG_CG", turn[0], metal="met2", tall=turn[1] - turn[0])
 
-    # isolation to M3 and level shift
-    riscs_y = riscg_y - RES_BAND - res_height("riscs")
-    iref_head, bias_cs = resistor(cell, devices, riscs_y, "riscs", "top")
-    head(iref_head, "IREF")
-    rsh_y = riscs_y - RES_BAND - res_height("rsh")
-    rsh_top, rsh_iref = resistor(cell, devices, rsh_y, "rsh", "top")
-    head(rsh_top, "TOP")
-    head(rsh_iref, "IREF")
-    res_implants(cell, devices, rsh_y, devices + max(
-        res_width(name) for name in ("riscg", "riscs", "rsh")),
-        riscg_y + res_height("riscg"))
+    # --------------------------------------------------------------------------
+    # Gate bias of M1 and level shift
+    # --------------------------------------------------------------------------
+
+    # The isolation resistor's BIAS_CG head climbs into the bypass band.
+    # RSHIFT's IREF head reaches its track on a level over the resistor.
+    riscg_top = band.bottom - 2.0
+    riscg_y = riscg_top - res_height("riscg")
+    bias_head, top_head = resistor(cell, west, riscg_y, "riscg", "top")
+    stack = head_stack(cell, bias_head, "met4")
+    box(cell, "met4", stack.left, stack.bottom, stack.right, band.bottom + 1.0)
+    head(top_head, "TOP")
+    rsh_x = west + res_width("riscg") + RES_SPACE
+    rsh_y = riscg_top - res_height("rsh")
+    iref_head, shift_top = resistor(cell, rsh_x, rsh_y, "rsh", "top")
+    rise(iref_head, "IREF", riscg_top + 0.6)
+    head(shift_top, "TOP")
+    res_implants(cell, west, riscg_y, rsh_x + res_width("rsh"), riscg_top)
 
     # --------------------------------------------------------------------------
     # Enable, clamp and MID follower
     # --------------------------------------------------------------------------
 
-    # Each net above the row has a met3 level, which met2 risers from the
-    # drains and gate columns reach. MID's level lies below the row.
-    levels = {net: rsh_y - RES_BAND - (k + 1) * LINE_PITCH
+    # Each net over the row has a met3 level, which met2 risers from the
+    # drains and gate columns reach. MID's level lies under the row.
+    levels = {net: riscg_y - RES_BAND - (k + 1) * LINE_PITCH
               for k, net in enumerate(reversed(ABOVE))}
     w_row = max(NFET[name][0] for name in ("enable", "clamp", "mid"))
     y_row = levels[ABOVE[0]] - 0.5 - BUS - RING[1] - w_row
-    row = nfet_row(cell, y_row, w_row, bias_islands(devices + BIAS_SIDE[1]),
+    row = nfet_row(cell, y_row, w_row, bias_islands(west + BIAS_SIDE[1]),
                    {"VSS1", "MID"}, side=BIAS_SIDE, ties=("VSS1",))
     buses = row["buses"]
-
-    def rise(x, bottom, net):
-        box(cell, "met2", x - LINE / 2, bottom, x + LINE / 2,
-            levels[net] + LINE)
-        via_stack(cell, x - LINE / 2, levels[net], x + LINE / 2,
-                  levels[net] + LINE, "met2", "met3")
-        return x
-
     risers = {net: [] for net in ABOVE}
     for item in row["islands"]:
+        if item["gate"] is None:
+            continue
         column = item["columns"]["west"]
         cuts(cell, "via", column.left + 0.085, column.bottom + 0.1,
              column.right - 0.085, column.top - 0.1)
@@ -915,205 +1146,280 @@ def draw_bias(cell, plan):
         risers[item["gate"]].append(column.center().x)
     for net in ("ENB", "TOP", "VDD"):
         bus = buses[net]
-        risers[net].append(rise(bus.center().x, bus.top - 0.5, net))
-    for net in ("TOP", "ENB", "EN", "IREF"):
+        x = bus.center().x
+        box(cell, "met2", x - LINE / 2, bus.top - 0.5, x + LINE / 2,
+            levels[net] + LINE)
+        via_stack(cell, x - LINE / 2, levels[net], x + LINE / 2,
+                  levels[net] + LINE, "met2", "met3")
+        risers[net].append(x)
+    for net in ABOVE:
         join(net, levels[net], min(risers[net]) - LINE / 2)
-        box(cell, "met3", min(risers[net]) - LINE / 2, levels[net],
-            max(risers[net]) + LINE / 2, levels[net] + LINE)
-    box(cell, "met3", west, levels["VDD"], max(risers["VDD"]) + LINE / 2,
-        levels["VDD"] + LINE)
-    via_stack(cell, west, levels["VDD"], west + VDD_TRUNK,
-              levels["VDD"] + LINE, "met3", "met4")
 
-    # MID and ground below the row
+    # MID and ground under the row
     mid = buses["MID"]
     mid_level = row["ring"].bottom - BUS - 0.5 - LINE
     box(cell, "met2", mid.center().x - LINE / 2, mid_level,
         mid.center().x + LINE / 2, mid.top)
     via_stack(cell, mid.center().x - LINE / 2, mid_level,
               mid.center().x + LINE / 2, mid_level + LINE, "met2", "met3")
-    join("MID", mid_level, mid.center().x + LINE / 2)
-
-    # Ground joins the bypass capacitors' bottom plate on met3.
-    ground = row["sides"][0]
-    strip = plan["bypass_strips"]["right"]
-    box(cell, "met3", strip.left + 0.2, ground.bottom, ground.right,
-        ground.bottom + 1.0)
+    join("MID", mid_level, mid.center().x - LINE / 2)
+    trunk = plan["trunk"]
+    for side in row["sides"]:
+        box(cell, "met4", side.left, side.bottom, trunk.right,
+            side.bottom + TRUNK)
 
     # --------------------------------------------------------------------------
-    # MID pull-down and enable resistor
+    # Resistor band
     # --------------------------------------------------------------------------
 
-    rmid_y = mid_level - RES_BAND - res_height("rmid")
-    mid_head, mid_ground = resistor(cell, devices, rmid_y, "rmid", "top")
-    head(mid_head, "MID")
-    # The ring's east end drops on met2 to the pull-down's ground line.
-    stack = head_stack(cell, mid_ground, "met3")
-    east_end = row["sides"][1]
-    box(cell, "met3", strip.left + 0.2, stack.bottom, east_end.right,
-        stack.bottom + LINE)
-    box(cell, "met2", east_end.left, stack.bottom, east_end.right,
-        east_end.bottom)
-    cuts(cell, "via2", east_end.left + 0.085, stack.bottom + 0.085,
-         east_end.right - 0.085, stack.bottom + LINE - 0.085)
-    ren_y = rmid_y - RES_BAND - res_height("ren")
-    ren_vdd, ren_enb = resistor(cell, devices, ren_y, "ren", "top")
-    stack = head_stack(cell, ren_vdd, "met2")
-    box(cell, "met2", west, stack.top - LINE, stack.right, stack.top)
-    via_stack(cell, west, stack.top - LINE, west + VDD_TRUNK, stack.top,
-              "met2", "met4")
-    head(ren_enb, "ENB")
-    res_implants(cell, devices, ren_y, devices + max(
-        res_width(name) for name in ("rmid", "ren")),
-        rmid_y + res_height("rmid"))
+    # The enable, MID and enable filter resistors stand side by side under
+    # the row. Each head reaches its track on a met2 riser and a met3
+    # level of its own, and the VSS1 heads drop to a met4 bar.
+    upper = {"VDD": mid_level - LINE_PITCH, "EN": mid_level - 2 * LINE_PITCH,
+             "ENF": mid_level - 3 * LINE_PITCH, "MID": mid_level}
+    band_top = upper["ENF"] - RES_BAND
+    bottom = band_top - max(res_height(name) for name, _, _ in BAND)
+    lower = {"ENB": bottom - LINE_PITCH, "ENF": bottom - 2 * LINE_PITCH}
+    bar = box(cell, "met4", west, bottom - 4 * LINE_PITCH, trunk.right,
+              bottom - 3 * LINE_PITCH)
+    x = west
+    for name, high, low in BAND:
+        first, last = resistor(cell, x, band_top - res_height(name), name,
+                               "top")
+        rise(first, high, upper[high])
+        if low == "VSS1":
+            stack = head_stack(cell, last, "met4")
+            box(cell, "met4", stack.left, bar.bottom, stack.right, stack.top)
+        else:
+            rise(last, low, lower[low])
+        x += res_width(name) + RES_SPACE
+    res_implants(cell, west, bottom, x - RES_SPACE, band_top)
 
-    # tracks
-    # IREF and EN come down from their north lines, and MID goes up to the
-    # IREF line's height on its way to the bank.
-    lines = north_lines(plan)
-    join("IREF", lines["IREF"])
-    join("EN", lines["EN"])
-    join("MID", lines["IREF"])
-    vdd = box(cell, "met4", west, ren_y, west + VDD_TRUNK, plan["height"])
-    plan.update(vdd_trunk=vdd, track=track, track_spans=spans, join=join,
-                inter=inter, bias_cs=bias_cs, bias_west=west,
-                bias_east=west + bias_width())
+    plan.update(track=track, track_spans=spans, join=join, bias_west=west,
+                bias_east=track["VDD"] + VDD_TRACK, inter_line=inter)
 
 # ------------------------------------------------------------------------------
-# CS stage passives and supply decoupling
+# Filters and supply decoupling
 # ------------------------------------------------------------------------------
 
-def cc_offset():
-    """From the CS rings' west edge to the coupling capacitor's capm: the
-    ring's end, the INTERSTAGE crossing under it and the capm clearance."""
-    return SIDE[1] - SIDE[0] + 0.5 + LINE + CAPM_CLEAR + MIM_ENCLOSURE
+def draw_lower(cell, plan):
+    """The supply decoupling and M2's gate filter under the bypass, and the
+    enable filter capacitor and the damping resistors under the bias tree.
+    VDD, ENF and CASG_CG reach them on met3 corridors under the tracks."""
+    join = plan["join"]
+    west = plan["bias_west"]
+    trunk = plan["trunk"]
+    x = plan["bypass_right"] - MIM["cbcg"][0]
 
+    # --------------------------------------------------------------------------
+    # Supply decoupling
+    # --------------------------------------------------------------------------
 
-def draw_cs_passives(cell, plan):
-    row3, row4 = plan["row3"], plan["row4"]
-    west, east = plan["cs_west"], plan["cs_east"]
-    degen = row3["buses"]["DEGEN"]
-    m3_column = row3["islands"][0]["columns"]["west"]
-    m4_column = row4["islands"][0]["columns"]["east"]
-
-    # degeneration
-    # The units hang from the DEGEN bus, their lower heads on one VSS2 bar
-    # that both ring ends reach.
-    rdeg_w = RES["rdeg"][0]
-    count = COUNT["rdeg"]
-    width = count * rdeg_w + (count - 1) * RES_SPACE
-    x0 = (degen.left + degen.right - width) / 2
-    y0 = degen.bottom - 1.0 - res_height("rdeg")
-    lows = []
-    for k in range(count):
-        low, high = resistor(cell, x0 + k * (rdeg_w + RES_SPACE), y0, "rdeg")
-        stack = head_stack(cell, high, "met2")
-        box(cell, "met2", stack.left, stack.bottom, stack.right, degen.bottom)
-        lows.append(low)
-    res_implants(cell, x0, y0, x0 + width, y0 + res_height("rdeg"))
-    bar = box(cell, "met1", west, lows[0].bottom, east, lows[0].top)
-    for side in row3["sides"]:
-        via_stack(cell, side.left, bar.bottom, side.right, bar.top)
-        box(cell, "met4", side.left, bar.bottom, side.right, side.bottom)
-
-    # coupling capacitor
-    # Both ring ends drop to the ground bus, so INTERSTAGE passes under the
-    # west one on met3. M3's west gate column and the BIAS_CS line from the
-    # bias column both join the bottom plate on met3.
-    cc_w, cc_l = MIM["cc"]
-    west_trunk = row3["sides"][0]
-    cc_x = west + cc_offset()
-    cc_y = bar.bottom - CAPM_CLEAR - cc_l
-    plate, _ = mim_cap(cell, cc_x, cc_y, "cc", {})
-    box(cell, "met4", west_trunk.left - COLUMN_GAP + 0.5, 0, west_trunk.right,
-        bar.top)
-    stack_box(cell, m3_column, "met1", "met3")
-    jog = cc_y + cc_l + CAPM_CLEAR
-    box(cell, "met3", m3_column.left, jog, m3_column.right, m3_column.bottom)
-    box(cell, "met3", m3_column.left, jog, cc_x + 1.0, jog + LINE)
-    box(cell, "met3", cc_x + 0.4, cc_y + cc_l, cc_x + 1.0, jog + LINE)
-    bias_cs = head_stack(cell, plan["bias_cs"], "met3")
-    box(cell, "met3", bias_cs.left, bias_cs.bottom, cc_x, bias_cs.top)
-    inter = plan["inter"]
-    turn = plate.top - 1.0 - 2 * INTER
-    box(cell, "met4", inter, turn, inter + INTER, plan["row2"]["buses"][
-        "INTERSTAGE"].top)
-    under = (west_trunk.left - COLUMN_GAP - INTER,
-             west_trunk.right + 0.5 + LINE)
-    box(cell, "met4", inter, turn, under[0] + INTER, turn + 2 * INTER)
-    via_stack(cell, under[0], turn, under[0] + INTER, turn + 2 * INTER,
-              "met3", "met4")
-    box(cell, "met3", under[0], turn, under[1], turn + 2 * INTER)
-    via_stack(cell, under[1] - LINE, turn, under[1], turn + 2 * INTER, "met3",
-              "met4")
-    box(cell, "met4", under[1] - LINE, turn, plate.left + 1.0,
-        turn + 2 * INTER)
-
-    # cascode gate filter
-    # M4's east gate column drops through M3's row, where M3 has none, onto
-    # the capacitor's plate. The resistor from EN hangs under the plate.
-    cap_w, cap_l = MIM["ccasg_cs"]
-    right = m4_column.right
-    cap_x, cap_y = right - cap_w, cc_y - MIM_ENCLOSURE - CAPM_CLEAR - cap_l
-    cap_plate, strips = mim_cap(cell, cap_x, cap_y, "ccasg_cs",
-                                {"left": STRIP})
-    stack_box(cell, m4_column)
-    box(cell, "met4", m4_column.left, cap_plate.top - 1.0, m4_column.right,
-        m4_column.bottom)
-    res_x = cap_x + 1.0
-    res_y = cap_y - MIM_ENCLOSURE - CAPM_CLEAR - res_height("rcasg_cs")
-    en_head, gate_head = resistor(cell, res_x, res_y, "rcasg_cs", "top")
-    res_implants(cell, res_x, res_y, res_x + res_width("rcasg_cs"),
-                 res_y + res_height("rcasg_cs"))
-    stack = head_stack(cell, gate_head, "met4")
-    box(cell, "met4", stack.left, stack.bottom, stack.right,
-        cap_plate.bottom + 1.0)
-    stack = head_stack(cell, en_head, "met3")
-    plan["join"]("EN", stack.center().y - LINE / 2, stack.right, "met3")
-    strip = strips["left"]
-    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
-
-    # ground
-    # The east ring end widens into a trunk beside the capacitors down to
-    # the ground bus.
-    side = row3["sides"][1]
-    trunk = side.left
-    box(cell, "met4", trunk, 0, east + 1.5, bar.top)
-    plan.update(cs_trunk=(trunk, east + 1.5))
-
-
-def draw_supply(cell, plan):
-    """The supply decoupling capacitor under the CG stage, its damping
-    resistors under the bias column and the VDD trunk's tab onto it."""
+    # DECAY runs east on the bottom strip onto both damping resistors,
+    # whose upper heads share a met2 bar down to the ground bus.
     cdec_w, cdec_l = MIM["cdec"]
-    x, y = plan["bypass_x"], plan["cdec_y"]
-    plate, strips = mim_cap(cell, x, y, "cdec", {"bottom": STRIP})
-    vdd = plan["vdd_trunk"]
-    box(cell, "met4", plate.right - 1.0, y + cdec_l / 2 - 2.0, vdd.right,
-        y + cdec_l / 2 + 2.0)
-    box(cell, "met4", vdd.left, y + cdec_l / 2 - 2.0, vdd.right, vdd.bottom)
-
-    # damping resistors
-    # DECAY runs east from the strip onto both lower heads, and the upper
-    # heads share a met2 bar that drops to the ground bus east of them.
-    rdec_w = RES["rdec"][0]
-    x0 = plan["bias_west"]
-    y0 = strips["bottom"].top + 0.5
+    cdec_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
+    vdd_plate, strips = mim_cap(cell, x, cdec_y, "cdec", {"bottom": STRIP})
     decay = strips["bottom"]
+    rdec_w = RES["rdec"][0]
     uppers = []
     for k in range(COUNT["rdec"]):
-        low, high = resistor(cell, x0 + k * (rdec_w + RES_SPACE), y0, "rdec")
+        low, high = resistor(cell, west + k * (rdec_w + RES_SPACE), cdec_y,
+                             "rdec")
         stack = head_stack(cell, low, "met4")
         box(cell, "met4", decay.left, decay.bottom, stack.right, decay.top)
         box(cell, "met4", stack.left, decay.bottom, stack.right, stack.top)
         uppers.append(head_stack(cell, high, "met2"))
-    drop = uppers[-1].right + 0.5
-    box(cell, "met2", uppers[0].left, uppers[0].bottom, drop + LINE,
-        uppers[0].top)
-    box(cell, "met2", drop, 0.5, drop + LINE, uppers[0].top)
-    via_stack(cell, drop, 0.5, drop + LINE, VSS_BUS - 0.5, "met2", "met4")
-    res_implants(cell, x0, y0, x0 + COUNT["rdec"] * (rdec_w + RES_SPACE) -
-                 RES_SPACE, y0 + res_height("rdec"))
+    res_implants(cell, west, cdec_y, uppers[-1].right - 0.05,
+                 cdec_y + res_height("rdec"))
+    ground = box(cell, "met2", uppers[0].left, uppers[0].bottom,
+                 trunk.right, uppers[0].top)
+    via_stack(cell, trunk.left, ground.bottom, trunk.right, ground.top,
+              "met2", "met4")
+    vdd_y = ground.top + 1.0
+    join("VDD", vdd_y, west)
+    via_stack(cell, west, vdd_y, west + TRACK, vdd_y + LINE, "met3", "met4")
+    box(cell, "met4", vdd_plate.right - 1.0, vdd_y, west + TRACK,
+        vdd_y + LINE)
+
+    # --------------------------------------------------------------------------
+    # Gate filter of M2 and enable filter capacitor
+    # --------------------------------------------------------------------------
+
+    # The filter resistor's heads stand side by side at its foot: ENF
+    # arrives on met3 and CASG_CG on met4 over the ENF head, on its way to
+    # the capacitor's plate.
+    cap_y = cdec_y + cdec_l + MIM_GAP
+    cap_plate, cap_strips = mim_cap(cell, x, cap_y, "ccasg_cg",
+                                    {"left": STRIP})
+    res_x = x + MIM["ccasg_cg"][0] + CAPM_CLEAR
+    casg_head, enf_head = resistor(cell, res_x, cap_y, "rcasg_cg")
+    res_implants(cell, res_x, cap_y, res_x + res_width("rcasg_cg"),
+                 cap_y + res_height("rcasg_cg"))
+    enf_stack = head_stack(cell, enf_head, "met3")
+    casg_stack = head_stack(cell, casg_head, "met4")
+    enf_y = enf_stack.bottom + 0.1
+    casg_y = enf_y + LINE + 0.5
+    join("ENF", enf_y, enf_stack.left)
+    join("CASG_CG", casg_y, west)
+    via_stack(cell, west, casg_y, west + TRACK, casg_y + LINE, "met3", "met4")
+    box(cell, "met4", cap_plate.right - 1.0, casg_y, west + TRACK,
+        casg_y + LINE)
+    box(cell, "met4", casg_stack.left, casg_y, casg_stack.right,
+        casg_stack.top)
+
+    # The enable filter capacitor sits under both corridors, its plate
+    # reached from the ENF corridor and its bottom strip joined to the trunk.
+    cenf_w, cenf_l = MIM["cenf"]
+    cenf_y = enf_y - CAPM_CLEAR - cenf_l
+    cenf_x = x + MIM["cdec"][0] + MIM_ENCLOSURE + CAPM_CLEAR
+    enf_plate, strips = mim_cap(cell, cenf_x, cenf_y, "cenf",
+                                {"right": STRIP})
+    drop = cenf_x + 1.5
+    via_stack(cell, drop, enf_y, drop + TRACK, enf_y + LINE, "met3", "met4")
+    box(cell, "met4", drop, enf_plate.top - 1.0, drop + TRACK, enf_y + LINE)
+    strip = strips["right"]
+    box(cell, "met4", strip.left, strip.bottom, trunk.right, strip.top)
+    if cenf_y - MIM_ENCLOSURE - CAPM_CLEAR < vdd_y + LINE:
+        raise ValueError("the enable filter capacitor overlaps VDD's line")
+
+
+# ------------------------------------------------------------------------------
+# CS stage
+# ------------------------------------------------------------------------------
+
+# The coupling capacitor stands at the top of the column beside M3's and
+# M4's rows, its plate fed from the INTERSTAGE level and its bottom plate
+# reaching under the ring's west end to M3's gate column.
+def draw_cs(cell, plan):
+    height = plan["height"]
+    join = plan["join"]
+    west = plan["bias_east"] + COLUMN_GAP
+    level = plan["inter_level"]
+    w3, nf3 = NFET["m3"]
+    w4, nf4 = NFET["m4"]
+    cc_w, cc_l = MIM["cc"]
+
+    # --------------------------------------------------------------------------
+    # Coupling capacitor
+    # --------------------------------------------------------------------------
+
+    cc_x = west + MIM_ENCLOSURE
+    cc_y = level[0] - CAPM_CLEAR - cc_l
+    plate, _ = mim_cap(cell, cc_x, cc_y, "cc", {})
+    feed = (cc_x + 0.5, cc_x + 0.5 + TRUNK)
+    box(cell, "met3", plan["inter_line"].right - 1.0, level[0], feed[1],
+        level[1])
+    via_stack(cell, feed[0], level[0], feed[1], level[1], "met3", "met4")
+    box(cell, "met4", feed[0], plate.top - 1.0, feed[1], level[1])
+
+    # --------------------------------------------------------------------------
+    # Rows
+    # --------------------------------------------------------------------------
+
+    x = cc_x + cc_w + CAPM_CLEAR + SIDE[1]
+    m3 = device(x, "DEGEN", "BIAS_CS", "CASC_CS", nf3, columns=("west",),
+                short=True, straps=(-1,), patches=True)
+    m4 = device(x, "CASC_CS", "CASG_CS", "TANK", nf4, columns=("east",),
+                short=True)
+    tank_top = height - NORTH_GAP
+    y4 = tank_top - BUS - RING[1] - w4
+    y3 = y4 - 2 * RING[1] - BUS - w3
+    width = island_width(m3)
+    rdeg_w = RES["rdeg"][0]
+    count = COUNT["rdeg"]
+    units = count * rdeg_w + (count - 1) * RES_GAP
+    span = {"CASC_CS": (x, x + width), "DEGEN": (x, max(x + width,
+                                                       x + units))}
+    row3 = nfet_row(cell, y3, w3, [m3], {"DEGEN"}, span)
+    row4 = nfet_row(cell, y4, w4, [m4], {"CASC_CS"}, span)
+    for lower, upper in zip(row3["sides"], row4["sides"]):
+        box(cell, "met4", lower.left, lower.bottom, lower.right, upper.top)
+
+    # BIAS_CS
+    # M3's west gate column drops on met3 out of the ring and meets a tongue
+    # of the coupling capacitor's bottom plate under the ring's west end.
+    degen = row3["buses"]["DEGEN"]
+    column = row3["islands"][0]["columns"]["west"]
+    stack_box(cell, column, "met1", "met3")
+    box(cell, "met3", cc_x + cc_w, degen.bottom, column.right,
+        degen.bottom + LINE_TALL)
+    box(cell, "met3", column.left, degen.bottom, column.right, column.bottom)
+
+    # isolation resistor to M3's gate
+    # Its BIAS_CS head meets the bottom plate's south edge, and its IREF
+    # head reaches the track on met3.
+    riscs_x = cc_x + 1.0
+    riscs_top = cc_y - MIM_ENCLOSURE + 0.2
+    riscs_y = riscs_top - res_height("riscs")
+    bias_head, iref_head = resistor(cell, riscs_x, riscs_y, "riscs", "top")
+    res_implants(cell, riscs_x, riscs_y, riscs_x + res_width("riscs"),
+                 riscs_top)
+    stack = head_stack(cell, bias_head, "met3")
+    box(cell, "met3", stack.left, stack.bottom, stack.right, riscs_top)
+    stack = head_stack(cell, iref_head, "met3")
+    join("IREF", stack.center().y - LINE / 2, stack.right)
+
+    # --------------------------------------------------------------------------
+    # Degeneration
+    # --------------------------------------------------------------------------
+
+    # The units hang from the DEGEN bus, which runs on east beyond the row
+    # to reach them all, and their lower heads share one VSS2 bar that both
+    # ring ends reach.
+    x0 = degen.left
+    y0 = degen.bottom - 1.0 - res_height("rdeg")
+    lows = []
+    for k in range(count):
+        low, high = resistor(cell, x0 + k * (rdeg_w + RES_GAP), y0, "rdeg")
+        stack = head_stack(cell, high, "met2")
+        box(cell, "met2", stack.left, stack.bottom, stack.right, degen.bottom)
+        lows.append(low)
+    res_implants(cell, x0, y0, x0 + units, y0 + res_height("rdeg"))
+    ring = row3["ring"]
+    bar = box(cell, "met1", ring.left, lows[0].bottom, ring.right,
+              lows[0].top)
+    for side in row3["sides"]:
+        via_stack(cell, side.left, bar.bottom, side.right, bar.top)
+        box(cell, "met4", side.left, 0, side.right, side.bottom)
+
+    # --------------------------------------------------------------------------
+    # Cascode gate filter
+    # --------------------------------------------------------------------------
+
+    # M4's east gate column drops through M3's row, where M3 has none, onto
+    # the capacitor's plate. The resistor from ENF stands beside the plate.
+    m4_column = row4["islands"][0]["columns"]["east"]
+    cap_w, cap_l = MIM["ccasg_cs"]
+    cap_x = m4_column.right - cap_w
+    cap_y = y0 - CAPM_CLEAR - MIM_ENCLOSURE - cap_l
+    cap_plate, strips = mim_cap(cell, cap_x, cap_y, "ccasg_cs",
+                                {"bottom": STRIP})
+    stack_box(cell, m4_column)
+    box(cell, "met4", m4_column.left, cap_plate.top - 1.0, m4_column.right,
+        m4_column.bottom)
+    strip = strips["bottom"]
+    east_end = row3["sides"][1]
+    box(cell, "met4", strip.left, strip.bottom, east_end.right, strip.top)
+    res_x = cap_x - CAPM_CLEAR - MIM_ENCLOSURE - res_width("rcasg_cs")
+    res_y = cap_y
+    enf_head, gate_head = resistor(cell, res_x, res_y, "rcasg_cs")
+    res_implants(cell, res_x, res_y, res_x + res_width("rcasg_cs"),
+                 res_y + res_height("rcasg_cs"))
+    stack = head_stack(cell, gate_head, "met4")
+    box(cell, "met4", stack.left, stack.bottom, cap_plate.left + 1.0,
+        stack.top)
+    stack = head_stack(cell, enf_head, "met2")
+
+    # ground plane
+    # Both ring ends meet on a met4 plane under the filter, which reaches
+    # the ground bus, and the east trunk widens up to the bank.
+    cs_east = max(ring.right, degen.right)
+    box(cell, "met4", row3["sides"][0].left, 0, east_end.right, strip.bottom)
+    box(cell, "met4", east_end.left, 0, cs_east + 1.0, east_end.top)
+
+    plan.update(cs_enf=stack, row3=row3, row4=row4, cs_west=west,
+                cs_east=cs_east)
 
 
 # ------------------------------------------------------------------------------
@@ -1122,31 +1428,39 @@ def draw_supply(cell, plan):
 
 # One unit cell fills a 3 x 9 array. The units take the middle row in the
 # order of BANK, dummies with both plates on VSS2 ring them, and each unit's
-# switch and resistors stand in the column above it.
-TAB       = 1.1
-UNIT_GAP  = (1.6, 2.5)
-PAD       = 0.8
-PAD_GAP   = 0.45
-TANK_LINE = 2.0
-EXIT      = 1
+# switch and resistors stand in the column under it. The bank is drawn top
+# down from its gate lines in a cell of its own and placed mirrored, so that
+# the array meets the TANK line at the top of the block and the gate lines
+# face the gate dividers under the bank.
+TAB        = 1.1
+UNIT_GAP   = (1.6, 2.5)
+PAD        = 0.8
+PAD_GAP    = 0.45
+TANK_LINE  = 1.5
+TANK_GAP   = 1.5
+EXIT       = 1
+BANK_LINES = ("MID", "GATE0", "GATE1", "GATE2")
+
+
+def bank_pitch():
+    unit_w, unit_l = MIM["unit"]
+    switch = device(0, "VSS2", "GATE", "SW", NFET["switch"][1])
+    return (max(unit_w + UNIT_GAP[0], island_width(switch) + NARROW[1] + 0.5),
+            unit_l + UNIT_GAP[1])
 
 
 def draw_bank(cell, plan):
     layout = cell.layout()
-    row4 = plan["row4"]
+    bank = layout.create_cell("trim_bank")
     unit_w, unit_l = MIM["unit"]
     switch_w, switch_nf = NFET["switch"]
-    switch = device(0, "VSS2", "GATE", "SW", switch_nf)
-    pitch_x = max(unit_w + UNIT_GAP[0],
-                  island_width(switch) + NARROW[1] + 0.5)
-    pitch_y = unit_l + UNIT_GAP[1]
+    pitch_x, pitch_y = bank_pitch()
     columns = len(BANK) + 2
-    tank_x = plan["cs_trunk"][1] + 0.5
-    ax = tank_x + TANK_LINE + 1.5
+    ax = 0
 
-    # Top-down from the north edge: trim pins, lines, resistors, switches
-    # and the array.
-    lines_y = plan["height"] - 1.5 - 4 * LINE_PITCH
+    # Top down in the bank's own frame: gate lines, resistors, switches and
+    # the array.
+    lines_y = -1.5 - (len(BANK_LINES) - 1) * LINE_PITCH
     band_y = lines_y - 0.9 - max(res_height("rkeep"), res_height("rgate"))
     pad_y = band_y - 0.9 - PAD
     row_height = switch_w + 2 * (RING[1] + BUS)
@@ -1159,7 +1473,7 @@ def draw_bank(cell, plan):
         unit_l + TAB)
     cuts(unit, "via3", 0.2, 0.2, unit_w - 0.2, unit_l - 0.2)
     box(unit, "met4", 0.1, 0.1, unit_w - 0.1, unit_l - 0.1)
-    cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ax, ay),
+    bank.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(ax, ay),
                                   db.DVector(pitch_x, 0),
                                   db.DVector(0, pitch_y), columns, 3))
 
@@ -1169,41 +1483,35 @@ def draw_bank(cell, plan):
     def strap(a, b):
         (ux, uy), (vx, vy) = origin(*a), origin(*b)
         if uy == vy:
-            return box(cell, "met4", ux + unit_w - 0.1, uy + 1.0, vx + 0.1,
+            return box(bank, "met4", ux + unit_w - 0.1, uy + 1.0, vx + 0.1,
                        uy + unit_l - 1.0)
-        return box(cell, "met4", ux + 1.0, uy + unit_l - 0.1,
+        return box(bank, "met4", ux + 1.0, uy + unit_l - 0.1,
                    ux + unit_w - 1.0, vy + 0.1)
 
     # dummies
-    # The ring of straps is left open where TANK enters from below.
+    # The ring of straps is left open where TANK enters the middle row.
     ring = [(c, 0) for c in range(columns)] + [(columns - 1, 1)] + \
         [(c, 2) for c in reversed(range(columns))] + [(0, 1), (0, 0)]
     for a, b in zip(ring, ring[1:]):
         if {a, b} != {(EXIT, 0), (EXIT + 1, 0)}:
             strap(*sorted([a, b]))
     for ux, uy in (origin(c, r) for c, r in ring[:-1]):
-        cuts(cell, "via3", ux + 0.5, uy + unit_l + 0.7, ux + unit_w - 0.5,
+        cuts(bank, "via3", ux + 0.5, uy + unit_l + 0.7, ux + unit_w - 0.5,
              uy + unit_l + 0.9)
-        box(cell, "met4", ux + 0.1, uy + unit_l - 1.0, ux + unit_w - 0.1,
+        box(bank, "met4", ux + 0.1, uy + unit_l - 1.0, ux + unit_w - 0.1,
             uy + unit_l + 1.0)
 
     # tank
-    # TANK leaves M4's drain bus eastwards, drops between the CS stage and
-    # the bank, and rises into the middle row between two bottom dummies.
+    # TANK enters the middle row between two dummies from its line, which
+    # runs along the array from the CS stage to the output divider.
     for column in range(1, len(BANK)):
         strap((column, 1), (column + 1, 1))
-    bus = row4["buses"]["TANK"]
-    via_stack(cell, bus.right - 2.0, bus.bottom, bus.right, bus.top, "met3",
-              "met4")
-    box(cell, "met4", bus.right - 2.0, bus.bottom, tank_x + TANK_LINE,
-        bus.top)
-    below = ay - MIM_ENCLOSURE - 0.5
-    descent = box(cell, "met4", tank_x, below - TANK_LINE, tank_x + TANK_LINE,
-                  bus.top)
+    below = ay - MIM_ENCLOSURE - TANK_GAP
     ux, uy = origin(EXIT, 1)
-    box(cell, "met4", tank_x, below - TANK_LINE, ux + unit_w + 1.2, below)
-    box(cell, "met4", ux + unit_w + 0.4, below - TANK_LINE, ux + unit_w + 1.2,
+    box(bank, "met4", ux + unit_w + 0.4, below - TANK_LINE, ux + unit_w + 1.2,
         uy + 1.0)
+    tank = db.DBox(snap(ax), snap(below - TANK_LINE),
+                   snap(origin(columns - 1, 0)[0] + unit_w), snap(below))
 
     # switches
     # The row is drawn upright in its own cell and placed mirrored, so that
@@ -1226,14 +1534,14 @@ def draw_bank(cell, plan):
                         centre + PAD / 2, top))
     flip = db.DTrans(db.DTrans.M0, db.DVector(
         0, drain_bottom + switch_w + RING[1] + BUS))
-    cell.insert(db.DCellInstArray(switch_cell.cell_index(), flip))
+    bank.insert(db.DCellInstArray(switch_cell.cell_index(), flip))
     switch_ring = flip * row["ring"]
     drains = [flip * row["buses"][f"SW{c}"] for c in range(1, len(BANK) + 1)]
     pads = [flip * pad for pad in pads]
 
     # units
     levels = {net: lines_y + k * LINE_PITCH
-              for k, net in enumerate(("MID", "TRIM0", "TRIM1", "TRIM2"))}
+              for k, net in enumerate(BANK_LINES)}
     risers = []
     for index, bit in enumerate(BANK):
         ux, uy = origin(index + 1, 1)
@@ -1242,285 +1550,322 @@ def draw_bank(cell, plan):
 
         # bottom plate to switch drain
         line = (ux + 1.2, ux + 2.0)
-        cuts(cell, "via2", line[0] + 0.1, tab + 0.4, line[1] - 0.1, tab + 1.0)
-        box(cell, "met2", line[0], tab + 0.3, line[1], drain.top)
+        cuts(bank, "via2", line[0] + 0.1, tab + 0.4, line[1] - 0.1, tab + 1.0)
+        box(bank, "met2", line[0], tab + 0.3, line[1], drain.top)
 
         # gate feed
-        feed, feed_end = resistor(cell, pad.center().x - RES["rgate"][0] / 2,
+        feed, feed_end = resistor(bank, pad.center().x - RES["rgate"][0] / 2,
                                   band_y, "rgate")
-        head_stack(cell, feed, "met2")
-        box(cell, "met2", pad.left, pad.top - 0.5, pad.right, feed.top)
-        risers.append((f"TRIM{bit}", feed_end))
+        head_stack(bank, feed, "met2")
+        box(bank, "met2", pad.left, pad.top - 0.5, pad.right, feed.top)
+        risers.append((f"GATE{bit}", feed_end))
 
         # drain keeper
-        keep, keep_end = resistor(cell, ux + 0.6, band_y, "rkeep")
-        head_stack(cell, keep, "met4")
-        via_stack(cell, ux + 0.5, drain.bottom, ux + 1.2, drain.top, "met3",
+        keep, keep_end = resistor(bank, ux + 0.6, band_y, "rkeep")
+        head_stack(bank, keep, "met4")
+        via_stack(bank, ux + 0.5, drain.bottom, ux + 1.2, drain.top, "met3",
                   "met4")
-        box(cell, "met4", ux + 0.5, drain.bottom, ux + 1.2, keep.top)
+        box(bank, "met4", ux + 0.5, drain.bottom, ux + 1.2, keep.top)
         risers.append(("MID", keep_end))
     left = min(pad.center().x for pad in pads) - RES["rgate"][0] / 2
-    res_implants(cell, left, band_y, origin(len(BANK), 1)[0] + 0.6 +
+    res_implants(bank, left, band_y, origin(len(BANK), 1)[0] + 0.6 +
                  res_width("rkeep"), band_y + max(res_height("rkeep"),
                                                   res_height("rgate")))
 
     # lines
     for net, head in risers:
         y = levels[net]
-        riser = head_stack(cell, head, "met2")
-        box(cell, "met2", riser.left, min(riser.bottom, y), riser.right,
+        riser = head_stack(bank, head, "met2")
+        box(bank, "met2", riser.left, min(riser.bottom, y), riser.right,
             max(riser.top, y + 0.5))
-        cuts(cell, "via2", riser.left + 0.085, y + 0.05, riser.right - 0.085,
+        cuts(bank, "via2", riser.left + 0.085, y + 0.05, riser.right - 0.085,
              y + 0.45)
+    # Every line spans the bank, so that the gate dividers under it can
+    # reach their own line anywhere.
     ends = {}
     for net, y in levels.items():
-        xs = [x for name, head in risers if name == net
-              for x in (head.left, head.right)]
-        ends[net] = box(cell, "met3", min(xs) - 0.3, y, max(xs) + 0.3,
-                        y + 0.5)
+        ends[net] = box(bank, "met3", ax - 1.5, y,
+                        origin(columns - 1, 0)[0] + unit_w, y + 0.5)
 
-    plan.update(bank_east=origin(columns - 1, 0)[0] + unit_w,
-                tank_descent=descent, tank_below=below - TANK_LINE,
-                switch_ring=switch_ring, bank_lines=ends,
-                corner=origin(columns - 1, 0), unit_pitch=(pitch_x, pitch_y))
+    # placement
+    # The TANK line meets M4's TANK bus level.
+    tank_bus = plan["row4"]["buses"]["TANK"]
+    x0 = plan["cs_east"] + CAPM_CLEAR
+    y0 = tank_bus.top + tank.bottom
+    place = db.DTrans(db.DTrans.M0, db.DVector(x0, y0))
+    cell.insert(db.DCellInstArray(bank.cell_index(), place))
+    plan.update(bank_tank=place * tank, bank_lines={
+        net: place * line for net, line in ends.items()},
+        switch_ring=place * switch_ring, bank_x=x0, bank_east=x0 + origin(
+            columns - 1, 0)[0] + unit_w, bank_bottom=y0,
+        array=[place * db.DBox(*origin(c, r), origin(c, r)[0] + unit_w,
+                               origin(c, r)[1] + unit_l)
+               for c in (0, columns - 1) for r in range(3)])
+
+
+# ------------------------------------------------------------------------------
+# Gate dividers
+# ------------------------------------------------------------------------------
+
+# Under the bank, one slot a bit: the 100 kohm half and the 3 kohm top
+# resistor share a met2 bar to the bit's gate line, and the cut switch
+# under them returns the divider to VSS2. Each bit's trim line arrives from
+# the east on met3 at its top resistor's foot. The feet step down from
+# bit 2 to bit 0, so that each line passes the other slots and descents
+# clear of their heads.
+DIVIDER_STAGGER = 2.5
+
+
+def draw_dividers(cell, plan):
+    pitch_x, _ = bank_pitch()
+    lines = plan["bank_lines"]
+    bits = range(3)
+    slot_top = plan["bank_bottom"] - 1.5
+    rbot_y = slot_top - res_height("rbot")
+    feet = {}
+    xs = []
+    for bit in bits:
+        x = plan["bank_x"] + (bit + 1) * pitch_x + 0.5
+        xs.append(x)
+        gate, low = resistor(cell, x, rbot_y, "rbot", "top")
+        top_x = x + res_width("rbot") + RES_SPACE
+        top_y = slot_top - res_height("rtop") - (2 - bit) * DIVIDER_STAGGER
+        joint, trim = resistor(cell, top_x, top_y, "rtop", "top")
+        gate_stack = head_stack(cell, gate, "met2")
+        joint_stack = head_stack(cell, joint, "met2")
+        line = lines[f"GATE{bit}"]
+        box(cell, "met2", gate_stack.left, gate_stack.bottom, gate_stack.right,
+            line.top)
+        cuts(cell, "via2", gate_stack.left + 0.085, line.bottom + 0.05,
+             gate_stack.right - 0.085, line.top - 0.05)
+        bar = slot_top + 0.3
+        box(cell, "met2", gate_stack.left, bar, joint_stack.right, bar + LINE)
+        box(cell, "met2", joint_stack.left, joint_stack.bottom,
+            joint_stack.right, bar + LINE)
+        feet[bit] = head_stack(cell, trim, "met3")
+        plan.setdefault("divider_lows", []).append(low)
+    res_implants(cell, xs[0], rbot_y, xs[-1] + res_width("rbot") + RES_SPACE +
+                 RES["rtop"][0], slot_top)
+
+    # cut switches
+    w, nf = NFET["cut"]
+    islands = [device(x + 0.5, "VSS2", "ENF", f"LOW{bit}", nf,
+                      columns=("west",), column=NARROW, w=w)
+               for bit, x in zip(bits, xs)]
+    y_row = rbot_y - 1.0 - BUS - RING[1] - w
+    row = nfet_row(cell, y_row, w, islands, {"VSS2"}, side=BIAS_SIDE,
+                   ties=("VSS2",))
+    for bit, low in enumerate(plan["divider_lows"]):
+        bus = row["buses"][f"LOW{bit}"]
+        stack = head_stack(cell, low, "met2")
+        box(cell, "met2", stack.left, bus.top - 0.5, stack.right, stack.top)
+        box(cell, "met2", bus.left, bus.top - 0.5, stack.right, bus.top)
+    enf_y = row["ring"].bottom - BUS - 0.5 - LINE
+    for item in row["islands"]:
+        column = item["columns"]["west"]
+        cuts(cell, "via", column.left + 0.085, column.bottom + 0.1,
+             column.right - 0.085, column.top - 0.1)
+        box(cell, "met2", column.left, enf_y, column.right, column.top)
+        via_stack(cell, column.left - 0.1, enf_y, column.right + 0.1,
+                  enf_y + LINE, "met2", "met3")
+    enf = box(cell, "met3", plan["bank_x"] - 1.0, enf_y,
+              row["islands"][-1]["columns"]["west"].right, enf_y + LINE)
+    west_end, east_end = row["sides"]
+    box(cell, "met4", west_end.left - 1.0, 0, west_end.right, west_end.top)
+    box(cell, "met4", east_end.left, 0, east_end.right + 1.0, east_end.top)
+    plan.update(trim_feet=feet, cut_enf=enf)
+
 
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
+# C1 hangs from the east end of the TANK line with C2 under it, the two
+# plates joined on C1's bottom strip, which runs on east as the RFOUT tab
+# over Rout's upper head. The trim lines come down between the bank and C1.
+# The VSS2 strap on the east edge passes under the RFOUT tab on met3.
+TRIM_LINES = ("TRIM0", "TRIM1", "TRIM2")
 EAST_STRAP = 2.0
 
 
 def draw_output(cell, plan):
-    """The output divider, its damping resistor and the fixed tank
-    capacitor under the bank, and the bank's ground on the east edge."""
-    descent = plan["tank_descent"]
-    east = plan["bank_east"] + 0.5 + EAST_STRAP
+    tank_line = plan["bank_tank"]
+    descents = {net: plan["bank_east"] + CAPM_CLEAR + k * LINE_PITCH
+                for k, net in enumerate(reversed(TRIM_LINES))}
     c1_w, c1_l = MIM["c1"]
     c2_w, c2_l = MIM["c2"]
-    ct_w, ct_l = MIM["ctank"]
+    c1_x = max(descents.values()) + LINE + CAPM_CLEAR
+    c1_y = tank_line.bottom - 0.5 - c1_l
+    c1_plate, strips = mim_cap(cell, c1_x, c1_y, "c1", {"bottom": STRIP})
+    joint = strips["bottom"]
+
+    # TANK line
+    tank_bus = plan["row4"]["buses"]["TANK"]
+    via_stack(cell, tank_bus.right - TRUNK, tank_bus.bottom, tank_bus.right,
+              tank_bus.top, "met3", "met4")
+    line = box(cell, "met4", tank_bus.right - TRUNK, tank_line.bottom,
+               c1_x + TRUNK, tank_line.top)
+    box(cell, "met4", c1_x + 0.1, c1_plate.top - 1.0, c1_x + TRUNK,
+        tank_line.top)
 
     # divider
-    # C2 sits on the ground bus at the east edge, its top plate the RFOUT
-    # pin. C1 hangs under the TANK line and passes RFOUT east on its strip.
-    c2_x = east - 1.0 - c2_w
-    c2_y = VSS_BUS + 0.5 + STRIP_GAP + STRIP
-    rfout, strips = mim_cap(cell, c2_x, c2_y, "c2", {"bottom": STRIP})
-    strip = strips["bottom"]
-    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
-    c1_x = descent.right + STRIP_GAP + 0.1
-    c1_y = plan["tank_below"] - 0.5 - c1_l
-    tank, strips = mim_cap(cell, c1_x, c1_y, "c1", {"right": STRIP})
-    strip = strips["right"]
-    box(cell, "met4", strip.left, rfout.top - 1.0, strip.right, strip.top)
-    box(cell, "met4", strip.left, rfout.top - 1.0, rfout.right,
-        rfout.top - 0.1)
-    box(cell, "met4", descent.left, tank.top - 2.0, tank.left + 1.0,
-        tank.top)
-    rfout_pin = box(cell, "met4", rfout.right - 1.0, rfout.center().y - 2.0,
-                    east, rfout.center().y + 2.0)
-
-    # fixed tank capacitor
-    ct_x = descent.right + STRIP_GAP + 0.1
-    ct_y = c1_y - MIM_ENCLOSURE - CAPM_CLEAR - STRIP_GAP - STRIP - ct_l
-    ct_plate, strips = mim_cap(cell, ct_x, ct_y, "ctank", {"bottom": STRIP})
-    strip = strips["bottom"]
-    box(cell, "met4", strip.left, 0, strip.right, strip.bottom)
-    box(cell, "met4", descent.left, ct_plate.top - 2.0, descent.right,
-        descent.bottom)
-    box(cell, "met4", descent.left, ct_plate.top - 2.0, ct_plate.left + 1.0,
-        ct_plate.top)
+    c2_y = joint.bottom - CAPM_CLEAR - c2_l
+    c2_plate, strips = mim_cap(cell, c1_x, c2_y, "c2", {"bottom": STRIP})
+    ground = strips["bottom"]
+    box(cell, "met4", c1_x + 1.0, c2_plate.top - 1.0, c1_x + c2_w - 1.0,
+        joint.top)
 
     # damping
-    # Rout stands west of C2, RFOUT on its upper head and VSS2 below.
-    r_x = c2_x - MIM_ENCLOSURE - CAPM_CLEAR - RES["rout"][0]
-    r_y = c2_y + c2_l - res_height("rout")
+    r_x = c1_x + max(c1_w, c2_w) + MIM_ENCLOSURE + CAPM_CLEAR
+    r_top = joint.bottom
+    r_y = r_top - res_height("rout")
     low, high = resistor(cell, r_x, r_y, "rout")
-    res_implants(cell, r_x, r_y, r_x + RES["rout"][0],
-                 r_y + res_height("rout"))
+    res_implants(cell, r_x, r_y, r_x + RES["rout"][0], r_top)
     stack = head_stack(cell, high, "met4")
-    box(cell, "met4", stack.left, stack.bottom, rfout.left + 1.0, stack.top)
+    east = stack.right + 0.4 + EAST_STRAP
+    strap_x = east - EAST_STRAP
+    tab = (r_top - PIN, joint.top)
+    rfout_pin = box(cell, "met4", c2_plate.right + 0.5, tab[0], east, tab[1])
     stack = head_stack(cell, low, "met4")
-    box(cell, "met4", stack.left, 0, stack.right, stack.top)
+    box(cell, "met4", stack.left, stack.bottom, strap_x, stack.top)
+    box(cell, "met4", ground.left, 0, ground.right, ground.top)
+    box(cell, "met4", ground.left, ground.bottom, strap_x, ground.top)
 
-    # bank ground
-    # A strap on the east edge takes the dummy ring and the switch ring's
-    # east end, and the switch ring's west end reaches the CS stage's
-    # ground trunk on met3 under the TANK line.
-    corner_x, corner_y = plan["corner"]
-    pitch_x, pitch_y = plan["unit_pitch"]
-    strap = box(cell, "met4", east - EAST_STRAP, rfout.top + 0.6, east,
-                plan["switch_ring"].top)
-    unit_w, unit_l = MIM["unit"]
-    for row in range(3):
-        y = corner_y + row * pitch_y
-        box(cell, "met4", corner_x + unit_w - 1.0, y + 1.0, strap.left,
-            y + unit_l - 1.0)
-    # The strap also drops to the ground bus west of Rout, under the RFOUT
-    # line on met3, so that both VSS2 pieces of the east edge meet there.
-    link = (r_x - 0.5 - TRUNK, r_x - 0.5)
-    box(cell, "met4", link[0], strap.bottom, strap.right,
-        strap.bottom + TRUNK)
-    over = rfout.top + 0.5
-    below = rfout.top - 1.5
-    box(cell, "met4", link[0], over, link[1], strap.bottom + TRUNK)
-    via_stack(cell, link[0], over, link[1], over + 1.0, "met3", "met4")
-    box(cell, "met3", link[0], below - 1.0, link[1], over + 1.0)
-    via_stack(cell, link[0], below - 1.0, link[1], below, "met3", "met4")
-    box(cell, "met4", link[0], 0, link[1], below)
-
-    ring = plan["switch_ring"]
-    middle = ring.center().y
-    via_stack(cell, ring.right, middle - 1.0, strap.left, middle + 1.0,
-              "met1", "met3")
-    via_stack(cell, strap.left, middle - 1.0, strap.right, middle + 1.0)
-    trunk = plan["cs_trunk"]
-    via_stack(cell, trunk[1], middle - 1.0, ring.left, middle + 1.0,
-              "met1", "met3")
-    via_stack(cell, trunk[0], middle - 1.0, trunk[1], middle + 1.0)
-    plan.update(east=east, rfout_pin=rfout_pin)
-
-# ------------------------------------------------------------------------------
-# Cascode gate of M2
-# ------------------------------------------------------------------------------
-
-PIN       = 4.0
-PIN_GAP   = 0.5
-LINE_TALL = 1.0
-
-
-def draw_cg_cascode(cell, plan):
-    """M2's gate filter above the input capacitors, with the west edge's
-    second ground and SOURCE pieces beside it."""
-    cin_top = plan["source_plate"].top + 0.1
-    cap_w, cap_l = MIM["ccasg_cg"]
-    row2 = plan["row2"]
-    level = row2["buses"]["INTERSTAGE"]
-
-    # west edge
-    # The second VSS1 piece joins the filter capacitor's bottom plate on
-    # met3, which runs on east into the bypass capacitors' plate. The
-    # SOURCE arm rises over it from the input capacitors.
-    ground = box(cell, "met4", 0, cin_top + CAPM_CLEAR, RF_STRIP,
-                 cin_top + CAPM_CLEAR + PIN)
-    arm = (RF_STRIP + PIN_GAP, RF_STRIP + PIN_GAP + PIN)
-    source = box(cell, "met4", 0, ground.top + PIN_GAP, arm[1],
-                 ground.top + PIN_GAP + PIN)
-    box(cell, "met4", arm[0], cin_top - 1.0, arm[1], source.top)
-    cap_x = arm[1] + STRIP_GAP + 2.0
-    cap_y = filter_bottom()
-    plate, _ = mim_cap(cell, cap_x, cap_y, "ccasg_cg", {})
-    via_stack(cell, ground.left + 0.2, ground.bottom, ground.right - 0.2,
-              ground.top, "met3", "met4")
-    low = cap_y - MIM_ENCLOSURE
-    box(cell, "met3", ground.left + 0.2, low, cap_x, ground.top)
-    strip = plan["bypass_strips"]["left"]
-    ceiling = plan["row1"]["buses"]["SOURCE"].bottom - 0.6
-    box(cell, "met3", cap_x + cap_w, low, strip.left + 1.0, ceiling)
-    box(cell, "met3", strip.left, strip.top - 1.0, strip.left + 1.0, ceiling)
-
-    # gate line
-    # CASG_CG leaves M2's west gate column on met3 through the INTERSTAGE
-    # level and rises to met4 clear of the capacitor.
-    column = row2["islands"][0]["columns"]["west"]
-    stack_box(cell, column, "met1", "met3")
-    line = (level.bottom, level.bottom + LINE_TALL)
-    rise = cap_x + cap_w + CAPM_CLEAR + 0.1
-    box(cell, "met3", rise, line[0], column.right, line[1])
-    box(cell, "met3", column.left, column.top, column.right, line[1])
-    via_stack(cell, rise, line[0], rise + LINE_TALL, line[1], "met3", "met4")
-    box(cell, "met4", plate.right - 1.0, min(plate.top - 1.0, line[0]),
-        rise + LINE_TALL, line[1])
-
-    # filter resistor
-    res_x = rise + LINE_TALL + RES_SPACE
-    res_y = line[0] - 1.0 - res_height("rcasg_cg")
-    casg, en = resistor(cell, res_x, res_y, "rcasg_cg", "top")
-    res_implants(cell, res_x, res_y, res_x + res_width("rcasg_cg"),
-                 res_y + res_height("rcasg_cg"))
-    stack = head_stack(cell, casg, "met3")
-    box(cell, "met3", stack.left, stack.bottom, stack.right, line[1])
-    en_head = head_stack(cell, en, "met2")
-    plan.update(source_pin=source, en_head=en_head,
-                pins_x=en_head.right + RES_SPACE)
+    # east strap
+    # It runs the whole east edge, from the VSS2 tab at the north corner to
+    # the ground bus, and dips to met3 under the RFOUT tab.
+    height = plan["height"]
+    box(cell, "met4", strap_x, tab[1] + 0.5, east, height)
+    box(cell, "met4", strap_x, 0, east, tab[0] - 0.5)
+    via_stack(cell, strap_x, tab[0] - 1.5, east, tab[0] - 0.5, "met3",
+              "met4")
+    via_stack(cell, strap_x, tab[1] + 0.5, east, tab[1] + 1.5, "met3",
+              "met4")
+    box(cell, "met3", strap_x, tab[0] - 1.5, east, tab[1] + 1.5)
+    plan.update(east=east, rfout_pin=rfout_pin, tank_line=line,
+                descents=descents)
 
 
 # ------------------------------------------------------------------------------
 # Edges
 # ------------------------------------------------------------------------------
 
+# Pins, in the package's bond order around the block:
+#   north  VSS1 SOURCE VSS1 IREF INTERSTAGE EN VDD TRIM0 TANK TRIM1 TRIM2
+#   east   VSS2 RFOUT VSS2
+#   south  VSS2 and VSS1 buses
+#   west   VSS1 RFIN
+SOUTH_LINES = ("ENF", "MID")
+
+
 def draw_edges(cell, plan):
-    """Ground buses, the north lines, the pins and their labels, and the CS
-    stage's own substrate region."""
     height, east = plan["height"], plan["east"]
     track = plan["track"]
-    interstage = plan["row2"]["buses"]["INTERSTAGE"]
-
-    # tracks
-    for net, (low, high) in plan["track_spans"].items():
-        box(cell, "met4", track[net], low, track[net] + TRACK, high)
-
-    # ground buses
-    vss1 = box(cell, "met4", 0, 0, plan["bias_east"], VSS_BUS)
-    vss2 = box(cell, "met4", plan["cs_west"], 0, east, VSS_BUS)
-
-    # north lines
-    # IREF and EN run from their pins over the CG rows to the bias column's
-    # tracks, and MID runs from its track over the CS rows to the bank.
-    lines = north_lines(plan)
+    spans = plan["track_spans"]
     pins = {}
-    x = plan["pins_x"]
-    for net, y in lines.items():
+
+    # --------------------------------------------------------------------------
+    # Bias tracks and south lines
+    # --------------------------------------------------------------------------
+
+    # IREF, EN and VDD rise to their pins. ENF and MID run east along the
+    # south edge, ENF to the cut switches and MID up to the bank's line.
+    south = {net: VSS_BUS + 1.0 + k * LINE_PITCH
+             for k, net in enumerate(SOUTH_LINES)}
+    for net in ("IREF", "EN", "VDD"):
+        low, _ = spans[net]
+        spans[net] = (low, height)
+    for net, y in south.items():
+        plan["join"](net, y)
+    risers = {"ENF": (plan["bank_x"] - 0.2, plan["cut_enf"]),
+              "MID": (plan["bank_lines"]["MID"].left + 0.1,
+                      plan["bank_lines"]["MID"])}
+    enf = plan["cs_enf"]
+    box(cell, "met2", enf.left, south["ENF"], enf.right, enf.top)
+    cuts(cell, "via2", enf.left + 0.085, south["ENF"] + 0.085,
+         enf.right - 0.085, south["ENF"] + LINE - 0.085)
+    for net, (x, target) in risers.items():
+        y = south[net]
+        box(cell, "met3", track[net], y, x + LINE, y + LINE)
+        box(cell, "met2", x, y, x + LINE, target.top)
+        for level in (y, target.bottom):
+            cuts(cell, "via2", x + 0.085, level + 0.085, x + LINE - 0.085,
+                 level + min(LINE, target.height()) - 0.085)
+    for net, (low, high) in spans.items():
+        width = VDD_TRACK if net == "VDD" else TRACK
+        box(cell, "met4", track[net], low, track[net] + width, high)
+        if net in ("IREF", "EN", "VDD"):
+            pins[net] = box(cell, "met4", track[net], height - PIN,
+                            track[net] + width, height)
+
+    # --------------------------------------------------------------------------
+    # Ground buses and VSS2 links
+    # --------------------------------------------------------------------------
+
+    box(cell, "met4", 0, 0, plan["bias_east"], VSS_BUS)
+    box(cell, "met4", plan["cs_west"], 0, east, VSS_BUS)
+
+    # The switch ring's west end and the bank's west dummies join the CS
+    # stage's east trunk, and the switch ring's east end widens into a
+    # trunk down to the ground bus beside the bank.
+    trunk = plan["row3"]["sides"][1]
+    ring = plan["switch_ring"]
+    middle = ring.center().y
+    box(cell, "met4", trunk.left, middle - 1.0, ring.left + BIAS_SIDE[1] -
+        BIAS_SIDE[0], middle + 1.0)
+    box(cell, "met4", ring.right - (BIAS_SIDE[1] - BIAS_SIDE[0]) - 1.0, 0,
+        plan["bank_east"] + CAPM_CLEAR - 0.4, ring.top)
+    for dummy in plan["array"][:3]:
+        box(cell, "met4", trunk.left, dummy.bottom + 1.0, dummy.left + 1.0,
+            dummy.top - 1.0)
+
+    # --------------------------------------------------------------------------
+    # Trim lines
+    # --------------------------------------------------------------------------
+
+    # Each trim pin drops to a met3 line over the TANK line, which runs east
+    # and down beside the bank to its divider's foot. TRIM0 has the longest
+    # run and the line furthest from TANK.
+    tank_line = plan["tank_line"]
+    pitch_x, _ = bank_pitch()
+    stub = plan["bank_x"] + EXIT * pitch_x
+    pins["TANK"] = box(cell, "met4", stub, tank_line.bottom, stub + PIN / 2,
+                       height)
+    places = {"TRIM0": stub - PIN_GAP - PIN,
+              "TRIM1": stub + PIN / 2 + PIN_GAP,
+              "TRIM2": stub + PIN / 2 + 2 * PIN_GAP + PIN}
+    for k, net in enumerate(reversed(TRIM_LINES)):
+        y = tank_line.top + 0.6 + k * LINE_PITCH
+        x = places[net]
         pins[net] = box(cell, "met4", x, y, x + PIN, height)
         via_stack(cell, x, y, x + PIN, y + LINE, "met3", "met4")
-        x += PIN + PIN_GAP
-    en = plan["en_head"]
-    box(cell, "met3", pins["IREF"].left, lines["IREF"], track["IREF"] + TRACK,
-        lines["IREF"] + LINE)
-    box(cell, "met3", en.left, lines["EN"], track["EN"] + TRACK,
-        lines["EN"] + LINE)
-    box(cell, "met2", en.left, en.bottom, en.right, lines["EN"] + LINE)
-    cuts(cell, "via2", en.left + 0.085, lines["EN"] + 0.1, en.right - 0.085,
-         lines["EN"] + LINE - 0.1)
+        down = plan["descents"][net]
+        foot = plan["trim_feet"][int(net[-1])]
+        level = foot.center().y - LINE / 2
+        box(cell, "met3", x, y, down + LINE, y + LINE)
+        box(cell, "met3", down, level, down + LINE, y + LINE)
+        box(cell, "met3", foot.left, level, down + LINE, level + LINE)
 
-    # MID comes down west of the bank's other lines onto its own.
-    mid = plan["bank_lines"]["MID"]
-    y = lines["IREF"]
-    x = min(line.left for line in plan["bank_lines"].values()) - 1.0
-    box(cell, "met3", track["MID"], y, x + LINE, y + LINE)
-    box(cell, "met3", x, mid.bottom, x + LINE, y + LINE)
-    box(cell, "met3", x, mid.bottom, mid.right, mid.top)
+    # --------------------------------------------------------------------------
+    # North and west pins
+    # --------------------------------------------------------------------------
 
-    # pins
-    # RF, coil and supply pins are met4 tabs on the edges in the package's
-    # bond order, and the trim pins rise from their lines.
-    for net in ("INTERSTAGE", "TANK"):
-        bus = plan["row2" if net == "INTERSTAGE" else "row4"]["buses"][net]
-        x = bus.right - 2.5 - PIN
-        via_stack(cell, x, bus.bottom, x + PIN, bus.top, "met3", "met4")
-        pins[net] = box(cell, "met4", x, bus.bottom, x + PIN, height)
-
-    # Each trim line reaches out on met3 under its own pin, the three pins
-    # side by side over the middle of the bank.
-    trims = ("TRIM0", "TRIM1", "TRIM2")
-    middle = plan["bank_lines"]["MID"].center().x
-    for k, net in enumerate(trims):
-        line = plan["bank_lines"][net]
-        x = middle + (k - (len(trims) - 1) / 2) * (PIN + PIN_GAP) - PIN / 2
-        box(cell, "met3", min(x, line.left), line.bottom,
-            max(x + PIN, line.right), line.top)
-        via_stack(cell, x, line.bottom, x + PIN, line.top, "met3", "met4")
-        pins[net] = box(cell, "met4", x, line.bottom, x + PIN, height)
-
-    # The VDD trunk and the ground buses are labelled on tabs at their ends
-    # on the edge.
-    vdd = plan["vdd_trunk"]
-    pins.update(RFIN=plan["rfin"], SOURCE=plan["source_pin"],
-                RFOUT=plan["rfout_pin"],
-                VDD=box(cell, "met4", vdd.left, height - PIN, vdd.right,
-                        height),
-                VSS1=box(cell, "met4", 0, 0, RF_STRIP, VSS_BUS),
-                VSS2=box(cell, "met4", east - EAST_STRAP, 0, east, VSS_BUS))
+    level = plan["inter_level"]
+    inter = track["INTERSTAGE"]
+    via_stack(cell, inter, level[0], inter + PIN / 2, level[1], "met3",
+              "met4")
+    pins["INTERSTAGE"] = box(cell, "met4", inter, level[0], inter + PIN / 2,
+                             height)
+    source = plan["source_plate"]
+    middle = (source.left + source.right) / 2
+    pins["SOURCE"] = box(cell, "met4", middle - PIN, source.top - 1.0,
+                         middle + PIN, height)
+    vss1 = plan["vss1_tab"]
+    box(cell, "met4", vss1.right - PIN, height - PIN, vss1.right, height)
+    pins["RFIN"] = plan["rfin"]
+    pins["VSS1"] = box(cell, "met4", 0, 0, RF_STRIP, VSS_BUS)
+    pins["VSS2"] = box(cell, "met4", east - EAST_STRAP, 0, east, VSS_BUS)
+    pins["RFOUT"] = plan["rfout_pin"]
     for net, shape in pins.items():
         label(cell, "met4", shape, net)
 
@@ -1530,19 +1875,14 @@ def draw_edges(cell, plan):
     boundary = (plan["bias_east"] + plan["cs_west"]) / 2
     box(cell, "subcut", boundary, 0, east, height)
 
+STEPS = [draw_input, draw_cg, draw_bias, draw_lower, draw_cs, draw_bank,
+         draw_dividers, draw_output, draw_edges]
 
 def draw_core(layout):
     cell = layout.create_cell("taigate_core")
     plan = {}
-    draw_rows(cell, plan)
-    draw_input(cell, plan)
-    draw_bias(cell, plan)
-    draw_cs_passives(cell, plan)
-    draw_supply(cell, plan)
-    draw_bank(cell, plan)
-    draw_output(cell, plan)
-    draw_cg_cascode(cell, plan)
-    draw_edges(cell, plan)
+    for step in STEPS:
+        step(cell, plan)
     return cell
 
 
