@@ -23,6 +23,7 @@ RENDER = 1600
 WIDTH  = 10.0
 DPI    = 110
 SCALE  = 20
+SPREAD = 0.15
 COLOURS = 64
 
 # colour of each drawn layer, bottom first
@@ -121,23 +122,39 @@ def main():
 
     # pin names
     # Each name stands outside the edge nearest its label, upright on the
-    # north and south edges so that neighbouring pins stay readable.
+    # north and south edges so that neighbouring pins stay readable. Names
+    # closer than a line of text are spread along their edge, and a leader
+    # runs from each label to its name.
     gap = 0.01 * box.width()
+    spacing = SPREAD * (box.width() + 2 * margin) / WIDTH
+    sides = {}
     for name, x, y in pins(layout, cell):
         edges = {"west": x - box.left, "east": box.right - x,
                  "south": y - box.bottom, "north": box.top - y}
         edge = min(edges, key=edges.get)
-        place = {
-            "west":  dict(x=box.left - gap, y=y, ha="right", va="center"),
-            "east":  dict(x=box.right + gap, y=y, ha="left", va="center"),
-            "south": dict(x=x, y=box.bottom - gap, ha="center", va="top",
-                          rotation=90),
-            "north": dict(x=x, y=box.top + gap, ha="center", va="bottom",
-                          rotation=90),
-        }[edge]
-        axes.text(s=name, fontsize=8, **place)
-        axes.plot([x, place["x"]], [y, place["y"]], color="#000000",
-                  linewidth=0.5)
+        along = x if edge in ("north", "south") else y
+        sides.setdefault(edge, []).append((along, name, x, y))
+    for edge, found in sides.items():
+        found.sort()
+        spots = [along for along, _, _, _ in found]
+        for k in range(1, len(spots)):
+            spots[k] = max(spots[k], spots[k - 1] + spacing)
+        shift = (spots[-1] - found[-1][0] + spots[0] - found[0][0]) / 2
+        spots = [spot - max(shift, 0) for spot in spots]
+        for spot, (_, name, x, y) in zip(spots, found):
+            place = {
+                "west":  dict(x=box.left - gap, y=spot, ha="right",
+                              va="center"),
+                "east":  dict(x=box.right + gap, y=spot, ha="left",
+                              va="center"),
+                "south": dict(x=spot, y=box.bottom - gap, ha="center",
+                              va="top", rotation=90),
+                "north": dict(x=spot, y=box.top + gap, ha="center",
+                              va="bottom", rotation=90),
+            }[edge]
+            axes.text(s=name, fontsize=8, **place)
+            axes.plot([x, place["x"]], [y, place["y"]], color="#000000",
+                      linewidth=0.5)
 
     # scale bar
     x0, y0 = box.left, box.bottom - 0.6 * margin
