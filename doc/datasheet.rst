@@ -12,7 +12,7 @@ Taigate amplifies the 2.40 to 2.48 GHz band of a short-range radio receiver. Its
 
 The tank is where process shows. Large MIM plates move by about 12% between capacitor corners and small ones by about 16%, so the untrimmed peak would move by about 150 MHz either way against a 40 MHz limit. A 3-bit bank of switched MIM units across the tank (TRIM2 to TRIM0) brings the peak back. The typical die uses code 3, the slow dice code 1 and the fast die code 6, and the best code leaves the peak within 29 MHz of 2.44 GHz at every corner. A die is trimmed once, at 1.8 V and 27 C, from a single measurement at code 3 (section 7).
 
-Every nfet is a 1.8 V nfet_01v8, and the supply may reach 1.98 V. Both cascode gates sit at VDD and the drains of the off trim switches are held at half the supply, so that up to the maximum input level no device sees more than 1.98 V across any pair of terminals. A mirror bias tree with poly isolation resistors sets both stages from one 50 uA reference current. The core (both stages, the bias tree and the trim bank) is drawn in 195.19 x 116.55 um, and the coils are lumped models with Q = 10 outside it.
+Every nfet is a 1.8 V nfet_01v8, and the supply may reach 1.98 V. Both cascode gates sit at VDD and the drains of the off trim switches are held at half the supply, so that up to the maximum input level no device sees more than 1.98 V across any pair of terminals. A mirror bias tree with poly isolation resistors sets both stages from one 50 uA reference current. The core (both stages, the bias tree and the trim bank) is drawn in 250.93 x 142.00 um, and the coils are lumped models with Q = 10 outside it.
 
 2. Changes from the K-band reference design
 -------------------------------------------
@@ -461,9 +461,9 @@ The model card takes these parameters as printed by the model testbench, and the
 9. Layout
 ---------
 
-The core is drawn by one klayout.db script, ``layout/taigate_core.py``, in 195.19 x 116.55 um (0.0227 mm2), most of it MIM. Its stages stand side by side: the input capacitors at the west edge with M2's gate filter above them, M1 and M2 over the CG gate bypass and the supply decoupling, the bias tree in a narrow column, the CS stage over its coupling and cascode-gate capacitors, and the trim bank with the output divider at the east edge. The replica is one finger in M1's own diffusion with two dummies on each side, and M1's gate straps reach the bypass from both ends on met4. The CS stage, the bank and the output stand in their own substrate region (layer 81/53) with their own tap rings on VSS2, so VSS1 and VSS2 stay separate nets in the extraction. Every ring reaches its ground at both ends on upper metal, and design note 22 gives the resistance of the gate and ring paths.
+The core is drawn by one klayout.db script, ``layout/taigate_core.py``, in 250.93 x 142.00 um (0.0356 mm2), most of it MIM. Its stages stand side by side: the three input capacitors at the west edge, the CG row over its gate bypass with the bias tree under the row's east end, the CS stage beside its coupling capacitor, and the trim bank with the output divider at the east edge. M2 stands on M1's diffusion finger by finger, so the cascode node is one contacted stripe in each finger, and these stripes are strapped on met1 along the row. The replica is one finger at the east end of the same diffusion with two dummies on each side, and M1's gate straps reach the bypass from both ends on met4. The bank is placed with its array next to the TANK line at the top of the block and the gate dividers under it. The CS stage, the bank and the output stand in their own substrate region (layer 81/53) with their own tap rings on VSS2, so VSS1 and VSS2 stay separate nets in the extraction. Every ring reaches its ground at both ends on upper metal, and design note 23 gives the resistance of the gate and ring paths.
 
-The pins lie on the block's edges in the package's bond order, as listed below. Each is labelled on met4 in the top cell. VSS1 and VSS2 are each labelled on one edge piece, and a second piece of the same net, which takes the second bond wire, joins it on metal.
+The pins lie on the block's edges in the package's bond order, as listed below. Each is labelled on met4 in the top cell. VSS1 and VSS2 are each labelled on one edge piece, and the other pieces of the same net, which take the other bond wires, join it on metal.
 
 .. list-table::
    :header-rows: 1
@@ -471,11 +471,37 @@ The pins lie on the block's edges in the package's bond order, as listed below. 
    * - Edge
      - Pins, in order
    * - West, south to north
-     - VSS1, RFIN, VSS1 (second piece), SOURCE
+     - VSS1, RFIN
    * - North, west to east
-     - IREF, EN, INTERSTAGE, VDD, TANK, TRIM0, TRIM1, TRIM2
+     - VSS1 (second piece), SOURCE, VSS1 (third piece), IREF, INTERSTAGE, EN, VDD, TRIM0, TANK, TRIM1, TRIM2
    * - East, north to south
      - VSS2 (second piece), RFOUT, VSS2
+
+The ground buses run along the whole south edge, VSS1 under the CG stage and the bias tree and VSS2 under the rest.
+
+The extraction (``signoff extract``, Magic, capacitance only) gives the wiring capacitance below on the nets that set the noise figure and the tank. Magic also counts the met4 over met3 under a MIM's top plate as wiring between the two plates (design note 17). That part belongs to the capacitor and is listed apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring
+     - Between the plates of its own MIMs
+   * - INTERSTAGE
+     - 26.9 fF
+     - 42.1 fF (Cc)
+   * - BIAS_CS
+     - 28.3 fF
+     - 42.1 fF (Cc)
+   * - CG cascode node
+     - 16.2 fF
+     - none
+   * - CS cascode node
+     - 42.7 fF
+     - none
+   * - TANK
+     - 38.8 fF
+     - 38.3 fF (C1 and the trim units)
 
 ``make layout`` also writes a LEF abstract of the core with Magic, whose pins carry all the metal of their nets. ``signoff/taigate_core.toml`` runs DRC in KLayout and Magic, LVS in netgen, extraction and the LEF check on the drawn core.
 

@@ -215,7 +215,7 @@ With R1 ten times too large the interstage swing triples, and at -29 dBm the mod
 21. A longer R1 could not be joined to VDD
 ------------------------------------------
 
-The damping resistor's planted units fault draws R1 55 um long. Drawn as one segment in the first layout, its VDD head landed above the decoupling capacitor, whose VSS strip lay between the head and the VDD riser, and LVS found R1 open at VDD. That fault's layout folded the longer resistor into two segments. In the redrawn core of note 23, R1 hangs from the INTERSTAGE line in its own slot under the VDD trunk, so the fault draws it as one segment that reaches further down the slot, and LVS of the faulty core matches its schematic.
+The damping resistor's planted units fault draws R1 ten times too long, 55 um when R1 was 5.5 um. Drawn as one segment in the first layout, its VDD head landed above the decoupling capacitor, whose VSS strip lay between the head and the VDD riser, and LVS found R1 open at VDD. That fault's layout folded the longer resistor into two segments. In the present core R1 is 2.8 um long and hangs from the INTERSTAGE level in a slot beside the VDD track, which no other net's level crosses. The fault draws it as one 28 um segment that reaches further down the slot, and LVS of the faulty core matches its schematic.
 
 22. Power-down and the static paths of the core
 -----------------------------------------------
@@ -334,7 +334,7 @@ The stress row is still missed at fast_cold on the schematic, by parts outside t
 
 In the first layout, M1's gate straps were 0.29 um met1 lines fed from the east end of the row only, and all the gate current reached the bypass capacitors through one 0.32 um met2 neck, a 0.8 um via pad and a 0.8 um met4 line. The tap ring under M1, the replica and M3 was tied to VSS at its east end only, and M2's ring hung from its west end. These paths sat in series with the gate bypass, which is sized for 18 ohm in all, and between the bodies and the ground pin.
 
-In the redrawn core, each end of M1's straps has a 1 um gate column stacked to met4, which widens onto the bypass plate directly below the row. Every ring has 0.8 um of met1 along the rows, and both of its ends are stacked to met4 and run to its stage's ground on met2 to met4. The table below compares the two drawings.
+In the present core, M2 stands on M1's diffusion, and M1's gates are contacted at both ends of every finger on met1 straps along the row. A 1 um gate column at each end of the row is stacked to met4. The west one drops onto the bypass plate directly below it, and the east one reaches the plate through a 5 um met4 band under the row. Every ring has 0.8 um of met1 along its rows, and both of its ends reach its stage's ground on met4. The CG ring's west end joins the bypass's ground strip and its east end the bias tree's 3 um trunk. The CS rings meet on a ground plane under their gate filter, and the trim switches' ring joins the CS trunk at one end and a trunk beside the bank at the other. The table below compares the two drawings.
 
 .. list-table::
    :header-rows: 1
@@ -342,29 +342,29 @@ In the redrawn core, each end of M1's straps has a 1 um gate column stacked to m
 
    * - Path
      - First layout
-     - Redrawn core
+     - Present core
      - Change
    * - M1 gate wiring, from the poly contacts to the bypass plate
      - 6.8 ohm
-     - 0.9 ohm
+     - 1.2 ohm
      - both ends fed, columns stacked to met4
    * - M1 gate contacts, licon and mcon at both ends of each finger
      - 1.3 ohm
      - 1.8 ohm
-     - 44 fingers instead of 64
+     - 46 fingers instead of 64
    * - M1 gate poly, fingers of 2.5 um contacted at both ends
      - 1.0 ohm
      - 1.5 ohm
-     - 44 fingers instead of 64
+     - 46 fingers instead of 64
    * - M1's ring, farthest point to the ground pin
      - 13.3 ohm
-     - 3.2 ohm
-     - both ends to the bypass strips
+     - 3.6 ohm
+     - both ends to ground trunks
    * - Worst ring, farthest point to the ground pin
      - 20.6 ohm (M2's)
-     - 3.7 ohm (trim switches')
+     - 3.6 ohm (the CG ring)
      - both ends to ground trunks
 
-The gate path from the poly to the bypass plate now totals 4.2 ohm. In the redrawn core the CG rings reach 3.5 ohm at the middle of M2's ring and the CS rings 2.9 ohm, and the trim switches' ring, 43 um long, is the worst.
+The gate path from the poly to the bypass plate now totals 4.4 ohm. The CG ring holds M1, M2 and the replica in one row 49 um long, which makes it the worst. The CS rings reach 2.1 ohm and the trim switches' ring 2.3 ohm.
 
 The figures are hand computations from the drawn geometry, segment by segment, with the typical sheet and cut resistances of Magic's sky130A extraction rules: 0.125 ohm per square on met1 and met2, 0.047 on met3 and met4, 48.2 on gate poly, and 152 ohm for a licon on poly, 9.3 for an mcon, 4.5 for a via and 3.41 for a via2 or via3. Each via array counts its drawn cuts. A strap loaded by equal gate currents counts as the power it dissipates divided by the square of the total current, about a third of its resistance when fed from one end and a twelfth when fed from both, and each finger's poly counts a twelfth of its own. A ring path runs along the metal from the middle of the ring side farthest from ground, or from the far end where a ring is tied at one end only, to the labelled ground pin on the block's edge (VSS1 at the south-west corner, VSS2 at the south-east corner). The licons into the taps, 585 ohm each, and the substrate under them are the same in both drawings and are left out.
