@@ -7,9 +7,9 @@
 * and L2 resonate the interstage and the tank at code 3 at 2.44 GHz with
 * the pads counted. Ls sits below the source node's resonance, so its
 * inductive part cancels the input block.
-.param ls_coil = 6n
-.param l1_coil = 17.6n
-.param l2_coil = 4.3n
+.param ls_coil = 10n
+.param l1_coil = 18.8n
+.param l2_coil = 4.25n
 
 * rdc < 0 gives coils whose Q = 10 loss is also their DC resistance;
 * rdc = 0.3 gives coils of the same impedance at 2.44 GHz with 0.3 ohm.

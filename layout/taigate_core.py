@@ -14,9 +14,9 @@ import klayout.db as db
 
 # nfet_01v8 at l = 0.15: finger width and fingers
 NFET = {
-    "m1":      (2.5, 46),
+    "m1":      (2.5, 48),
     "replica": (2.5, 1),
-    "m2":      (2.5, 46),
+    "m2":      (2.5, 48),
     "m3":      (2.5, 50),
     "m4":      (2.5, 50),
     "mid":     (2.5, 1),
@@ -42,7 +42,7 @@ MIM = {
 
 # res_high_po: w, total l and straight segments in series
 RES = {
-    "r1":       (2.85, 2.80, 1),
+    "r1":       (2.85, 3.0,  1),
     "rdec":     (5.73, 0.52, 1),
     "rcasg_cg": (0.69, 20,   2),
     "rsh":      (0.69, 4.0,  4),

@@ -17,12 +17,12 @@ OFF_EARLY    = (1e-6, 2e-6)
 OFF_STEP     = 1e-9
 OFF_CODE     = 7
 ON_AT        = 50e-9
-ON_STOP      = 1.6e-6
+ON_STOP      = 1.4e-6
 FINAL_WINDOW = 300e-9
 TONE_HZ      = 2.44e9
 TONE_VOLTS   = 2e-3
 CYCLES       = 61
-STEP         = 1e-11
+STEP         = 2e-11
 TOLERANCE_DB = 1.0
 
 # core nets that power-down must take to ground

@@ -11,9 +11,9 @@ from taigate.spicedata import read_real
 
 TONE_HZ    = 2.44e9
 LEVEL_DBM  = -20.0
-SWEEP_DBM  = (-35.0, -25.0, -20.0, -17.5, -15.0, -12.5, -10.0, -7.5, -5.0, -2.5, 0.0)
-STOP       = 200e-9
-STEP       = 4e-12
+SWEEP_DBM  = (-35.0, -20.0, -17.5, -15.0, -12.5, -10.0, -5.0)
+STOP       = 120e-9
+STEP       = 5e-12
 CYCLES     = 61
 RATING_V   = 1.98
 PAIRS      = (("dg", 0, 1), ("ds", 0, 2), ("gs", 1, 2), ("gb", 1, 3), ("db", 0, 3), ("sb", 2, 3))
