@@ -45,7 +45,7 @@ from taigate.rf import peak_frequency
 from taigate.touchstone import read_touchstone
 from taigate.trim import OFFSET_LIMIT_HZ, TARGET_HZ, pick_code
 
-TANK_HENRY  = 6e-9
+TANK_HENRY  = 5.25e-9     # L2 and its bond wire
 CODES       = range(8)
 FIRST_CODE  = 3
 
@@ -57,10 +57,10 @@ OUT_OF_BAND = 3
 # The trim_peak_codeN_ghz figures of the rf testbench on the extracted
 # core at tt, under the trim conditions 27 C and 1.8 V, and the tank that
 # fit_tank draws from them.
-DESIGN_PEAKS_HZ = {0: 2.5780e9, 1: 2.5272e9, 2: 2.4800e9, 3: 2.4360e9,
-                   4: 2.3971e9, 5: 2.3599e9, 6: 2.3247e9, 7: 2.2913e9}
-C0_FARAD        = 637.29e-15
-STEP_FARAD      = 24.065e-15
+DESIGN_PEAKS_HZ = {0: 2.5663e9, 1: 2.5260e9, 2: 2.4875e9, 3: 2.4509e9,
+                   4: 2.4176e9, 5: 2.3853e9, 6: 2.3542e9, 7: 2.3242e9}
+C0_FARAD        = 733.49e-15
+STEP_FARAD      = 22.893e-15
 
 
 # ------------------------------------------------------------------------------

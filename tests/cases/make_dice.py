@@ -8,9 +8,9 @@
 
 Each die has every peak at a fixed fraction of the design peaks of
 taigate.production (NNNN is that fraction in thousandths), and only the
-codes that the trim asks for are written. Each code's network is a 6 nH
-tank shunting the middle of two 1 kohm series resistors, whose S21 peak lies
-where the tank resonates.
+codes that the trim asks for are written. Each code's network is a tank of
+TANK_HENRY shunting the middle of two 1 kohm series resistors, whose S21
+peak lies where the tank resonates.
 """
 
 import sys
@@ -31,10 +31,10 @@ PORT_OHM   = 50.0
 # scale of every peak, and the codes written
 DICE = {
     0.900: (3, 0),
-    0.930: (3, 0),
-    0.932: (3, 0),
-    1.082: (3, 7),
-    1.085: (3, 7),
+    0.934: (3, 0),
+    0.936: (3, 0),
+    1.066: (3, 7),
+    1.068: (3, 7),
 }
 
 
