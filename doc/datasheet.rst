@@ -354,14 +354,14 @@ The two-tone test at tt places tones at 2.435 and 2.445 GHz, from -41 to -29 dBm
 7.1 Tank equation
 ~~~~~~~~~~~~~~~~~
 
-The peak moves with the code as f = 1/(2 pi sqrt(L2 (C0 + n dC))). Fitted to the eight peaks of the extracted core at tt under the trim conditions, with L2 = 6 nH, the tank holds C0 = 637.3 fF and a step dC = 24.07 fF. These constants are typed into ``taigate/production.py`` with the run they come from.
+The peak moves with the code as f = 1/(2 pi sqrt(L2 (C0 + n dC))). Fitted to the eight peaks of the extracted core at tt under the trim conditions, with 5.25 nH for L2 and its bond wire, the tank holds C0 = 733.5 fF and a step dC = 22.89 fF. These constants are typed into ``taigate/production.py`` with the run they come from.
 
 7.2 Production procedure
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 A die is measured at 1.8 V and 27 C. The procedure reads one two-port Touchstone file taken at code 3 and finds its S21 peak. The ratio of the design's code 3 capacitance to the measured one scales both C0 and dC, because process moves the fixed plates and the bank units together. The code whose scaled tank resonates nearest 2.44 GHz is then measured to confirm it. When that peak is more than half the predicted step from 2.44 GHz, the neighbouring code on that side is measured as well, and the nearer of the two is kept. When the prediction is code 3 itself, the first file is the confirmation. A die thus takes one to three measurements.
 
-Dividing the capacitance error by the design-time step instead would pick the wrong code on a die between the corners. The tests hold such a die at 66% of the way to the high capacitor corner, where the step division gives code 0 at 33.0 MHz off and the procedure picks code 1 at 13.3 MHz off. They also hold a die whose fixed plates and bank units move apart, which needs the neighbouring code.
+Dividing the capacitance error by the design-time step instead would pick the wrong code on a die between the corners. The tests hold such a die at 72% of the way to the low capacitor corner, where the step division gives code 6 at 25.5 MHz off and the procedure picks code 7 at 5.6 MHz off. They also hold a die whose fixed plates and bank units move apart, which needs the neighbouring code.
 
 The command line reads the die's files by a pattern that holds ``{code}`` and asks for each further file it needs.
 
