@@ -44,11 +44,12 @@ corners: layout model
 	signoff sim $(MAIN) $(BENCH)
 
 # each block's shortest testbench once at every crossing, outside CI
+JOBS ?= $(shell nproc)
 CROSSING_BENCHES := rf tran stress trim_bank interstage power
 crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-		signoff sim $(CROSSINGS) $$bench --samples 0 > build/crossings/$$bench.log 2>&1; \
+		signoff sim $(CROSSINGS) $$bench --samples 0 -j $(JOBS) > build/crossings/$$bench.log 2>&1; \
 		grep '^row' build/crossings/$$bench.log; \
 	done
 
@@ -111,6 +112,7 @@ figures:
 	$(PYTHON) -m taigate.plots supply $(SUPPLY_RUNS) $(FIGURES)/supply_current.png
 	$(PYTHON) -m taigate.tables model $(SIGNED)/model doc/model_parameters.rst
 	$(PYTHON) -m taigate.tables corners $(SIGNED) doc/corner_table.rst
+	$(PYTHON) -m taigate.tables rows build/signoff/taigate/report.json doc/limits_table.rst
 
 # ============================================================================
 # Model

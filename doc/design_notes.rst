@@ -220,7 +220,7 @@ The damping resistor's planted units fault draws R1 ten times too long, 55 um wh
 22. Power-down and the static paths of the core
 -----------------------------------------------
 
-EN at VDD turns the core on. Inside the bias tree, EN reaches the enable logic through an 11 kohm and 200 kohm divider with 0.4 pF to VSS1 (ENF, 0.95 of EN). ENF drives a 1 um inverter with a 100 kohm pull-up (ENB), and ENB drives a 1 um clamp from the replica node TOP to VSS1. ENF also gates a 2.5 um follower from VDD whose source, loaded by 50 kohm, is MID. The cascode gates take EN through 10 kohm in their own stages. With EN low and the reference off, the clamp holds TOP, and through RSHIFT and the isolation resistors IREF, BIAS_CG and BIAS_CS, at VSS1. Both cascode gates follow EN to ground, and the follower has no gate drive, so MID falls to VSS1.
+EN at VDD turns the core on. Inside the bias tree, EN reaches the enable logic through an 11 kohm and 200 kohm divider with 0.4 pF to VSS1 (ENF, 0.95 of EN). ENF drives a 1 um inverter with a 100 kohm pull-up (ENB), and ENB drives a 1 um clamp from the replica node TOP to VSS1. ENF also gates a 2.5 um follower from VDD whose source, loaded by 50 kohm, is MID, and the 1 um switches that return the bank's gate dividers to VSS2. The cascode gates take ENF through 10 kohm in their own stages (note 30). With EN low and the reference off, the clamp holds TOP, and through RSHIFT and the isolation resistors IREF, BIAS_CG and BIAS_CS, at VSS1. Both cascode gates follow ENF to ground, the follower has no gate drive, so MID falls to VSS1, and the divider switches open.
 
 Every static path of the core is listed below with its current in the on state and in power-down. The figures are the operating points that the power testbench prints (``on_point_*`` and ``off_point_*``) on the schematic at tt with code 7, where every switch is closed, unless another case is named.
 
@@ -260,7 +260,11 @@ Every static path of the core is listed below with its current in the on state a
      - replica clamp
      - off, 0.1 pA
      - on, with nothing to carry
-   * - Trim pins to the switch gates, EN to the cascode gates, TOP and IREF to the gate biases
+   * - Each high trim pin to VSS2 through its gate divider
+     - 3 kohm, 100 kohm, divider switch
+     - 14.0 uA at slow_cold, 1.62 V
+     - ENF at VSS1, the switch open, 22 fA
+   * - ENF to the cascode gates, TOP and IREF to the gate biases
      - gate feeds, isolation resistors
      - gates only
      - gates only
@@ -269,7 +273,7 @@ Every static path of the core is listed below with its current in the on state a
      - no DC, RFOUT sits behind C1
      - no DC
 
-The bank of the previous core was the largest static load. In an operating point of that bank's schematic at tt, its MID divider drew 95 uA at code 0. At code 7 each trim pin drew 17.4 uA into its 3 kohm and 100 kohm gate divider (19.1 uA at 1.98 V), and each keeper drew 6.7 uA into its closed switch. The design review estimated 90, 19 and 9 uA, the last with MID held at 0.9 V. The gate dividers are gone, so the trim pins drive gates only and draw nothing in either state. MID now comes from a follower that EN cuts, so the keepers into closed switches draw from MID only while the part is on. The MID divider had no way to turn off, because holding MID at VSS1 in power-down would have put the full supply across its upper half.
+The bank of the previous core was the largest static load. In an operating point of that bank's schematic at tt, its MID divider drew 95 uA at code 0. At code 7 each trim pin drew 17.4 uA into its 3 kohm and 100 kohm gate divider (19.1 uA at 1.98 V), and each keeper drew 6.7 uA into its closed switch. The design review estimated 90, 19 and 9 uA, the last with MID held at 0.9 V. The gate dividers were first removed, so that the trim pins drove gates only, and came back (note 30) behind switches that ENF opens, so a high trim pin draws current only while the part is on. MID now comes from a follower that EN cuts, so the keepers into closed switches draw from MID only while the part is on. The MID divider had no way to turn off, because holding MID at VSS1 in power-down would have put the full supply across its upper half.
 
 The first cut of the follower took its gate from IREF. The stress testbench's deck at -20 dBm, run with the off drains probed, gave MID at 0.41 V at fast_cold (code 3) and an off drain that swung from -0.29 to 1.14 V, which forward biased its junction by 0.29 V. The follower now takes ENF, which puts MID near half the supply. The same probed runs on the schematic give the off-drain swings below.
 
@@ -327,7 +331,7 @@ The power testbench enters power-down from the on state at code 7 and averages t
 
 The gain stays more than 20 dB down for the first 90 to 170 ns after the edge, because the 50 uA reference must first charge the M1 gate bypass and the CS coupling capacitor, about 4 pC in all. The M1 gate then settles through its 20 kohm with a time constant near 80 ns, and the gain comes within 1 dB after 0.24 to 0.40 us over the fourteen cases. The enable logic adds 17.8 uA from VDD and 8.5 uA from EN at tt, and the tran testbench gives 8.85 mW of supply power at tt against 8.84 mW before the change.
 
-The stress row is still missed at fast_cold on the schematic, by parts outside the bias tree. The CS cascode gate, decoupled by 0.8 pF, swings from 1.920 to 2.035 V against VSS2, while EN itself stays within 1.958 to 2.002 V, so most of that swing comes through M4 and not through the pin. The CG cascode gate reaches 1.996 V from gate to body, and a closed trim switch, whose gate now sits at the full trim pin level, reaches 1.998 V from drain to gate. Every case at 1.98 V in the crossing run misses the same way.
+The first cut of this circuit, with the cascode gates at EN and the trim gates at the full pin level, still missed the stress row at fast_cold. Note 30 gives that case and its fix. The figures in the table above that name tt come from that first cut; the divider row comes from the power testbench on the extraction of the present core.
 
 23. M1's gate and the tap rings reached ground through thin met1
 -----------------------------------------------------------------
@@ -350,12 +354,12 @@ In the present core, M2 stands on M1's diffusion, and M1's gates are contacted a
      - both ends fed, columns stacked to met4
    * - M1 gate contacts, licon and mcon at both ends of each finger
      - 1.3 ohm
-     - 1.8 ohm
-     - 46 fingers instead of 64
+     - 1.7 ohm
+     - 48 fingers instead of 64
    * - M1 gate poly, fingers of 2.5 um contacted at both ends
      - 1.0 ohm
-     - 1.5 ohm
-     - 46 fingers instead of 64
+     - 1.4 ohm
+     - 48 fingers instead of 64
    * - M1's ring, farthest point to the ground pin
      - 13.3 ohm
      - 3.6 ohm
@@ -365,6 +369,120 @@ In the present core, M2 stands on M1's diffusion, and M1's gates are contacted a
      - 3.6 ohm (the CG ring)
      - both ends to ground trunks
 
-The gate path from the poly to the bypass plate now totals 4.4 ohm. The CG ring holds M1, M2 and the replica in one row 49 um long, which makes it the worst. The CS rings reach 2.1 ohm and the trim switches' ring 2.3 ohm.
+The gate path from the poly to the bypass plate now totals 4.3 ohm. The contact and poly figures were first computed for 46 fingers (1.8 and 1.5 ohm) and scale as the inverse of the finger count. The CG ring holds M1, M2 and the replica in one row about 50 um long, which makes it the worst; the two fingers added to that row lengthen it by 1.8 um, which the 3.6 ohm figure, computed for the 46-finger row, does not count. The CS rings reach 2.1 ohm and the trim switches' ring 2.3 ohm.
 
 The figures are hand computations from the drawn geometry, segment by segment, with the typical sheet and cut resistances of Magic's sky130A extraction rules: 0.125 ohm per square on met1 and met2, 0.047 on met3 and met4, 48.2 on gate poly, and 152 ohm for a licon on poly, 9.3 for an mcon, 4.5 for a via and 3.41 for a via2 or via3. Each via array counts its drawn cuts. A strap loaded by equal gate currents counts as the power it dissipates divided by the square of the total current, about a third of its resistance when fed from one end and a twelfth when fed from both, and each finger's poly counts a twelfth of its own. A ring path runs along the metal from the middle of the ring side farthest from ground, or from the far end where a ring is tied at one end only, to the labelled ground pin on the block's edge (VSS1 at the south-west corner, VSS2 at the south-east corner). The licons into the taps, 585 ohm each, and the substrate under them are the same in both drawings and are left out.
+
+24. The pads and bond wires pulled both resonators and cost 4 dB of gain
+-------------------------------------------------------------------------
+
+With the package of the application circuit around the first drawn core, the tank at code 3 fell from 2.44 to 2.21 GHz at tt and S21 at 2.44 GHz to 9.9 dB. The TANK pad, the TANK wire in series with L2 and about 80 fF of wiring moved the tank, and the 50 fF pad on INTERSTAGE raised its capacitance to about 230 fF, which holds R_int near 400 ohm for a loaded Q of 2. These runs, and the other schematic runs of notes 25 to 29, were made on the schematic with an estimate of the wiring load taken from the first extraction (300 fF on RFIN, 250 fF on SOURCE, 30 to 60 fF on INTERSTAGE, 80 fF on TANK, 50 fF on RFOUT, 200 fF on BIAS_CG, 20 to 60 fF on BIAS_CS) in a scratch copy that is not part of the project.
+
+The fixed tank MIM had to go, because with the pad, the wire and a larger divider the bank's seven units would otherwise swing less than the 13% the corners need, and the slow corners ran out of codes 39 to 44 MHz below 2.44 GHz. C1 and C2 were resized to 16 and 15 um, which moved the S22 minimum back to 2.44 GHz. The gain came back by moving current into the CS stage (note 29).
+
+The coils were then set on the extraction of the stacked core (note 28), where the interstage carries about 215 fF and SOURCE far less wiring than the estimate. L2 is 4.25 nH, which balances the worst peak offsets of the slow and fast corners (19.1 MHz at slow_hot with the low-resistance coil), L1 is 18.8 nH, which centres the interstage at tt, and R1 is 3 um long (about 510 ohm), which leaves the interstage Q at 1.88 at slow_hot. Ls is back at 10 nH: with the true wiring on SOURCE a larger Ls lowers the noise figure, 5.43 dB at slow_hot with 6 nH against 5.29 dB with 10 nH, and leaves S11 at fast_cold near -10.6 dB.
+
+25. A static pad on the CS ground made a ground resonance near 9 GHz
+--------------------------------------------------------------------
+
+With every pad's ESD capacitance returned to the ground of its own stage, the least K with the series coil model fell to 0.74 at 10 GHz at tt. Each trim pad's 150 fF and its bond wire, held at the board by the trim source, formed a path in parallel with the VSS2 wires, and the VSS2 impedance rose to a peak near 9 GHz, where M3's degeneration turned it into gain. Dropping the trim pads' capacitance to 1 fF took K to 36. The static pads (IREF, EN, TRIM0 to TRIM2 and VDD) now return their diodes to VSS1, and only RFOUT's pad sits on VSS2. K then stays above 7 up to 10 GHz and above 1.15 up to 40 GHz with both coil models at every corner on the schematic.
+
+26. The tank reached the interstage through the package
+-------------------------------------------------------
+
+The interstage testbench's resonance moved by 207 MHz between codes 0 and 7 in the first package, against 57 MHz on the first drawn core, so the tank was again pulling the interstage. Three paths were found by making one wire ideal at a time: the CS devices' drain and source junctions returned the tank current into VSS1 through the shared substrate, the VDD wire sat between the INTERSTAGE and TANK wires, and both ground wires carried part of the tank current. The CS stage, the tank and the bank now have their bodies on VSS2, in a substrate region of their own in the layout, INTERSTAGE and TANK sit between pins that are quiet at RF on the board, and each ground has three wires. On the extraction of the present core the interstage peak moves by 25 to 54 MHz between codes 0 and 7 at the four corners, and its Q is at most 1.88 (slow_hot).
+
+27. M1's mirror sets its current, so its width trades noise against the match
+-----------------------------------------------------------------------------
+
+M1 used to run below 64 times the replica's current because Ls's 15 ohm of series resistance held its source 32 mV up. With a coil of 0.3 ohm the current rose by 45 to 65%. The replica's source is now SOURCE itself, so the coil's drop is common to both and M1 carries its finger count times 50 uA. The finger count is then the only handle on M1's transconductance, and gm rises by about 35% from slow_hot to fast_cold at a fixed current, so the noise figure at slow_hot and S11 at fast_cold pull it in opposite directions. The attempts below are schematic runs with the wiring estimate of note 24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1, with M2 of the same width
+     - NF at slow_hot
+     - S11 at fast_cold
+   * - 44 fingers, 2.2 mA
+     - 5.46 dB
+     - -11.19 dB
+   * - 46 fingers, 2.3 mA
+     - 5.35 dB
+     - -10.63 dB
+   * - 48 fingers, 2.4 mA
+     - 5.24 dB
+     - -10.13 dB
+   * - 52 fingers, 2.6 mA
+     - 5.06 dB
+     - -9.28 dB
+
+A longer channel did not help: 48 fingers of 0.18 um gave 5.70 dB and 46 fingers of 0.25 um 6.31 dB at slow_hot in an earlier state of the schematic, because gm fell faster than the channel noise. On the extraction the source node carries less wiring than the estimate, its reactance at fast_cold came out inductive, and S11 there is -10.7 dB with 48 fingers and Ls at 6 nH. M1 has 48 fingers, which gives 5.29 dB at slow_hot and -10.61 dB at fast_cold (low-resistance coil) with Ls at 10 nH.
+
+The input block has three MIM plates (10.5 pF), which leaves 6 ohm of series reactance for the source node to cancel.
+
+28. Noise figure at slow_hot with the interface
+-----------------------------------------------
+
+The pads, the package and the mirror-set M1 took the noise figure at slow_hot from 5.14 dB on the first drawn core to 5.5 dB on the schematic with the wiring estimate. At slow_hot M1 gives 44% of the output noise against the source's 29%, R1 11% and the CS stage 7%, and the short-channel M1 makes about 2.2 times the channel noise of a long one for its transconductance. The attempts below are schematic runs at slow_hot, except the last two, which are rf testbench runs on the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - NF at slow_hot
+     - Outcome
+   * - M2 drawn on M1's diffusion, so the cascode node loses its wiring (70 fF on the first drawn core, worth 0.15 dB)
+     - 5.47 dB against 5.50 dB
+     - kept, with a contacted stripe on the cascode node, which LVS needs
+   * - CS gate net kept short (20 fF instead of 60 fF of wiring) and the interstage retuned
+     - 5.34 dB
+     - kept as a layout target
+   * - Degeneration from 44 to 31 ohm
+     - 5.31 dB
+     - refused: 1.3 dB more gain puts the rating level below -20 dBm at fast_cold
+   * - A 3 kohm resistor from TANK to INTERSTAGE, with R1 removed, damping the interstage through the CS stage's gain
+     - 4.79 dB
+     - refused: the interstage Q then follows the code (1.5 at code 0, 9.5 at code 7) and S22 at tt falls to -6 dB
+   * - Cascode gates at 0.95 of EN instead of EN (note 30)
+     - 5.50 dB against 5.41 dB
+     - kept, because the rating needs it
+   * - M1's gate taken one RSHIFT segment below its replica's, with more fingers, to flatten gm over the corners
+     - 5.55 dB at 64 fingers
+     - refused: the current spread between fast_cold and slow_hot stayed at 12%, and S11 at fast_cold fell to -10.7 dB
+   * - Interstage centred at slow_hot instead of tt (L1 17.6 nH), on the extraction
+     - 5.53 dB against 5.54 dB
+     - refused: the interstage Q at slow_hot rises to 1.96
+   * - 48 fingers and Ls at 10 nH, on the extraction
+     - 5.29 dB
+     - kept
+
+The crossing of ss transistors with low passives at 1.62 V and 85 C remains 0.06 dB over the limit on the extraction (5.56 dB). There the resistor corner lowers R1 by 14%, the interstage Q falls to about 1.5 and R1 gives 13% of the output noise. It is listed in ``signoff/pending``.
+
+29. The slow-corner intercept
+-----------------------------
+
+The first drawn core gave -12.28 dBm at slow_hot and -11.97 dBm at slow_cold on its transistors, because M3 had 0.35 V of headroom under a cascode gated at 1.62 V and its fourth- and fifth-order terms there were as large as its cubic. The interface lowered the CG gain in front of M3, which alone took the slow_hot intercept to -8.8 dBm at 11 dB of S21. The gain was then won back in the CS stage itself: M3 now carries 3.5 mA with 44 ohm of degeneration, so its gate swing is a smaller share of its overdrive. On the extraction of the present core the transistors give -4.30 dBm at tt, -7.33 dBm at slow_hot and -7.23 dBm at slow_cold (iip3 testbench), with the least saturation margin 266 mV at slow_hot.
+
+The model follows the transistors within 0.14 dB at tt but is 0.79 dB optimistic at both slow corners (-6.54 and -6.43 dBm), where the IM3 slope of the transistors is 3.16 against 3.07 at tt. Fourth- and fifth-order gate terms were added to every device as an attempt, fitted from the same DC sweeps: the model then gave -6.49 dBm at slow_hot, no nearer, so the missing distortion is not in the devices' static curves. The model holds linear capacitances, and the off trim switches' junctions on TANK and the devices' own capacitances move with the swing; at the slow corners six of the seven units are off. The fourth- and fifth-order terms were removed again, and the row iip3_model_agreement is met with 0.21 dB to spare.
+
+30. The cascode gates and the closed trim switches passed 1.98 V at fast_cold
+----------------------------------------------------------------------------
+
+With both cascode gates held at EN, the stress testbench gave 2.035 V from gate to body on M4 at fast_cold at -20 dBm, because M4's Cgd puts about 5% of the tank swing on its gate, and 1.996 V on M2. A closed trim switch, whose gate sat at the full trim pin level once the gate dividers had gone, reached 1.998 V from drain to gate from its own ripple and the flux of the TANK wire beside the trim wires. Both cascode gates now hang from ENF, 0.95 of EN, and each bit's gates sit 3% below the pin behind a divider whose lower half returns through a switch that ENF opens in power-down. The stress testbench then gives 1.941 V at fast_cold on the extraction, and the rating is first passed at -17.3 dBm there.
+
+31. Two simulator traps of the package
+--------------------------------------
+
+A second transient in one deck after an alter stalled on its first steps with "timestep too small" at SOURCE, with the package's coupled wires in the circuit, while the same level run alone passed. Every multi-level transient now starts each level from a reset, which gives the same figures as separate runs. The reference current source drove the IREF bond wire and nothing else, which stalled the transient at the board's IREF node. The board holds that node with 10 pF, as a board would, so the reference stays exactly 50 uA.
+
+32. The model lost 4 dB once the cascode gates had decoupling of their own
+--------------------------------------------------------------------------
+
+The model placed in the package came out 4.3 dB below the transistors at tt on the first drawn core, and the gap stayed with every wire made ideal. The tank conductance it extracted was 1.07 mS against 0.07 mS before. With M4's source held at AC ground, as the admittance columns hold it, a drain step couples through M4's Cgd onto a gate that now has only 0.8 pF to ground, and M4 answers with gm Cgd / C, about 1.5 mS of apparent loss. In the circuit M4's source follows its gate, so that loss is not there. Every device of the model now has its gate as a node of its own, with the gate's decoupling and feed taken from the admittance matrix, and its body as a second gate. The model then agrees with the transistors within 0.01 dB on peak S21 at tt on that core, and its two-tone intercept within 0.52 dB. On the present core its peak S21 agrees within 0.15 dB at every corner.
+
+The same runs showed that a DC sweep had lost its last outer point to rounding, 110 of 121 rows, so the centring took the wrong operating point and M3's transconductance came out at 14 mS against 27 mS. Each sweep's stop now sits half a step past the last point, and a sweep with the wrong number of rows is refused.
+
+33. Long transients in the sign-off run
+---------------------------------------
+
+On the extraction of the stacked core the stress testbench took about 20 CPU minutes a corner with eleven levels of 200 ns at 4 ps, and the power testbench about 6 minutes, most of it the turn-on run at 10 ps. The sweep now has seven levels from -35 to -5 dBm, each 120 ns long at 5 ps, which gives the same largest voltage (1.941 V), P1dB (-14.99 dBm) and rating level (-17.26 dBm) at fast_cold in 7 minutes. The turn-on run takes 20 ps steps to 1.4 us, which gives 0.624 us at slow_cold against 0.627 us, in 3 minutes.

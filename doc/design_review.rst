@@ -120,3 +120,88 @@ The first cut was read as a design review, with its testbenches run at the four 
      - Misleads a user who reruns a deck
      - The settings are stated in README.md and kept in ``spice/.spiceinit``, and the Makefile points ngspice at that file.
      - README.md, section 4. On the extracted netlist, whose resistors carry their length alone, the same deck gives the same figures with and without the settings.
+
+4. Review of the drawn core
+---------------------------
+
+The signed-off drawn core was read as a design review with separate decks on its extraction, the coils added and testbench runs at corners that CI did not print. Each finding was fixed at its cause on the schematic first, then drawn again and signed off on the new extraction. The figures in the last column come from ``signoff run signoff/taigate.toml`` on the extraction of the redrawn core (rf, iip3, stress and power testbenches at commit cc12647; ``make crossings`` for the crossings), unless they are said to be schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The transistors' two-tone IIP3 was -12.28 dBm at slow_hot and -11.97 dBm at slow_cold, while the model, held to the transistors at tt alone, gave -9.93 and -9.37 dBm there.
+     - Hides a miss of the specification
+     - M3 carries 3.5 mA with 44 ohm of degeneration, and the interface lowers the CG gain in front of it, so M3's swing is a smaller share of its overdrive (design note 29). Every device of the model has its own gate node and body effect, and its curves are taken with its source held (design note 32).
+     - The iip3 testbench runs the transistors at tt, slow_hot and slow_cold in CI and prints the intercept of its lowest level beside the fit. Project rows iip3_transistor (at least -12 dBm) and iip3_model_agreement (within 1 dB) hold at those three corners: -4.30 dBm at tt, -7.33 dBm at slow_hot and -7.23 dBm at slow_cold, with the model 0.14, 0.79 and 0.80 dB above the transistors.
+   * - G2
+     - With a coil of 0.3 ohm of DC resistance and the same impedance at 2.44 GHz, M1's current rose by 45 to 65% and S11 fell to -7.9 dB at fast_cold, because M1's current rested on Ls's IR drop.
+     - Fails the match with a real coil
+     - The replica's source is SOURCE, so the coil's drop is common to M1 and its mirror (design note 27). ip/coil_q10.sp takes rdc, and a coil with rdc = 0.3 ohm moves the rest of its loss into a resistor across the inductor, with the same impedance and noise at 2.44 GHz.
+     - The rf testbench trims and runs both coil models at every corner and sample and prints the worse of each figure, which the locked rows judge. With the 0.3 ohm coil S11 is -10.61 dB at fast_cold and the noise figure 5.24 dB at slow_hot; with the series coil -11.01 dB and 5.29 dB. M1 carries the same current with both, and M3's current, whose gate bias rides on SOURCE's DC level, moves by about 0.4 mA at tt.
+   * - G3
+     - With 0.25 nH in VSS K fell to 0.20 and mu to 0.71, and with 1 nH in VDD K was -0.22. The cascode gates sat on VDD.
+     - Oscillates in a package
+     - Two ground pins with three wires each, the stages' returns on their own pins, the static pads on VSS1, the cascode gates fed from ENF and decoupled to their own stage's ground, and the on-chip supply decoupling damped by 24 ohm (design notes 25 and 26).
+     - The rf testbench runs in the package with both coil models and prints K and mu from 0.1 to 10 GHz, which the locked rows judge, and from 0.1 to 40 GHz: the least K is 3.64 and the least mu 1.035 up to 10 GHz (fast_cold), and 1.17 and 1.0009 up to 40 GHz. It also prints the supply-to-output gain at 1 MHz and 2.44 GHz.
+   * - G4
+     - 150 fF on each coil node moved the code 3 peak to 2.18 GHz, beyond code 0.
+     - Off band in a package
+     - ip/package.sp puts 50 fF pads on the coil pins and 150 fF on the others, and the interstage and the tank are re-centred with the pads and wires counted (design note 24).
+     - Every testbench of ``signoff/taigate.toml`` places the core in the package. Every locked row is met with the interface and both coil models at the four corners and the 16 mismatch samples, with the worst S21 16.78 dB and the worst peak offset 19.1 MHz (slow_hot).
+   * - G5
+     - Input P1dB was near -17.7 dBm, and from -15 dBm M4 passed 1.98 V at fast_cold, which the datasheet did not state.
+     - Misleads the user
+     - The stress testbench sweeps the input from -35 to 0 dBm.
+     - The stress testbench prints the input P1dB and the lowest level at which any nfet passes 1.98 V at every corner, and the overstress row holds -20 dBm: the largest voltage at -20 dBm is 1.941 V (fast_cold), P1dB lies between -17.9 and -15.0 dBm and the rating is first passed at -17.3 dBm (fast_cold) to -6.8 dBm (slow_hot).
+   * - G6
+     - M1's gate reached its bypass through about 7 ohm of thin metal, a tap ring reached ground at one end, the replica sat 17.8 um from M1 and every stripe had one via.
+     - Costs NF margin and matching
+     - The redraw feeds the gate bypass on met4 from both ends, straps every ring at both ends, puts the replica in M1's row with two dummies a side, stacks M2 on M1's diffusion and gives the DC paths two cuts a stripe (design note 23).
+     - Hand-computed resistances in design note 23. DRC and LVS in ``signoff run signoff/taigate_core.toml -j 1``, and every row on the new extraction.
+   * - G7
+     - The production trim passed a die that no code could bring into band, refused a Touchstone file with a noise block, and the shipped Touchstone files were taken at each corner's own supply and temperature.
+     - Ships a die off band
+     - The production trim fails such a die with a failure line and exit status 3, reads version 1 noise blocks, and ``make touchstone`` also writes each corner's files at 27 C and 1.8 V.
+     - tests/test_production.py, tests/test_touchstone.py and tests/test_views.py, with their inputs in tests/cases/.
+   * - G8
+     - No LEF, RF and coil pins inside the block, no power-down pin, and 1 Mohm beside IREF in the testbenches.
+     - Costs the user
+     - ``make layout`` writes a LEF abstract with Magic, every pin sits on the block's edge in the package's bond order, EN powers the core down, and the reference is 50 uA exactly.
+     - signoff's lef check in ``signoff/taigate_core.toml``; the rows off_current and turn_on; the rf testbench prints S21 and S11 at 45 and 55 uA at tt: S21 17.46 and 18.08 dB and S11 -16.02 and -13.75 dB at 45 and 55 uA.
+
+5. Review of the plan for the chip's edge
+-----------------------------------------
+
+The plan for the chip's edge was reviewed before the work began. The findings below bear on this version. P2 and P4 bear on the differential version, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A 150 fF pad on INTERSTAGE would hold R_int to 384 ohm for Q = 2, near 4.8 dB less CG gain, S21 near 10.2 dB and NF near 5.8 dB at slow_hot.
+     - Blocks the design
+     - The coil pins get 50 fF pads, and the pad is counted in the interstage and tank budgets.
+     - The interstage testbench and the row interstage_q at every corner (at most 2), and every locked row with the interface: the interstage Q is at most 1.88 (slow_hot).
+   * - P3
+     - The bank's resistive paths drew about 0.2 mA, 200 times the 1 uA power-down limit.
+     - Blocks the power-down row
+     - Every static path is listed with its power-down state in design note 22. MID comes from a follower that ENF cuts, and the trim gate dividers return through switches that ENF opens.
+     - The power testbench and the row off_current at every corner, and ``make crossings`` at ff, 1.98 V, 85 C: at most 0.0033 uA at the four corners, and turn-on within 0.63 us.
+   * - P5
+     - One shared ground wire kept the loop behind G3, four coupled wires give about 0.49 nH, and 1 nH of VDD wire with 1.8 pF on chip resonates at 3.7 GHz.
+     - Oscillates in the stated package
+     - Three wires on each ground pin with k = 0.4 between neighbours, the stages' returns apart, and 24 ohm in series with the on-chip decoupling.
+     - K and mu at every code and corner with the interface, both coil models, in the rf testbench: the least K is 3.64 and the least mu 1.035 up to 10 GHz (fast_cold), and 1.17 and 1.0009 up to 40 GHz.

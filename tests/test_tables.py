@@ -99,3 +99,34 @@ def test_corner_table_refuses_mixed_netlists(tmp_path):
     corner_runs(tmp_path / "spec", schematic_at="slow_cold")
     with pytest.raises(MeasurementError, match="mix"):
         tables.corner_table(tmp_path / "spec", tmp_path / "corners.rst")
+
+
+# ------------------------------------------------------------------------------
+# Rows of a sign-off run
+# ------------------------------------------------------------------------------
+
+def test_rows_table_keeps_each_row_in_order(cases, tmp_path):
+    tables.rows_table(cases / "report_rows.json", tmp_path / "rows.rst")
+    text = (tmp_path / "rows.rst").read_text()
+    assert ".. is SIGNOFF OPEN; do not edit by hand." in text
+    rows = table_rows(tmp_path / "rows.rst")
+    assert list(rows)[1:] == ["s21", "nf_stretch"]
+    assert rows["s21"] == ["pass", "met: 16.7756 dB (at least 12) at slow_hot"]
+    assert rows["nf_stretch"][0] == "pending"
+
+
+@pytest.mark.parametrize("content, reason", [
+    ('{"verdict": "SIGNOFF PASS", "checks": {}}', "no spec check"),
+    ('{"verdict": "SIGNOFF PASS", "checks": {"spec": {"items": []}}}', "lists no row"),
+    ('{"verdict": "SIGNOFF PASS", "checks": {"spec": {"items": [{"name": "s21"}]}}}', "lacks its name"),
+    ('{"verdict": ', "no spec check"),
+])
+def test_rows_table_refuses_a_broken_report(tmp_path, content, reason):
+    (tmp_path / "report.json").write_text(content)
+    with pytest.raises(MeasurementError, match=reason):
+        tables.rows_table(tmp_path / "report.json", tmp_path / "rows.rst")
+
+
+def test_rows_table_refuses_a_missing_report(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        tables.rows_table(tmp_path / "report.json", tmp_path / "rows.rst")
