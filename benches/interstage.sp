@@ -55,15 +55,20 @@ foreach code 0 7
   alter vtrim2 dc = $&level
   ac lin 2001 1g 6g
   let zmag = mag(v(inter))
-  meas ac zpeak max zmag
+  * each measure carries its code, so that every printed name is new
+  meas ac zpeak{$code} max zmag
+  let zpeak = zpeak{$code}
   let znear = 0.99*zpeak
-  meas ac fbelow when zmag=znear rise=1
-  meas ac fabove when zmag=znear fall=1
-  let fpeak = (fbelow + fabove)/2
+  meas ac fbelow{$code} when zmag=znear rise=1
+  meas ac fabove{$code} when zmag=znear fall=1
+  let fpeak = (fbelow{$code} + fabove{$code})/2
   let zhalf = zpeak/sqrt(2)
-  meas ac flow when zmag=zhalf rise=1
-  meas ac fhigh when zmag=zhalf fall=1
-  meas ac zband find zmag at=2.44e9
+  meas ac flow{$code} when zmag=zhalf rise=1
+  meas ac fhigh{$code} when zmag=zhalf fall=1
+  meas ac zband{$code} find zmag at=2.44e9
+  let flow = flow{$code}
+  let fhigh = fhigh{$code}
+  let zband = zband{$code}
   let f0_ghz[index] = fpeak/1e9
   let q[index] = fpeak/(fhigh - flow)
   let rpeak_ohm[index] = zpeak

@@ -44,7 +44,7 @@ With the first fixed tank MIM (9 x 9 um) and the resized trim bank, the tt peak 
 
 The first cut of the bank (4.3 um MIM unit and a 12 um switch) gave a 33 fF step and a switched-unit Q of about 25 at tt. The bank now uses a 4.25 um unit with a 24 um switch whose gate is fed through 21 kohm, so the gate follows the drain through Cgd and the off capacitance falls. The trim_bank testbench gives a 29.94 fF step at tt, 35.1 fF at slow_hot and 25.3 fF at fast_cold.
 
-The switched-unit Q is about 52 at tt but about 31 at slow_hot, against a budget of 40, in single-unit AC runs outside the committed testbench. A wider switch would push the off capacitance past 0.3 of the unit. The slow corners use low codes with few switches on, which limits the effect, and the rows pass there. The miss is a budget of the plan and not a row of the specification, so it is recorded here and in the datasheet's section 12 rather than in ``signoff/pending``.
+The switched-unit Q is about 52 at tt but about 31 at slow_hot, against a budget of 40, in single-unit AC runs outside the committed testbench. A wider switch would push the off capacitance past 0.3 of the unit. The slow corners use low codes with few switches on, which limits the effect, and the rows pass there. The miss is a budget of the plan and not a row of the specification, so it is recorded here and in the datasheet's section 16 rather than in ``signoff/pending``.
 
 The same runs estimate that an off switch drain reaches about VDD + 0.77 V under a 1 V tank swing, above the device rating. The stress testbench of note 10 confirmed it, and the keepers now return to mid-supply.
 
@@ -118,7 +118,7 @@ The crossing of ss transistors with low resistors and capacitors at 1.62 V and 8
 16. Crossings of the specification's ranges
 -------------------------------------------
 
-``make crossings`` runs the rf, tran, stress, trim_bank and interstage testbenches once at the four locked corners and ten crossings, outside CI, through ``crossings/taigate_crossings.toml``. The crossings are slow transistors cold at 1.98 V (``ss_cold_hv``), fast transistors hot at 1.62 V (``ff_hot_lv``), and ss transistors with low resistors and capacitors and ff transistors with high ones, each at -40 and 85 C and at 1.62 and 1.98 V. Every run holds the code that the trim chose at 27 C and 1.8 V on the same die. In the tables below, Code is that code, Peak the peak offset, mu the least mu factor, Tone the gain of the tran testbench, Stress the largest terminal voltage at -20 dBm, Int Q the interstage Q and Margin the least VDS - VDSAT of any device that must saturate.
+``make crossings`` runs the rf, tran, stress, trim_bank, interstage and power testbenches once at the four locked corners and ten crossings, outside CI, through ``crossings/taigate_crossings.toml``. The crossings are slow transistors cold at 1.98 V (``ss_cold_hv``), fast transistors hot at 1.62 V (``ff_hot_lv``), and ss transistors with low resistors and capacitors and ff transistors with high ones, each at -40 and 85 C and at 1.62 and 1.98 V. Every run holds the code that the trim chose at 27 C and 1.8 V on the same die. In the tables below, Code is that code, Peak the peak offset, mu the least mu factor, Tone the gain of the tran testbench, Stress the largest terminal voltage at -20 dBm, Int Q the interstage Q and Margin the least VDS - VDSAT of any device that must saturate.
 
 The first run was made on the schematic before the core was drawn, with a 9 x 9 um fixed tank MIM, R1 5.9 um long and RSHIFT in one piece. Every row was met at every case. Stress never falls below the supply, because the cascode gates sit at VDD and their gate-body voltage is the supply itself.
 
@@ -163,6 +163,29 @@ ff_high_cold_hv    1   17.21    2.68  -11.28     3.6   1.007   17.18    1.98    
 ff_high_hot_lv     1   15.45    4.63  -17.16    13.3   1.007   15.41    1.62    1.95     275
 ff_high_hot_hv     1   16.27    4.21  -14.54     7.7   1.007   16.23    1.98    1.95     598
 =============== ==== ======= ======= ======= ======= ======= ======= ======= ======= =======
+
+The third run was made on the redrawn core at the chip's edge, in the package with both coil models, after the retune of notes 24 to 30. It adds the power testbench. Code gives the series coil's code and then the 0.3 ohm coil's; S21, NF, S11, Peak and mu are the worse of the two coils, P1dB is the input compression point of the stress testbench, Margin takes M1 to M4 and the replica, Off is the power-down current from the board VDD and the three trim pins, and On the turn-on time. Every row is met at every case except the noise figure at ``ss_low_hot_lv``, 5.56 dB against 5.5 dB, which ``signoff/pending`` lists: the low resistor corner lowers R1 and with it the interstage's impedance, and note 28 gives the noise terms. At ff, 1.98 V and 85 C (``ff_high_hot_hv``) the power-down current is 0.0076 uA, the largest of the run, and the turn-on time 0.60 us. The largest stress is 1.941 V (fast_cold), every case at 1.98 V lies between 1.939 and 1.941 V, and the interstage Q reaches 1.88 at slow_hot. The trim bank's schematic gives its least on-state unit Q, 30.2, at slow_hot again.
+
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Case            Code     S21      NF     S11    Peak      mu    Tone  Stress    P1dB   Int Q  Margin     Off      On
+\                         dB      dB      dB     MHz              dB       V     dBm              mV      uA      us
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+tt               3/2   17.66    4.20  -14.23    10.9   1.048   17.77   1.765  -15.33    1.65     471  0.0018    0.53
+slow_hot         1/0   16.78    5.29  -18.42    19.1   1.043   16.80   1.593  -17.72    1.88     250  0.0033    0.61
+slow_cold        1/0   17.93    3.52  -14.22    10.2   1.045   17.99   1.611  -17.91    1.82     270  0.0002    0.62
+fast_cold        7/5   18.50    3.08  -10.61    18.3   1.035   18.56   1.941  -14.99    1.44     700  0.0007    0.44
+ss_cold_hv       1/0   18.68    3.21  -12.02    10.1   1.045   18.82   1.940  -15.32    1.81     564  0.0002    0.61
+ff_hot_lv        7/5   16.56    5.11  -16.98    13.0   1.046   16.62   1.590  -15.82    1.48     377  0.0069    0.46
+ss_low_cold_lv   6/5   17.07    3.74  -14.10    11.2   1.044   17.16   1.671  -16.26    1.48     314  0.0002    0.48
+ss_low_cold_hv   6/5   17.85    3.43  -11.94    19.7   1.040   17.99   1.939  -14.66    1.47     608  0.0002    0.47
+ss_low_hot_lv    6/5   15.90    5.56  -18.17     7.1   1.051   15.97   1.591  -15.99    1.52     296  0.0033    0.47
+ss_low_hot_hv    6/5   16.65    5.18  -15.56    11.7   1.048   16.80   1.941  -14.30    1.52     591  0.0039    0.47
+ff_high_cold_lv  1/0   18.37    3.20  -13.21    16.3   1.045   18.45   1.589  -16.92    1.77     355  0.0005    0.60
+ff_high_cold_hv  1/0   19.27    2.88  -10.69    25.0   1.045   19.40   1.939  -15.43    1.76     654  0.0006    0.58
+ff_high_hot_lv   1/0   17.39    4.85  -17.17     8.3   1.042   17.50   1.591  -16.93    1.83     329  0.0070    0.61
+ff_high_hot_hv   1/0   18.19    4.44  -14.15    17.7   1.042   18.36   1.941  -14.97    1.83     630  0.0076    0.60
+=============== ==== ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+
 
 17. What the extraction moved
 -----------------------------
@@ -212,10 +235,12 @@ With the DC sweeps spanning the full two-tone swing of the top level (0.6 V on T
 
 With R1 ten times too large the interstage swing triples, and at -29 dBm the model's polynomials leave their fitted range and its output grows without bound. The intercept fit now takes the lowest levels whose fundamental and IM3 keep slopes near 1 and 3, dropping the top level and then the next while they miss, down to three levels, which is how the architecture defines IIP3. The model is a weakly nonlinear model and does not describe compression.
 
+With R1 at 3.0 um and the fault's 30 um, the model's transient at -29 dBm per tone went further at slow_cold: it stopped on a time step too small, ngspice exited with an error, and the model testbench gave no figure, so the planted fault was reported by an error and not by a missed row. The model's two-tone run now makes one deck a level, lowest first. A level whose transient stops that way ends the sweep, as a level off its slopes ends the fit, and the testbench prints the count as ``levels_stopped``. A stop among the lowest three levels, or any other ngspice error, is still an error. With the fault the model testbench at slow_cold now runs three levels and gives -14.82 dBm against the -12 dBm limit (``signoff sim signoff/taigate.toml model --corner slow_cold`` on a copy with the patch); on the intact core every level runs at every corner.
+
 21. A longer R1 could not be joined to VDD
 ------------------------------------------
 
-The damping resistor's planted units fault draws R1 ten times too long, 55 um when R1 was 5.5 um. Drawn as one segment in the first layout, its VDD head landed above the decoupling capacitor, whose VSS strip lay between the head and the VDD riser, and LVS found R1 open at VDD. That fault's layout folded the longer resistor into two segments. In the present core R1 is 2.8 um long and hangs from the INTERSTAGE level in a slot beside the VDD track, which no other net's level crosses. The fault draws it as one 28 um segment that reaches further down the slot, and LVS of the faulty core matches its schematic.
+The damping resistor's planted units fault draws R1 ten times too long, 55 um when R1 was 5.5 um. Drawn as one segment in the first layout, its VDD head landed above the decoupling capacitor, whose VSS strip lay between the head and the VDD riser, and LVS found R1 open at VDD. That fault's layout folded the longer resistor into two segments. In the present core R1 is 3.0 um long and hangs from the INTERSTAGE level in a slot beside the VDD track, which no other net's level crosses. The fault draws it as one 30 um segment that reaches further down the slot, and LVS of the faulty core matches its schematic.
 
 22. Power-down and the static paths of the core
 -----------------------------------------------

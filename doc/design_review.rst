@@ -34,22 +34,22 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The noise terms summed to 4.3 dB at tt and 5.2 to 5.3 dB at slow_hot, close to the 5.5 dB limit before extraction.
      - Costs margin
      - Gain moved to the interstage, M1 biased at gm Rs about 1.1, and the targets restated as 4.3 dB at tt and 5.1 dB at slow_hot.
-     - The rf testbench prints ``nf_db`` and the ten largest noise contributions at every corner. On the extracted core the noise figure is 3.98 dB at tt and 5.14 dB at slow_hot.
+     - The rf testbench prints ``nf_db`` and the ten largest noise contributions at every corner. On the redrawn core in its package the noise figure is 4.20 dB at tt and 5.29 dB at slow_hot (sign-off run).
    * - R5
      - The trim range was sized for a 12% MIM spread with uniform steps, and fast_cold ran out of codes.
      - Costs margin
      - The range covers the whole tank spread, the typical corner sits at code 3, and the steps are taken from the tank equation.
-     - The rf testbench prints the chosen code, the peak offset and the peak of all eight codes at every corner. On the extracted core the codes are 3 (tt), 1 (slow_hot and slow_cold) and 6 (fast_cold), with at most 28.9 MHz of offset (slow_hot), and the steps at tt run from 50 MHz (code 0 to 1) to 33 MHz (code 6 to 7).
+     - The rf testbench prints the chosen code, the peak offset and the peak of all eight codes at every corner. On the redrawn core in its package the codes are 3 (tt), 1 (slow_hot and slow_cold) and 7 (fast_cold) with the series coil, and one lower with the 0.3 ohm coil, with at most 19.1 MHz of offset (slow_hot), and the steps at tt run from 40.3 MHz (code 0 to 1) to 30.0 MHz (code 6 to 7) (sign-off run).
    * - R6
      - The model had no tank loss, and any omitted shunt loss below 8 kohm moves its peak S21 past the 0.5 dB agreement limit.
      - Breaks model agreement
      - The model carries every shunt conductance, extracted from the same block runs.
-     - The model testbench takes every shunt conductance from the admittance matrix of the extracted core, less the devices' own terms (R1 with the interstage, the CS gate's bias path, the degeneration, the tank at every code and the divider). Its peak S21 agrees with the transistors within 0.13 dB at every corner (row model_agreement).
+     - The model testbench takes every shunt conductance from the admittance matrix of the extracted core, less the devices' own terms (R1 with the interstage, the CS gate's bias path, the degeneration, the tank at every code and the divider). Its peak S21 agrees with the transistors within 0.15 dB at every corner (row model_agreement, sign-off run).
    * - R7
      - A planted short of the CS degeneration moved the model's IIP3 anywhere from -14 to -5 dBm, so iip3_model would not dependably catch it.
      - Blocks the faults check
      - The planted circuit fault that must move a model figure is R1 made ten times too large.
-     - ``tests/faults/r1_units.patch`` draws R1 55 um long in the schematic and the layout, and fails iip3_model in ``signoff run signoff/taigate.toml``. A run of the model testbench on a copy with the patch gave -13.50 dBm at tt and -15.29 dBm at slow_hot.
+     - ``tests/faults/r1_units.patch`` draws R1 30 um long instead of 3.0 um in the schematic and the layout, and fails iip3_model in ``signoff run signoff/taigate.toml``: the faults check's run of the model testbench on the patched copy gave -14.82 dBm at slow_cold and at best -12.72 dBm over the four corners.
 
 2. Second review of the plan
 ----------------------------
@@ -69,7 +69,7 @@ A second reading of the plan found three more cases. Each was worked through the
      - The model gives a cubic term to the CS transconductance alone. With a CG intercept of -8 dBm and a CS intercept of -10 dBm the whole amplifier reaches only -12.1 dBm, while the model still prints -10 dBm.
      - Hides a linearity miss at the corners
      - The model must carry third-order terms for the CG stage and the cascode too, extracted at each corner, and its IIP3 at tt must agree with the transistor two-tone run within 1 dB.
-     - The model carries a cubic in each device's gate-source and drain-source voltages for M1, M2, M3 and M4, extracted at each corner. The project row iip3_model_agreement holds the model's IIP3 at tt within 1 dB of the transistor two-tone run, and gives 0.22 dB (-6.80 against -7.01 dBm on the extracted core).
+     - The model carries a cubic in each device's gate-source and drain-source voltages for M1, M2, M3 and M4, extracted at each corner. The project row iip3_model_agreement holds the model's IIP3 within 1 dB of the transistor two-tone run at tt, slow_hot and slow_cold, and gives 0.14, 0.79 and 0.80 dB on the redrawn core in its package (sign-off run).
    * - D2
      - Each corner chose its own trim code, although a production die is trimmed once and then runs over the whole supply and temperature range. A drift of 4.7 fF after trim uses up the 8 MHz left by the step error.
      - Hides a peak offset miss
@@ -79,7 +79,7 @@ A second reading of the plan found three more cases. Each was worked through the
      - The one-measurement production trim divides the capacitance error by the design-time step. A die at 82% of the high corner then gets code 0 (46 MHz off) where code 1 would give 13 MHz.
      - Ships a die off band
      - Scale both C0 and the step by the measured capacitance ratio, measure the neighbouring code when the confirming peak is more than half a step off, and test dice between the corners.
-     - The production trim (``taigate/production.py``) scales C0 and the step by the measured ratio and measures the neighbour, and its tests hold dice at and between the corners, including one at 66% of the way to the high capacitor corner where the step division gives 33 MHz of offset and the procedure 13 MHz. The review's own die at 82% gets code 0, 10 MHz off, from both methods with the drawn core's tank, so the tests use the 66% die instead. The production testbench meets 40 MHz at every corner (28.9 MHz at slow_hot) and on the 16 mismatch samples (5.2 MHz).
+     - The production trim (``taigate/production.py``) scales C0 and the step by the measured ratio and measures the neighbour, and its tests hold dice at and between the corners, including one at 66% of the way to the high capacitor corner where the step division gives 33 MHz of offset and the procedure 13 MHz. The review's own die at 82% gets code 0, 10 MHz off, from both methods with the drawn core's tank, so the tests use the 66% die instead. The production testbench meets 40 MHz at every corner (12.6 MHz at slow_hot) and on the 16 mismatch samples (11.6 MHz) in the sign-off run.
 
 3. Review of the first cut
 --------------------------
@@ -99,22 +99,22 @@ The first cut was read as a design review, with its testbenches run at the four 
      - A -20 dBm tone at 2.44 GHz (tt, code 3) put 2.77 V from drain to source on M3 and 2.62 V on an off trim switch, whose keeper held its drain at VDD (stress testbench on the first cut's schematic).
      - Damages the part at a normal input level
      - M4 cascodes M3 and M2's gate moves to VDD, so each stage's swing divides between two devices. The off drains are kept at MID, a VDD/2 divider, and each bit's gates sit 3% below the pin, so an on switch's own ripple stays under VDD. The stated maximum input level is -20 dBm in band.
-     - The stress testbench applies -20 dBm through 50 ohm at the held code and prints the largest gate-drain, drain-source, gate-source and gate-body voltage of every device group. The project row overstress holds the largest to 1.98 V at every corner. Its worst is 1.98 V at fast_cold, the cascode gates' own gate-body voltage at VDD. The largest drain-source voltage is 1.80 V (M4 at ss with low passives, -40 C, 1.98 V). Drain and source junctions are printed too, up to 2.94 V, against a breakdown near 12 V in the kit's own n+ to p-well diode model.
+     - The stress testbench applies -20 dBm through 50 ohm at the held code and prints the largest gate-drain, drain-source, gate-source and gate-body voltage of every device group. The project row overstress holds the largest to 1.98 V at every corner. With the cascode gates at 0.95 of EN its worst is 1.941 V at fast_cold on the redrawn core in its package, and the largest drain-source voltage 1.74 V there (sign-off run). Drain and source junctions are printed too, up to 2.85 V, against a breakdown near 12 V in the kit's own n+ to p-well diode model.
    * - F2
      - The output divider was centred on 2.40 GHz, with S22 of -8.8 dB at tt (first cut's rf testbench).
      - Costs the user
      - C1 and C2 were resized so that the S22 minimum falls at 2.44 GHz with the trimmed code.
-     - The rf testbench prints ``s22_db`` at every corner, and the project row s22 holds it to -10 dB at tt. It is -16.7 dB at tt, -15.2 dB at slow_hot, -15.3 dB at slow_cold and -13.4 dB at fast_cold.
+     - The rf testbench prints ``s22_db`` at every corner, and the project row s22 holds it to -10 dB at tt. On the redrawn core in its package, the worse of the two coil models, it is -10.69 dB at tt, -8.77 dB at slow_hot, -9.15 dB at slow_cold and -12.50 dB at fast_cold (sign-off run); the 0.3 ohm coil sets each of them.
    * - F3
      - Through M3's gate-drain capacitance the tank pulled the interstage to Q = 5.5 at 2.38 GHz, against 1.69 at 3.04 GHz with the tank grounded (first cut's interstage testbench at tt).
      - Costs margin in gain and stability
      - M4 holds M3's drain still, so the tank no longer reaches the interstage. L1 is now 27 nH, since the interstage's own tuning had been at 2.9 GHz.
-     - The interstage testbench prints Q and peak frequency at codes 0 and 7 at every corner, and the project row interstage_q holds Q to 2. The extracted core gives Q from 1.46 to 1.96 and peaks from 2.19 to 2.29 GHz, which code 7 moves by at most 57 MHz.
+     - The interstage testbench prints Q and peak frequency at codes 0 and 7 at every corner, and the project row interstage_q holds Q to 2. The redrawn core in its package gives Q from 1.25 to 1.88 and peaks from 2.34 to 2.54 GHz, which code 7 moves by at most 53 MHz (interstage testbench at the four corners).
    * - F4
      - At ss transistors with low resistors and capacitors, 1.62 V and 85 C, the first cut's rf testbench gives a noise figure of 5.08 dB on the schematic.
      - Costs margin
      - The replica no longer copies the coil's resistance in poly, M1 has 64 fingers and the input block is 2 x 3.5 pF. The attempts and their figures are in notes 15 and 17 of the design notes.
-     - ``make crossings``, on the schematic before drawing (4.91 dB there) and on the extracted core (5.33 dB there). The stretch row is met at tt with 3.98 dB on the extracted core.
+     - ``make crossings``, on the schematic before drawing (4.91 dB there), on the first extracted core (5.33 dB there) and on the redrawn core in its package (5.56 dB there, listed in ``signoff/pending``). The stretch row, met at tt with 3.98 dB on the first extracted core, is missed with 4.20 dB on the redrawn core in its package and is listed too.
    * - F5
      - The figures depend on the ngspice settings that the sign-off tool writes into its start-up file. The rf testbench's noise deck at tt, run by hand on the schematic, draws 5.17 mA and gives 3.62 dB without them, against 4.72 mA and 3.82 dB with them.
      - Misleads a user who reruns a deck
@@ -158,8 +158,8 @@ The signed-off drawn core was read as a design review with separate decks on its
    * - G5
      - Input P1dB was near -17.7 dBm, and from -15 dBm M4 passed 1.98 V at fast_cold, which the datasheet did not state.
      - Misleads the user
-     - The stress testbench sweeps the input from -35 to 0 dBm.
-     - The stress testbench prints the input P1dB and the lowest level at which any nfet passes 1.98 V at every corner, and the overstress row holds -20 dBm: the largest voltage at -20 dBm is 1.941 V (fast_cold), P1dB lies between -17.9 and -15.0 dBm and the rating is first passed at -17.3 dBm (fast_cold) to -6.8 dBm (slow_hot).
+     - The stress testbench sweeps the input from -35 to -5 dBm.
+     - The stress testbench prints the input P1dB and the lowest level at which any nfet passes 1.98 V at every corner, and the overstress row holds -20 dBm: the largest voltage at -20 dBm is 1.941 V (fast_cold), P1dB lies between -17.9 and -15.0 dBm and the rating is first passed at -17.3 dBm (fast_cold) to -7.3 dBm (slow_hot).
    * - G6
      - M1's gate reached its bypass through about 7 ohm of thin metal, a tap ring reached ground at one end, the replica sat 17.8 um from M1 and every stripe had one via.
      - Costs NF margin and matching
@@ -199,7 +199,7 @@ The plan for the chip's edge was reviewed before the work began. The findings be
      - The bank's resistive paths drew about 0.2 mA, 200 times the 1 uA power-down limit.
      - Blocks the power-down row
      - Every static path is listed with its power-down state in design note 22. MID comes from a follower that ENF cuts, and the trim gate dividers return through switches that ENF opens.
-     - The power testbench and the row off_current at every corner, and ``make crossings`` at ff, 1.98 V, 85 C: at most 0.0033 uA at the four corners, and turn-on within 0.63 us.
+     - The power testbench and the row off_current at every corner, and ``make crossings`` at ff, 1.98 V, 85 C: at most 0.0033 uA at the four corners (sign-off run) and 0.0076 uA at ff, 1.98 V, 85 C (``make crossings``), and turn-on within 0.62 us at the four corners.
    * - P5
      - One shared ground wire kept the loop behind G3, four coupled wires give about 0.49 nH, and 1 nH of VDD wire with 1.8 pF on chip resonates at 3.7 GHz.
      - Oscillates in the stated package

@@ -19,6 +19,10 @@ from PIL import Image
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+# the caption names the commit the GDS was drawn from
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from taigate.stamp import commit  # noqa: E402
+
 RENDER = 1600
 WIDTH  = 10.0
 DPI    = 110
@@ -161,6 +165,10 @@ def main():
     axes.plot([x0, x0 + SCALE], [y0, y0], color="#000000", linewidth=3)
     axes.text(x0 + SCALE / 2, y0 - 0.02 * box.width(), f"{SCALE} um",
               ha="center", va="top", fontsize=8)
+
+    axes.text(box.left, y0 - 0.07 * box.width(), f"taigate {commit()}, {source} built by "
+              f"make layout from layout/taigate_core.py", ha="left", va="top",
+              fontsize=6.5, color="0.35")
 
     # The hatching compresses poorly in full colour, so the picture is
     # stored with a palette.

@@ -16,6 +16,8 @@ CORNERS   = ("tt", "slow_hot", "slow_cold", "fast_cold")
 EXTRACTED = "* taigate_core, extracted by Magic"
 SCHEMATIC = "* taigate_core"
 ASSIGNED  = re.compile(r"^\s*(\w+)\s*=(.*)$")
+# ngspice's .meas of an extreme prints where it lies: 'name = value at= where'
+MEASURED_AT = re.compile(r"^(\S+)\s+at=\s*(\S+)$")
 
 
 # ------------------------------------------------------------------------------
@@ -94,6 +96,7 @@ class RunLog:
 def read_log(folder, name="command.log"):
     """Every 'name = number' line of a run's command.log, or of another log.
 
+    ngspice's 'name = number at= number' gives name and name_at.
     A line that assigns something other than one finite number, or a name
     given twice, is refused with its line number.
     """
@@ -104,15 +107,18 @@ def read_log(folder, name="command.log"):
         if not match:
             continue
         name, text = match[1], match[2].strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: cannot parse line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        if name in values:
-            raise MeasurementError(f"{path}:{number}: {name} is printed twice")
-        values[name] = value
+        at = MEASURED_AT.match(text)
+        pairs = [(name, at[1]), (f"{name}_at", at[2])] if at else [(name, text)]
+        for name, text in pairs:
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: cannot parse line {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+            if name in values:
+                raise MeasurementError(f"{path}:{number}: {name} is printed twice")
+            values[name] = value
     return RunLog(path, values)
 
 

@@ -160,3 +160,44 @@ def test_level_fit_refuses_three_levels_off_their_slopes():
 def test_level_fit_refuses_two_levels():
     with pytest.raises(MeasurementError, match="at least 3"):
         tones.fit_levels(levels(-7.0, 16.0, count=2))
+
+
+# ------------------------------------------------------------------------------
+# Level runs
+# ------------------------------------------------------------------------------
+
+def runner(stops_at=None):
+    ran = []
+
+    def run_level(index):
+        ran.append(index)
+        return index != stops_at
+    return run_level, ran
+
+
+def test_level_runs_go_through_every_level():
+    run_level, ran = runner()
+    assert tones.run_levels(run_level) == 4
+    assert ran == [0, 1, 2, 3]
+
+
+def test_a_stopped_top_level_ends_the_runs():
+    run_level, ran = runner(stops_at=3)
+    assert tones.run_levels(run_level) == 3
+    assert ran == [0, 1, 2, 3]
+
+
+@pytest.mark.parametrize("stops_at", [0, 2])
+def test_a_stopped_level_among_the_lowest_three_fails(stops_at):
+    run_level, ran = runner(stops_at=stops_at)
+    with pytest.raises(SimulationError, match="below the lowest 3 levels"):
+        tones.run_levels(run_level)
+    assert ran[-1] == stops_at
+
+
+def test_level_control_writes_only_the_given_levels():
+    control = tones.level_control("model", [2])
+    assert "reset" not in control
+    assert control[-1] == "wrdata model_level2.txt v(rfout)"
+    assert sum(line.startswith("tran") for line in control) == 1
+    assert len([line for line in tones.level_control("iip3") if line.startswith("tran")]) == 4

@@ -48,6 +48,26 @@ def test_garbled_line_raises(cases, tmp_path, old, new, reason):
         read_log(folder)
 
 
+def test_measure_with_its_place(cases, tmp_path):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "command.log", "step_code6_mhz = 30.0",
+                 "zpeak               =  3.835069e+02 at=  2.457500e+09")
+    log = read_log(folder)
+
+    assert log.value("zpeak") == 383.5069
+    assert log.value("zpeak_at") == 2.4575e9
+
+
+@pytest.mark.parametrize("garbled", ["zpeak = 3.8e+02 at= 2.4x", "zpeak = 3.8e+02 at=",
+                                     "zpeak = 3.8e+02 by= 2.4e9"])
+def test_garbled_measure_raises(cases, tmp_path, garbled):
+    folder = copy_run(cases, tmp_path)
+    replace_line(folder / "command.log", "step_code6_mhz = 30.0", garbled)
+
+    with pytest.raises(MeasurementError, match="command.log:26: cannot parse line"):
+        read_log(folder)
+
+
 def test_fractional_code_raises(cases, tmp_path):
     folder = copy_run(cases, tmp_path)
     replace_line(folder / "command.log", "code = 2", "code = 2.5")

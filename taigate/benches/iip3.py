@@ -21,9 +21,10 @@ def main():
 
     # the model at the same corner and code
     parameters, _, _ = model.fit(env, code, peaks)
-    _, model_result, _ = model.model_runs(env, model.model_card(parameters, code))
+    _, model_result, _, model_stopped = model.model_runs(env, model.model_card(parameters, code))
 
     print(f"code = {code}")
     tones.print_intercept(result, table)
+    print(f"model_levels_stopped = {model_stopped}")
     print(f"model_iip3_dbm = {model_result.iip3_dbm:.3f}")
     print(f"model_iip3_error_db = {abs(model_result.iip3_dbm - result.iip3_dbm):.3f}")

@@ -21,6 +21,7 @@ COLUMN_SWEEP = "lin 121 1.9g 3.1g"
 SWEEP_POINTS = 11
 FIT_ORDER    = 5
 SWEEP_OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
+TIMESTEP_TOO_SMALL = "Timestep too small"
 
 # devices: gate, source and drain node, and the half spans of the DC
 # sweeps of vgs and vds about the operating point
@@ -382,11 +383,23 @@ def model_runs(env, card):
     fixture.run(env, "model_sp", sparameters)
     network = network_from_wrdata(env.folder / "model_band.txt")
 
-    two_tone = model_deck("Taigate model two-tone intercept", card, tones.tone_sources(),
-                          tones.level_control("model"))
-    fixture.run(env, "model_iip3", two_tone)
-    result, table = tones.intercept(env.folder, "model")
-    return network, result, table
+    # one deck a level, so that a level past the model's range (design
+    # note 20) stops alone and the levels under it still count
+    def run_level(index):
+        name = f"model_iip3_level{index}"
+        two_tone = model_deck("Taigate model two-tone intercept", card, tones.tone_sources(),
+                              tones.level_control("model", [index]))
+        try:
+            fixture.run(env, name, two_tone)
+        except fixture.SimulationError:
+            if TIMESTEP_TOO_SMALL in (env.folder / f"{name}.log").read_text():
+                return False
+            raise
+        return True
+
+    count = tones.run_levels(run_level)
+    result, table = tones.intercept(env.folder, "model", count)
+    return network, result, table, len(tones.LEVELS_DBM) - count
 
 
 def check_model():
@@ -424,7 +437,7 @@ def main():
     check_model()
     code, trim_peaks = fixture.trim(env)
     parameters, transistors, frequency = fit(env, code, trim_peaks)
-    network, result, table = model_runs(env, model_card(parameters, code))
+    network, result, table, stopped = model_runs(env, model_card(parameters, code))
 
     print(f"code = {code}")
     print(f"fit_ghz = {frequency / 1e9:.4f}")
@@ -432,6 +445,7 @@ def main():
     print(f"model_peak_s21_db = {peak_db(network):.3f}")
     print(f"peak_s21_error_db = {abs(peak_db(network) - peak_db(transistors)):.3f}")
     print(f"model_peak_ghz = {peak_frequency(network) / 1e9:.4f}")
+    print(f"levels_stopped = {stopped}")
     tones.print_intercept(result, table)
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -25,14 +25,16 @@ def tone_sources(amplitude="1m"):
         f"rload rfout 0 {fixture.PORT_OHM:g}"])
 
 
-def level_control(prefix):
-    """Transient runs at every level, each written to PREFIX_levelN.txt."""
+def level_control(prefix, indices=None):
+    """Transient runs at the given levels (all by default), each written to
+    PREFIX_levelN.txt."""
     # A second transient after an alter can stall on its first steps with
     # the package's coupled wires, so each level starts from a reset.
+    indices = range(len(LEVELS_DBM)) if indices is None else indices
     control = []
-    for index, level in enumerate(LEVELS_DBM):
-        amplitude = fixture.available_amplitude(level)
-        control += ["reset"] if index else []
+    for count, index in enumerate(indices):
+        amplitude = fixture.available_amplitude(LEVELS_DBM[index])
+        control += ["reset"] if count else []
         control += [f"alter vtone1 sin = [ 0 {amplitude:.6g} {TONES[0]:g} ]",
                     f"alter vtone2 sin = [ 0 {amplitude:.6g} {TONES[1]:g} ]",
                     f"tran {STEP:g} {SETTLE + WINDOW:g} {SETTLE:g} {STEP:g}",
@@ -41,8 +43,27 @@ def level_control(prefix):
     return control
 
 
-def intercept(folder, prefix):
-    """Fit the intercept of the level runs; returns it and the level table.
+def run_levels(run_level):
+    """Run the levels lowest first; returns how many ran to the end.
+
+    run_level(index) runs one level and returns True, or False when its
+    transient stopped because the circuit left every bound (the model's
+    polynomials past their fitted range). A stopped level ends the sweep,
+    as a level whose slopes miss ends the fit; it is an error among the
+    lowest MIN_LEVELS levels, which the fit needs.
+    """
+    for index, level in enumerate(LEVELS_DBM):
+        if not run_level(index):
+            if index < MIN_LEVELS:
+                raise fixture.SimulationError(
+                    f"the run at {level:g} dBm stopped, below the lowest {MIN_LEVELS} levels")
+            return index
+    return len(LEVELS_DBM)
+
+
+def intercept(folder, prefix, count=len(LEVELS_DBM)):
+    """Fit the intercept of the lowest COUNT level runs; returns it and the
+    level table.
 
     The fit takes the lowest levels whose fundamental and IM3 keep slopes
     near 1 and 3. The top level is dropped, and then the next, while they
@@ -50,7 +71,7 @@ def intercept(folder, prefix):
     """
     samples = int(round(WINDOW / STEP)) + 1
     table = []
-    for index, level in enumerate(LEVELS_DBM):
+    for index, level in enumerate(LEVELS_DBM[:count]):
         time, (output,) = read_real(folder / f"{prefix}_level{index}.txt", 1)
         keep = time >= SETTLE - STEP / 2
         time, output = time[keep][:samples], output[keep][:samples]

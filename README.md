@@ -1,45 +1,45 @@
 # Taigate
 
-Taigate is a two-stage low-noise amplifier for the 2.40 to 2.48 GHz band on SKY130, built from 1.8 V nfet_01v8 devices, MIM capacitors and high-resistance poly. A cascoded common-gate stage sets a broadband 50 ohm input match through its 1/gm and drives a damped interstage coil. A degenerated, cascoded common-source stage with an LC tank and a capacitor-divider output gives the rest of the gain. A 3-bit bank of switched MIM capacitors retunes the tank after process has moved its capacitance. Both cascode gates sit at VDD and the off trim switches are held at mid-supply, so no device sees more than 1.98 V up to an input of -20 dBm. The three coils (Ls, L1, L2) are lumped models with Q = 10 at 2.44 GHz and sit outside the drawn core.
+Taigate is a two-stage low-noise amplifier for the 2.40 to 2.48 GHz band on SKY130, built from 1.8 V nfet_01v8 devices, MIM capacitors and high-resistance poly. A cascoded common-gate stage sets a broadband 50 ohm input match through its 1/gm and drives a damped interstage coil. A degenerated, cascoded common-source stage with an LC tank and a capacitor-divider output gives the rest of the gain. A 3-bit bank of switched MIM capacitors retunes the tank after process has moved its capacitance. The core sits at the chip's edge: it is specified in a stated package and board (ip/package.sp), with its three coils (Ls, L1, L2) on the board as lumped models with Q = 10 at 2.44 GHz, two ground pins that keep the stages' returns apart, and an enable pin that powers it down to well under 1 uA.
 
 ## 1. Block diagram
 
 ```
-                      VDD                                VDD
-                       |                                  |
-                   L1 || R1                          L2 || trim bank <-- TRIM[2:0]
-                       |                                  |     (keepers to MID = VDD/2)
-                  INTERSTAGE --Cc--+                    TANK --C1--+-- RFOUT
-                       |           |                      |        |
-             VDD --| M2            |           VDD --| M4          C2 || Rout
-                       |           |                      |        |
-        BIAS_CG  --| M1 (gate      +------ BIAS_CS --| M3         VSS
-                       |  bypassed)                       |
-   RFIN --Cin------ SOURCE                              Rdeg
-                       |                                  |
-                       Ls                                VSS
-                       |
-                      VSS
+   board       package and pads            drawn core (taigate_core)
+                                                          ENF = 0.95 EN
+  VDD --L1--wire-- INTERSTAGE --+-- R1 -- VDD             |
+                                |                   CASG --|-- CASG
+                         M2 (gate CASG, stacked on M1)     |
+                         M1 (gate BIAS_CG, bypassed)  M4 (gate CASG)
+  RFIN --wire-- RFIN --Cin-- SOURCE --+       +--Cc-- M3 (gate BIAS_CS)
+  GND --Ls--wire------------ SOURCE   |       |       Rdeg to VSS2
+                                      |       |
+  VDD --L2--wire-- TANK --+-- M4 drain, trim bank <-- TRIM[2:0], C1 -- RFOUT --wire-- RFOUT
+                          |                                     C2 || Rout to VSS2
+  GND ==3 wires== VSS1 (CG stage, input, bias, static pads)
+  GND ==3 wires== VSS2 (CS stage, tank, bank, output, own substrate region)
 
-   bias_tree: IREF (50 uA) --> RSHIFT --> diode-connected M1 replica --> BIAS_CG
-                           \--> 20 kohm --> BIAS_CS
+  bias_tree: IREF (50 uA) --> RSHIFT --> M1 replica, source on SOURCE --> BIAS_CG
+                          \--> 20 kohm --> BIAS_CS
+             EN --> ENF divider --> enable inverter, replica clamp, MID follower
 ```
 
 The core (both stages, the bias tree and the trim bank) is the drawn unit. Each block is one hand-written SPICE subcircuit.
 
 | Subcircuit | File | Ports, in order |
 |---|---|---|
-| cg_stage | ip/cg_stage.sp | RFIN SOURCE INTERSTAGE BIAS_CG VDD VSS |
-| cs_stage | ip/cs_stage.sp | INTERSTAGE TANK RFOUT BIAS_CS VDD VSS |
-| bias_tree | ip/bias_tree.sp | IREF BIAS_CG BIAS_CS VDD VSS |
-| trim_bank | ip/trim_bank.sp | TANK TRIM0 TRIM1 TRIM2 VDD VSS |
-| taigate_core | ip/taigate_core.sp | RFIN SOURCE INTERSTAGE TANK RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS |
-| coil_q10 | ip/coil_q10.sp | PLUS MINUS |
-| taigate_lna | ip/taigate_lna.sp | RFIN RFOUT IREF TRIM0 TRIM1 TRIM2 VDD VSS |
+| cg_stage | ip/cg_stage.sp | RFIN SOURCE INTERSTAGE BIAS_CG ENF VDD VSS1 |
+| cs_stage | ip/cs_stage.sp | INTERSTAGE TANK RFOUT BIAS_CS ENF VSS2 |
+| bias_tree | ip/bias_tree.sp | IREF EN ENF SOURCE BIAS_CG BIAS_CS MID VDD VSS1 |
+| trim_bank | ip/trim_bank.sp | TANK TRIM0 TRIM1 TRIM2 MID ENF VSS2 |
+| taigate_core | ip/taigate_core.sp | RFIN SOURCE INTERSTAGE TANK RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD VSS1 VSS2 |
+| package | ip/package.sp | the 13 die pins, then the board side of each pin and GND |
+| coil_q10 | ip/coil_q10.sp | PLUS MINUS, with ind and rdc |
+| taigate_lna | ip/taigate_lna.sp | RFIN RFOUT IREF EN TRIM0 TRIM1 TRIM2 VDD GND, with rdc |
 
 ## 2. Pins and operating conditions
 
-The pins of taigate_core are listed below. The coils attach at SOURCE (Ls, 10 nH, to VSS), INTERSTAGE (L1, 27 nH, to VDD) and TANK (L2, 6 nH, to VDD).
+The pins of taigate_core are listed below. The board coils attach through their bond wires: Ls from SOURCE to the board ground, L1 from INTERSTAGE and L2 from TANK to the board supply, with the values that ip/taigate_lna.sp gives.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -49,28 +49,42 @@ The pins of taigate_core are listed below. The coils attach at SOURCE (Ls, 10 nH
 | TANK | coil | CS output tank, to L2 |
 | RFOUT | output | RF output, 50 ohm through the capacitor divider |
 | IREF | input | 50 uA reference current from VDD |
+| EN | input | VDD turns the part on, VSS powers it down |
 | TRIM0, TRIM1, TRIM2 | input | static trim code, TRIM0 the least significant bit, VDD closes a bit's switches |
-| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS1 | ground | CG stage, input, bias and static pads |
+| VSS2 | ground | CS stage, tank, trim bank and output |
 
-The part works from 1.62 to 1.98 V and from -40 to 85 C. Its maximum input level is -20 dBm of available power in band, up to which no nfet sees more than 1.98 V from gate to drain, drain to source, gate to source or gate to body. Code 0 gives the highest tank frequency. A die is trimmed once at 1.8 V and 27 C and keeps its code over supply and temperature.
+The part works from 1.62 to 1.98 V and from -40 to 85 C. Its maximum input level is -20 dBm of available power in band, up to which no nfet sees more than 1.98 V from gate to drain, drain to source, gate to source or gate to body. Code 0 gives the highest tank frequency. A die is trimmed once at 1.8 V and 27 C and keeps its code over supply and temperature. With EN low and the reference off, the core draws well under 1 uA from the board supply and the trim pins, and it settles within 1 us of EN and the reference rising together.
 
 ## 3. Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the curves, the trim procedure, the Verilog-A model and its parameters, and the ngspice settings. The short table below is taken from it. Every figure comes from Magic's extraction of the drawn core (capacitance only) with the coils outside, after trim, in `signoff run signoff/taigate.toml`, and is the worst over the four corners, unless the model is named.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its corner and source, the curves, the trim procedure, the Verilog-A model and its parameters, and the ngspice settings. The short table below is taken from it. Every figure comes from Magic's extraction of the drawn core (capacitance only), placed in the package and board of ip/package.sp with the board coils, after trim, in `signoff run signoff/taigate.toml`, and is the worst over the four corners, unless the model is named; the mismatch rows take 16 samples at tt. The rf testbench runs both coil models (the series Q = 10 coil and the one with 0.3 ohm of DC resistance) and gives the worse figure of the two; the tran, iip3, stress, power, model and production testbenches use the series coil.
 
 | Row | Worst figure | Where | Limit |
 |---|---|---|---|
-| S21 at 2.44 GHz | 15.03 dB | slow_hot | at least 12 dB |
-| Noise figure at 2.44 GHz | 5.14 dB (3.98 dB at tt) | slow_hot | at most 5.5 dB (stretch 4.0 dB at tt) |
-| S11, 2.40 to 2.48 GHz | -10.96 dB | fast_cold | at most -10 dB (stretch -15 dB, missed) |
-| S12, 2.40 to 2.48 GHz | -73.74 dB | fast_cold | at most -25 dB |
-| Peak offset from 2.44 GHz, best code | 28.9 MHz | slow_hot | at most 40 MHz |
-| Least K and mu, 0.1 to 10 GHz, every code | 289.8 and 1.0061 | fast_cold, slow_hot | above 1 |
-| Gain after a supply ramp | 14.99 dB | slow_hot | at least 12 dB |
-| Supply power | 8.50 mW | tt | at most 14 mW |
-| Two-tone IIP3, transistors | -7.01 dBm | tt | at least -12 dBm |
-| Two-tone IIP3, model | -9.93 dBm | slow_hot | at least -12 dBm |
-| Peak S21, model against transistors | 0.13 dB | fast_cold | at most 0.5 dB |
+| S21 at 2.44 GHz | 16.78 dB | slow_hot | at least 12 dB |
+| Noise figure at 2.44 GHz | 5.29 dB (4.20 dB at tt) | slow_hot | at most 5.5 dB (stretch 4.0 dB at tt, missed) |
+| S11, 2.40 to 2.48 GHz | -10.61 dB | fast_cold | at most -10 dB (stretch -15 dB, missed) |
+| S12, 2.40 to 2.48 GHz | -61.83 dB | fast_cold | at most -25 dB |
+| S22, 2.40 to 2.48 GHz | -10.69 dB | tt | at most -10 dB at tt |
+| Peak offset from 2.44 GHz, held code | 19.1 MHz | slow_hot | at most 40 MHz |
+| Least K and mu, 0.1 to 10 GHz, every code | 3.64 and 1.035 | fast_cold | above 1 |
+| Least K and mu, 0.1 to 40 GHz, every code | 1.17 and 1.0009 | slow_hot | printed |
+| Gain after a supply ramp | 16.81 dB | slow_hot | at least 12 dB |
+| Supply power | 10.98 mW | tt | at most 14 mW |
+| Two-tone IIP3, transistors | -7.33 dBm (-4.30 dBm at tt) | slow_hot | at least -12 dBm at tt, slow_hot and slow_cold |
+| Two-tone IIP3, model | -6.54 dBm | slow_hot | at least -12 dBm |
+| Model IIP3 against transistors | 0.80 dB | slow_cold | within 1 dB |
+| Peak S21, model against transistors | 0.15 dB | fast_cold | at most 0.5 dB |
+| Largest nfet voltage at -20 dBm | 1.941 V | fast_cold | at most 1.98 V |
+| Interstage Q | 1.88 | slow_hot | at most 2 |
+| Peak offset after the production trim | 12.6 MHz | slow_hot | at most 40 MHz |
+| Power-down current | 0.0033 uA | slow_hot | at most 1 uA |
+| Turn-on time | 0.62 us | slow_cold | at most 1 us |
+| S11, S21 and peak offset, 16 mismatch samples at tt | -11.96 dB, 16.97 dB, 11.6 MHz | tt | as above |
+
+The two stretch rows are missed and listed in `signoff/pending` with their figures, as is the noise figure at one crossing outside the four corners (5.56 dB at ss transistors with low passives, 1.62 V and 85 C, from `make crossings`).
 
 ![S-parameters at tt](doc/figures/sparameters_tt.png)
 
@@ -96,7 +110,7 @@ make check    # layout, model and unit tests, then signoff run on both configura
 | `make figures` | the figures and model table again from the runs already in build/ |
 | `make crossings` | each block's testbench at the crossings of the specification's ranges, outside CI |
 
-Every figure assumes the ngspice settings of the datasheet's section 10, which `spice/.spiceinit` holds for decks run directly with ngspice (the Makefile points `SPICE_USERINIT_DIR` at that folder). A deck run without them gives other figures.
+Every figure assumes the ngspice settings of the datasheet's section 14, which `spice/.spiceinit` holds for decks run directly with ngspice (the Makefile points `SPICE_USERINIT_DIR` at that folder). A deck run without them gives other figures.
 
 The production trim reads a die's Touchstone files by a pattern: `python3 -m taigate.production 'die07_code{code}.s2p'`. It exits with status 0 when the chosen code puts the S21 peak within the peak offset limit, and with status 3, after the result lines and one failure line, when it does not. A missing or unreadable file gives status 1. The files may carry a Touchstone version 1 noise block, which is checked and dropped. The taigate_CORNER_trim_codeN.s2p files are the ones to try it on, because they hold what the trim tester measures.
 
