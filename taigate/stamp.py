@@ -42,11 +42,17 @@ def ask(command, cwd):
 
 
 def commit(root=ROOT):
-    """Short commit of the work tree, with '+changes' when tracked files differ from it."""
+    """Short commit of the work tree, with '+changes' when tracked files differ from it.
+
+    The documents under doc/, the figures among them, are left out: they
+    do not change what a run gives, and each figure drawn would otherwise
+    mark the next.
+    """
     short = ask(["git", "rev-parse", "--short", "HEAD"], root).strip()
     if not COMMIT.match(short):
         raise MeasurementError(f"git rev-parse printed {short!r}, not a commit")
-    changed = ask(["git", "status", "--porcelain", "--untracked-files=no"], root).strip()
+    changed = ask(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                   ":(exclude)doc"], root).strip()
     return short + "+changes" if changed else short
 
 

@@ -56,6 +56,18 @@ def test_commit_marks_changed_tracked_files(repository):
     assert stamp.commit(repository).endswith("+changes")
 
 
+def test_commit_ignores_changed_documents(repository):
+    (repository / "doc").mkdir()
+    (repository / "doc" / "figure.png").write_bytes(b"old")
+    git(repository, "add", "doc/figure.png")
+    git(repository, "commit", "-q", "-m", "Add the figure")
+    (repository / "doc" / "figure.png").write_bytes(b"new")
+
+    assert not stamp.commit(repository).endswith("+changes")
+    (repository / "deck.sp").write_text("* changed deck\n")
+    assert stamp.commit(repository).endswith("+changes")
+
+
 def test_commit_ignores_untracked_files(repository):
     (repository / "notes.txt").write_text("scratch\n")
 

@@ -88,7 +88,7 @@ The two stretch rows are missed and listed in `signoff/pending` with their figur
 
 ![S-parameters at tt](doc/figures/sparameters_tt.png)
 
-The figure shows S21 at every trim code and the other S-parameters at the chosen code at tt, with the specification's limits, drawn by `make figures` from the sign-off run. A line under every figure, repeated in the PNG's metadata, names the commit it was drawn at (with +changes when tracked files differed from it), the signoff version and whether the runs were of the extracted core, the schematic or the model. The figures cannot be drawn where git or signoff cannot be run.
+The figure shows S21 at every trim code and the other S-parameters at the chosen code at tt, with the specification's limits, drawn by `make figures` from the sign-off run. A line under every figure, repeated in the PNG's metadata, names the commit it was drawn at (with +changes when tracked files outside doc/ differed from it), the signoff version and whether the runs were of the extracted core, the schematic or the model. The figures cannot be drawn where git or signoff cannot be run.
 
 ## 4. Running
 
