@@ -156,7 +156,7 @@ The bond wires leave the die edge in this order, and each couples to its neighbo
 
 Each coil is given in two models of the same impedance and noise at 2.44 GHz (``ip/coil_q10.sp``). In the series model the whole Q = 10 loss is also the coil's DC resistance. In the other the coil has 0.3 ohm of DC resistance, and the rest of its loss sits across the inductor, as skin and proximity loss do. The rf testbench trims and runs the part with each model and judges the worse figure of the two. The tran, iip3, stress, power, model and production testbenches use the series model. Note that M3's gate bias rides on SOURCE's DC level, so M3 draws about 0.4 mA more at tt with the series coil's 37 mV drop than with the 0.3 ohm coil. M1 carries the same current with both.
 
-The coils of a board carry a tolerance, commonly 2 to 5%. L2 moves the tank by half its own tolerance, which the trim takes up at production test. Ls and L1 move the input reactance and the interstage centre by the same half, which the broadband match and the interstage's Q under 2 absorb without trim; no run with coils off their nominal values was made.
+L2 moves the tank by half its own tolerance. Process alone spans the trim range, so a 5% L2 fails the specification's peak offset limit after trim at the slow corners (L2 high) and at fast_cold (L2 low), and L2 must be a 2% part. Ls and L1 move the input reactance and the interstage centre by the same half, which the broadband match and the interstage's Q under 2 absorb without trim; no run with coils off their nominal values was made.
 
 5. Operating conditions
 -----------------------

@@ -205,3 +205,23 @@ The plan for the chip's edge was reviewed before the work began. The findings be
      - Oscillates in the stated package
      - Three wires on each ground pin with k = 0.4 between neighbours, the stages' returns apart, and 24 ohm in series with the on-chip decoupling.
      - K and mu at every code and corner with the interface, both coil models, in the rf testbench: the least K is 3.64 and the least mu 1.035 up to 10 GHz (fast_cold), and 1.17 and 1.0009 up to 40 GHz.
+
+6. Review of the chip's edge
+----------------------------
+
+The signed-off chip's edge was reviewed for what real boards add. The finding below bears on the application circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H4
+     - Process alone spans the bank, so a 5% L2 puts the trimmed peak over 40 MHz off at the slow corners and fast_cold.
+     - Fails peak offset on boards
+     - Datasheet section 4 requires a 2% L2.
+     - No testbench runs L2 off nominal.
